@@ -1,0 +1,51 @@
+# -----------------------------------------------------------------------------
+# Makefile  Bidrom build, simulation and sign-off targets
+# -----------------------------------------------------------------------------
+PYTHON  ?= python3
+VENV    := .venv
+VPY     := $(VENV)/bin/python
+CONFIG  := signoff/bidrom.toml
+SIM     := signoff sim $(CONFIG)
+CORNER  ?= tt
+
+.PHONY: all check test signoff read tables sources stimuli array clean
+
+all: sources
+
+# Python environment
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet --upgrade pip
+	$(VPY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# Generated sources
+sources: stimuli array
+
+stimuli:
+	$(PYTHON) -m bidrom.schedule
+
+array:
+	$(PYTHON) -m bidrom.arraygen
+
+# Main job: the sixteen words read at typical
+read:
+	$(SIM) read --corner $(CORNER)
+	@echo "run folder: build/signoff/bidrom.sim.read/spec/read/$(CORNER)"
+
+# Sizing tables at typical, slow and fast
+tables: $(VENV)/done
+	$(SIM) tables --corner tt,ss,ff --out build/tables
+	$(VPY) -m bidrom.collect_tables build/tables/spec/tables doc/tables doc/plots
+
+# Tests and sign-off
+test: $(VENV)/done
+	$(VPY) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+check: test signoff
+
+clean:
+	rm -rf build

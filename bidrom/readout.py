@@ -1,0 +1,176 @@
+# -----------------------------------------------------------------------------
+# readout.py  Figures of the read and access benches
+# -----------------------------------------------------------------------------
+"""Turns the waveforms of a whole-macro run into the bench figures.
+
+Times come from the pins themselves (en and a[3:0] after their drivers) and
+the windows from bidrom.schedule. Outputs are judged against the ROM code at
+half the supply, and the clamp at a tenth of it.
+"""
+
+from . import measure
+from .measure import MeasureError
+
+BITS = 16
+CLAMP_GRACE = 20e-9
+CLAMP_SHARE = 0.1
+EDGE_SEARCH = 100e-9
+
+
+def output_names():
+    return [f"v(q{bit})" for bit in range(BITS)]
+
+
+def address_names():
+    return [f"v(a{bit})" for bit in range(4)]
+
+
+def expected(words, address, bit):
+    return bool((words[address] >> bit) & 1)
+
+
+def address_edge(waves, start, half):
+    """Time at which the first address pin crosses half the supply after start."""
+    time = waves["time"]
+    found = []
+    for name in address_names():
+        found += measure.crossings(time, waves[name], half, start, start + EDGE_SEARCH)
+    if not found:
+        raise MeasureError(f"no address pin moves within {EDGE_SEARCH * 1e9:.0f} ns of {start:.4e} s")
+    return min(found)
+
+
+def settle_times(waves, words, address, start, stop, half):
+    """Per output, the last instant on the wrong side of half the supply.
+
+    An output still wrong at the end of its window is given the window's end,
+    so the figure reads as at least the whole window and fails its limit.
+    """
+    time = waves["time"]
+    settled = []
+    for bit, name in enumerate(output_names()):
+        want = expected(words, address, bit)
+        if (measure.value_at(time, waves[name], stop) > half) != want:
+            settled.append(stop)
+        else:
+            settled.append(measure.last_wrong_side(time, waves[name], half, want, start, stop))
+    return settled
+
+
+def power_good(time, vddv, half, rise, stop):
+    """First instant from rise on at which vddv is at or above half the supply."""
+    if measure.value_at(time, vddv, rise) >= half:
+        return rise
+    return measure.first_crossing(time, vddv, half, rise, stop, "rise")
+
+
+def clamp_check(time, en, vddv, outputs, vdd, stop):
+    """Outputs held low while the header is off, and the slowest clamp.
+
+    An output counts when it was high at some en fall and, in every en-low
+    phase, stays below a tenth of the supply from CLAMP_GRACE after en falls
+    (from the start for the first phase) until en rises and vddv is back at
+    half the supply. An output high at no en fall is not tested, which is an
+    error.
+    """
+    half = vdd / 2
+    rises = measure.crossings(time, en, half, direction="rise")
+    falls = measure.crossings(time, en, half, direction="fall")
+    if not rises:
+        raise MeasureError("en never rises")
+    phases = [(0.0, rises[0])]
+    for fall in falls:
+        later = [rise for rise in rises if rise > fall]
+        if not later:
+            raise MeasureError(f"en falls at {fall:.4e} s and never rises again")
+        phases.append((fall + CLAMP_GRACE, later[0]))
+    clamp_level = CLAMP_SHARE * vdd
+    clamped = 0
+    delays = []
+    for bit, q in enumerate(outputs):
+        high_falls = [fall for fall in falls if measure.value_at(time, q, fall) > half]
+        if not high_falls:
+            raise MeasureError(f"q{bit} is high at no en fall, so its clamp is not tested")
+        held = all(measure.stays_below(time, q, clamp_level, start, power_good(time, vddv, half, rise, stop))
+                   for start, rise in phases)
+        for fall in high_falls:
+            later = [rise for rise in rises if rise > fall][0]
+            below = measure.last_wrong_side(time, q, clamp_level, False, fall, later)
+            delays.append((below - fall, fall))
+        clamped += int(held)
+    return clamped, measure.worst(delays)[0]
+
+
+# Read bench
+def read_figures(waves, steps, stop, words, sample_before=50e-9):
+    time = waves["time"]
+    vdd = measure.supply_level(waves)
+    half = vdd / 2
+    figures = {}
+
+    # Pattern read
+    correct = 0
+    sequential = [index for index, step in enumerate(steps) if step[2] and index + 1 < len(steps)][:16]
+    read_words = []
+    for index in sequential:
+        address = steps[index][1]
+        at = steps[index + 1][0] - sample_before
+        word = 0
+        for bit, name in enumerate(output_names()):
+            high = measure.value_at(time, waves[name], at) > half
+            word |= int(high) << bit
+            correct += int(high == expected(words, address, bit))
+        read_words.append((address, word))
+    if sorted(address for address, _ in read_words) != list(range(16)):
+        raise MeasureError("the sequential read does not visit all sixteen words")
+    figures["bits_correct"] = correct
+
+    # Energy per access
+    energies = []
+    for index in range(1, len(steps)):
+        start, address, en = steps[index]
+        if en and steps[index - 1][2] and steps[index - 1][1] != address:
+            window = start + 1e-6
+            if window <= time[-1]:
+                energies.append((measure.charge(time, waves["i(vmacro)"], start, window) * vdd, start))
+    energy, _ = measure.worst(energies)
+    figures["energy_per_access_pj"] = energy * 1e12
+
+    # Enable to valid and clamp
+    en = waves["v(en)"]
+    vddv = waves["v(xdut.vddv)"]
+    rises = measure.crossings(time, en, half, direction="rise")
+    valid = []
+    for rise in rises:
+        following = [step for step in steps if step[0] > rise]
+        window_end = following[0][0] if following else stop
+        address = [step for step in steps if step[0] <= rise][-1][1]
+        settled = settle_times(waves, words, address, rise, window_end, half)
+        valid.append((max(settled) - rise, rise))
+    figures["enable_valid_ns"] = measure.worst(valid)[0] * 1e9
+
+    clamped, delay = clamp_check(time, en, vddv, [waves[name] for name in output_names()], vdd, stop)
+    figures["outputs_clamped"] = clamped
+    figures["clamp_delay_ns"] = delay * 1e9
+    return figures, read_words
+
+
+# Access bench
+def access_figures(waves, steps, stop, words):
+    time = waves["time"]
+    half = measure.supply_level(waves) / 2
+    delays = []
+    glitches = 0
+    for index in range(1, len(steps)):
+        start, address, _ = steps[index]
+        previous = steps[index - 1][1]
+        end = steps[index + 1][0] if index + 1 < len(steps) else stop
+        edge = address_edge(waves, start, half)
+        settled = settle_times(waves, words, address, edge, end, half)
+        for bit, at in enumerate(settled):
+            delays.append((at - edge, (previous, address, bit)))
+            if expected(words, previous, bit) == expected(words, address, bit) and at > edge:
+                glitches += 1
+    delay, (previous, address, bit) = measure.worst(delays)
+    figures = {"worst_ns": delay * 1e9, "glitches": glitches}
+    return figures, (previous, address, bit)

@@ -1,0 +1,120 @@
+# -----------------------------------------------------------------------------
+# schedule.py  Address and enable sequences of the read and access benches
+# -----------------------------------------------------------------------------
+"""Each bench sequence is a list of steps (start time in seconds, address, en).
+
+The decks take their stimulus from include files written here, and the post
+scripts take their windows from the same lists, so the two cannot drift apart.
+"""
+
+import sys
+from pathlib import Path
+
+US = 1e-6
+EDGE = 1e-9
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+RULE = "* " + "-" * 77
+
+# Read bench
+# en rises from the sleep state of the operating point, the sixteen words are
+# read in order at 1 MHz, and en then falls at three words whose OR is 0xFFFF
+# with the address changed in every sleep.
+READ_WAKE = 0.2 * US
+READ_FIRST_EDGE = 1.2 * US
+READ_PERIOD = 1.0 * US
+CLAMP_WORDS = (5, 9, 12)
+LAST_WAKE_WORD = 3
+SLEEP_ADDRESS_DELAY = 0.3 * US
+SLEEP = 0.8 * US
+SAMPLE_BEFORE_EDGE = 50e-9
+
+
+def read_steps():
+    steps = [(0.0, 0, 0), (READ_WAKE, 0, 1)]
+    for word in range(1, 16):
+        steps.append((READ_FIRST_EDGE + (word - 1) * READ_PERIOD, word, 1))
+    time = READ_FIRST_EDGE + 15 * READ_PERIOD
+    steps.append((time, 0, 1))
+    time += READ_PERIOD
+    steps.append((time, CLAMP_WORDS[0], 1))
+    time += READ_PERIOD
+    next_words = CLAMP_WORDS[1:] + (LAST_WAKE_WORD,)
+    for word in next_words:
+        steps.append((time, steps[-1][1], 0))
+        steps.append((time + SLEEP_ADDRESS_DELAY, word, 0))
+        steps.append((time + SLEEP, word, 1))
+        time += SLEEP + READ_PERIOD
+    return steps, time
+
+
+# Access bench
+# The run starts from the operating point with en high at word 0, so the first
+# edge (word 0 to word 1) sees stack nodes settled by an arbitrarily long stay.
+# Every word is then entered from its complement address and from word 0.
+ACCESS_FIRST_EDGE = 0.1 * US
+ACCESS_PERIOD = 1.0 * US
+
+
+def access_words():
+    required = {(15 - word, word) for word in range(16)} | {(0, word) for word in range(1, 16)}
+    words = [0, 1]
+    while required:
+        current = words[-1]
+        onward = sorted(pair for pair in required if pair[0] == current)
+        if onward:
+            pair = onward[0]
+        else:
+            pair = min(required)
+            words.append(pair[0])
+        required.discard(pair)
+        words.append(pair[1])
+    return words
+
+
+def access_steps():
+    words = access_words()
+    steps = [(0.0, words[0], 1)]
+    for index, word in enumerate(words[1:]):
+        steps.append((ACCESS_FIRST_EDGE + index * ACCESS_PERIOD, word, 1))
+    stop = steps[-1][0] + ACCESS_PERIOD
+    return steps, stop
+
+
+# Stimulus files
+def pwl(steps, value_of):
+    points = []
+    level = value_of(steps[0])
+    points.append(f"0 {level}")
+    for start, *_ in steps[1:]:
+        new = value_of((start, *_))
+        if new != level:
+            points.append(f"{start:.4e} {level}")
+            points.append(f"{start + EDGE:.4e} {new}")
+            level = new
+    return points
+
+
+def stimulus(name, steps, stop):
+    lines = [RULE, f"* {name}_stimulus.sp  Generated {name} bench address and enable sources", RULE,
+             f"* Written by `python3 -m bidrom.schedule` from bidrom/schedule.py. Do not edit.",
+             f".param stop_time={stop:.4e}", ""]
+    sources = [("en", lambda step: "{vdd}" if step[2] else "0")]
+    for bit in range(4):
+        sources.append((f"a{bit}", lambda step, bit=bit: "{vdd}" if (step[1] >> bit) & 1 else "0"))
+    for pin, value_of in sources:
+        points = pwl(steps, value_of)
+        lines.append(f"vsource_{pin} source_{pin} 0 pwl(")
+        lines += [f"+ {point}" for point in points]
+        lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def write_stimuli(folder=BENCHES):
+    read, read_stop = read_steps()
+    access, access_stop = access_steps()
+    (Path(folder) / "read_stimulus.sp").write_text(stimulus("read", read, read_stop))
+    (Path(folder) / "access_stimulus.sp").write_text(stimulus("access", access, access_stop))
+
+
+if __name__ == "__main__":
+    write_stimuli(sys.argv[1] if len(sys.argv) > 1 else BENCHES)
