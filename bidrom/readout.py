@@ -71,7 +71,8 @@ def clamp_check(time, en, vddv, outputs, vdd, stop):
     phase, stays below a tenth of the supply from CLAMP_GRACE after en falls
     (from the start for the first phase) until en rises and vddv is back at
     half the supply. An output high at no en fall is not tested, which is an
-    error.
+    error. An output that never clamps in a sleep is given the whole sleep as
+    its delay.
     """
     half = vdd / 2
     rises = measure.crossings(time, en, half, direction="rise")
@@ -95,7 +96,10 @@ def clamp_check(time, en, vddv, outputs, vdd, stop):
                    for start, rise in phases)
         for fall in high_falls:
             later = [rise for rise in rises if rise > fall][0]
-            below = measure.last_wrong_side(time, q, clamp_level, False, fall, later)
+            if measure.value_at(time, q, later) >= clamp_level:
+                below = later
+            else:
+                below = measure.last_wrong_side(time, q, clamp_level, False, fall, later)
             delays.append((below - fall, fall))
         clamped += int(held)
     return clamped, measure.worst(delays)[0]

@@ -109,6 +109,12 @@ def test_clamp_held_high_30_ns_fails():
     assert delay / NS == pytest.approx(34.5, abs=0.1)
 
 
+def test_clamp_never_reached_gives_the_whole_sleep():
+    clamped, delay = clamp("clamp_stuck.txt")
+    assert clamped == 0
+    assert delay / NS == pytest.approx(1000, abs=0.1)
+
+
 def test_clamp_released_before_vddv_is_up_fails():
     clamped, _ = clamp("clamp_early_release.txt")
     assert clamped == 0

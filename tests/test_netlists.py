@@ -54,11 +54,15 @@ def test_no_multiplier_on_own_subcircuit(path):
 @pytest.mark.parametrize("block", BLOCKS)
 def test_block_devices(block):
     path = ROOT / "spice" / f"{block}.sp"
+    local = {card.split()[1].lower() for card in cards(path) if card.lower().startswith(".subckt")}
+    assert block in local, f"{path.name} does not define {block}"
     devices = [card.split() for card in cards(path) if card.split()[0][0] in "xX"]
     assert devices, f"{block} has no devices"
     for fields in devices:
-        model = [field for field in fields if "=" not in field][-1]
-        assert model in ("sg13_lv_nmos", "sg13_lv_pmos"), fields
+        model = [field for field in fields if "=" not in field][-1].lower()
+        assert model in {"sg13_lv_nmos", "sg13_lv_pmos", "cparasitic"} | local, fields
+        if not model.startswith("sg13_lv_"):
+            continue
         assert any(field.startswith("l=") for field in fields), f"no length: {fields}"
         if model == "sg13_lv_pmos":
             assert fields[4] == "vdd", f"PMOS bulk must be vdd: {fields}"

@@ -69,6 +69,10 @@ def main():
         "v(en)": en, "v(xdut.vddv)": vddv,
         "v(q0)": [(0, 0), (300 * NS, 0), (310 * NS, VDD), (1030 * NS, VDD), (1035 * NS, 0)],
     }, "q0 held high until 30 ns after en passes half")
+    write("clamp_stuck.txt", 3000 * NS, {
+        "v(en)": en, "v(xdut.vddv)": vddv,
+        "v(q0)": [(0, 0), (300 * NS, 0), (310 * NS, VDD)],
+    }, "q0 high through the whole sleep")
     write("clamp_early_release.txt", 3000 * NS, {
         "v(en)": en, "v(xdut.vddv)": vddv,
         "v(q0)": [(0, 0), (300 * NS, 0), (310 * NS, VDD), (1000 * NS, VDD), (1005 * NS, 0),

@@ -1,0 +1,87 @@
+* -----------------------------------------------------------------------------
+* decoder.sp  Static 4-to-16 address decoder on vddv
+* -----------------------------------------------------------------------------
+
+* Every stage makes its select edge fast and its deselect edge slow, so the
+* new word line falls before the old one rises and the word lines are never
+* all high at once. Every PMOS has its n-well on vdd.
+
+* ---- Address input -----------------------------------------------------------
+.subckt decoder_input a a_n a_buf vdd vddv vss
+xn_invert  a_n    a     vss   vss  sg13_lv_nmos  w=0.30u  l=0.13u  ; a_n in 0.6 to 0.7 ns at ss (row_ss)
+xp_invert  a_n    a     vddv  vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ; P/N 1.7 for equal edges
+xn_buffer  a_buf  a_n   vss   vss  sg13_lv_nmos  w=0.30u  l=0.13u  ; a_buf 0.5 ns after a_n at ss (row_ss)
+xp_buffer  a_buf  a_n   vddv  vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ; P/N 1.7 for equal edges
+.ends decoder_input
+
+* ---- Predecode line ----------------------------------------------------------
+.subckt decoder_predecode a b y vdd vddv vss
+xn_a       y_n    a     stack vss  sg13_lv_nmos  w=0.60u  l=0.13u  ; select, line up 0.9 ns after input at ss (row_ss)
+xn_b       stack  b     vss   vss  sg13_lv_nmos  w=0.60u  l=0.13u  ; as xn_a
+xp_a       y_n    a     vddv  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ; minimum, line down 2.1 ns after input at ss (row_ss)
+xp_b       y_n    b     vddv  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ; as xp_a
+xn_invert  y      y_n   vss   vss  sg13_lv_nmos  w=0.15u  l=0.13u  ; minimum, slow deselect fall
+xp_invert  y      y_n   vddv  vdd  sg13_lv_pmos  w=1.00u  l=0.13u  ; 4 row selects and wire, about 12 fF
+.ends decoder_predecode
+
+* ---- Row select --------------------------------------------------------------
+.subckt decoder_select a b y_n vdd vddv vss
+xn_a       y_n    a     stack vss  sg13_lv_nmos  w=0.80u  l=0.13u  ; sel_n down 0.7 ns after its line at ss (row_ss)
+xn_b       stack  b     vss   vss  sg13_lv_nmos  w=0.80u  l=0.13u  ; as xn_a
+xp_a       y_n    a     vddv  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ; minimum, sel_n up 2.4 ns after its line at ss (row_ss)
+xp_b       y_n    b     vddv  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ; as xp_a
+.ends decoder_select
+
+* ---- Decoder -----------------------------------------------------------------
+.subckt decoder a0 a1 a2 a3
++ sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7
++ sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15
++ vdd vddv vss
+
+* input inverters
+xinput0     a0      a0_n    a0_buf          vdd vddv vss decoder_input
+xinput1     a1      a1_n    a1_buf          vdd vddv vss decoder_input
+xinput2     a2      a2_n    a2_buf          vdd vddv vss decoder_input
+xinput3     a3      a3_n    a3_buf          vdd vddv vss decoder_input
+
+* predecode a1 a0
+xlow0       a0_n    a1_n    predecode_low0  vdd vddv vss decoder_predecode
+xlow1       a0_buf  a1_n    predecode_low1  vdd vddv vss decoder_predecode
+xlow2       a0_n    a1_buf  predecode_low2  vdd vddv vss decoder_predecode
+xlow3       a0_buf  a1_buf  predecode_low3  vdd vddv vss decoder_predecode
+
+* predecode a3 a2
+xhigh0      a2_n    a3_n    predecode_high0 vdd vddv vss decoder_predecode
+xhigh1      a2_buf  a3_n    predecode_high1 vdd vddv vss decoder_predecode
+xhigh2      a2_n    a3_buf  predecode_high2 vdd vddv vss decoder_predecode
+xhigh3      a2_buf  a3_buf  predecode_high3 vdd vddv vss decoder_predecode
+
+* predecode wires, 25 um past the row selects
+xwire_low0  predecode_low0  vss  cparasitic c=5f
+xwire_low1  predecode_low1  vss  cparasitic c=5f
+xwire_low2  predecode_low2  vss  cparasitic c=5f
+xwire_low3  predecode_low3  vss  cparasitic c=5f
+xwire_high0 predecode_high0 vss  cparasitic c=5f
+xwire_high1 predecode_high1 vss  cparasitic c=5f
+xwire_high2 predecode_high2 vss  cparasitic c=5f
+xwire_high3 predecode_high3 vss  cparasitic c=5f
+
+* row selects
+xselect0    predecode_low0  predecode_high0  sel_n0   vdd vddv vss decoder_select
+xselect1    predecode_low1  predecode_high0  sel_n1   vdd vddv vss decoder_select
+xselect2    predecode_low2  predecode_high0  sel_n2   vdd vddv vss decoder_select
+xselect3    predecode_low3  predecode_high0  sel_n3   vdd vddv vss decoder_select
+xselect4    predecode_low0  predecode_high1  sel_n4   vdd vddv vss decoder_select
+xselect5    predecode_low1  predecode_high1  sel_n5   vdd vddv vss decoder_select
+xselect6    predecode_low2  predecode_high1  sel_n6   vdd vddv vss decoder_select
+xselect7    predecode_low3  predecode_high1  sel_n7   vdd vddv vss decoder_select
+xselect8    predecode_low0  predecode_high2  sel_n8   vdd vddv vss decoder_select
+xselect9    predecode_low1  predecode_high2  sel_n9   vdd vddv vss decoder_select
+xselect10   predecode_low2  predecode_high2  sel_n10  vdd vddv vss decoder_select
+xselect11   predecode_low3  predecode_high2  sel_n11  vdd vddv vss decoder_select
+xselect12   predecode_low0  predecode_high3  sel_n12  vdd vddv vss decoder_select
+xselect13   predecode_low1  predecode_high3  sel_n13  vdd vddv vss decoder_select
+xselect14   predecode_low2  predecode_high3  sel_n14  vdd vddv vss decoder_select
+xselect15   predecode_low3  predecode_high3  sel_n15  vdd vddv vss decoder_select
+
+.ends decoder
