@@ -8,7 +8,7 @@ CONFIG  := signoff/bidrom.toml
 SIM     := signoff sim $(CONFIG)
 CORNER  ?= tt
 
-.PHONY: all check test signoff read tables sources stimuli array clean
+.PHONY: all check test signoff read tables plots sources stimuli array clean
 
 all: sources
 
@@ -30,13 +30,19 @@ array:
 
 # Main job: the sixteen words read at typical
 read:
-	$(SIM) read --corner $(CORNER)
-	@echo "run folder: build/signoff/bidrom.sim.read/spec/read/$(CORNER)"
+	$(SIM) read --corner $(CORNER) --out build/read
+	@cat build/read/spec/read/$(CORNER)/post.log
+	@echo "figures from the schematic, run folder build/read/spec/read/$(CORNER)"
 
 # Sizing tables at typical, slow and fast
 tables: $(VENV)/done
 	$(SIM) tables --corner tt,ss,ff --out build/tables
 	$(VPY) -m bidrom.collect_tables build/tables/spec/tables doc/tables doc/plots
+
+# Datasheet plot of the slowest access at ss
+plots: $(VENV)/done
+	$(SIM) access --corner ss --out build/plots
+	$(VPY) -m bidrom.plots build/plots/spec/access/ss doc/plots
 
 # Tests and sign-off
 test: $(VENV)/done

@@ -62,3 +62,38 @@ A ``.meas`` result read with ``let`` inside ``.control`` after ``run`` was
 reported as "vector not available", and the echoed figure was empty. The
 decks take their measures with ``meas`` inside the control block, after
 ``run``, and print those.
+
+6. Sleep operating point at ss
+==============================
+
+The read bench starts from the operating point with en low. At ss, 0 C with
+reltol=1e-4, gmin and source stepping both failed and ngspice fell back to a
+transient operating point, which left vddv at 0.273 V where the converged
+point is 0.164 V (sign-off run of the read bench at ss, then the same deck by
+hand with the options varied). Default reltol converged but stopped the read
+and access transients at ss with "timestep too small". The sign-off options
+are now method=gear, reltol=1e-4 and vntol=1e-3, with which source stepping
+converges and the transients finish. Both post scripts read the run log and
+fail a run whose operating point fell back to a transient one, because that
+fallback is otherwise silent.
+
+7. Clamp figure under a broken clamp
+====================================
+
+With one output slice's pg input tied to vdd, the read post script stopped
+with an error, because the clamp delay of an output that never clamps had no
+answer. A crash is no catch for a planted fault, so the output is now given
+the whole sleep as its delay and counts as not clamped, which fails
+clamp_all_corners as it should. ``tests/test_measure.py`` holds that case.
+
+8. Charge sharing on a 1-to-1 read at fs
+========================================
+
+The row path's block runs with the real array found that at fs, 0.7 V, 0 C a
+step from word 15 to word 0 pulls bit line 1 down to 0.359 V by charge
+sharing into its stack nodes, 9 mV above half the supply (``row_array_fs``).
+The design review had judged that this case cannot cross vdd/2. It did not
+cross in that run, but the margin is small, and whether it reaches q depends
+on the output NAND2's trip point. The access bench runs only at ss, so the
+case is listed in ``signoff/pending`` until the access bench has been run by
+hand at sf and fs.
