@@ -99,7 +99,10 @@ Pattern read at 0.5 V           tt, 25 C            256         stretch
 The slowest access is word 0 to word 1 on q14, entered from the operating
 point with en high at word 0, where the stack nodes of column 14 hold the
 charge of an unlimited stay (``doc/plots/access_ss.png``). No output crossed
-half the supply on a steady bit in the 46 timed address edges.
+half the supply on a steady bit in the 46 timed address edges. The same
+bench run by hand at sf and fs (``signoff sim`` with ``--corner sf,fs``, post
+script run on its folders afterwards) gave 9.8 ns and 10.4 ns, also word 0 to
+word 1 on q14, with no glitch.
 
 4.2 Read bench at every corner
 ------------------------------
@@ -170,8 +173,8 @@ edge. It then lowers en at words 5, 9 and 12, whose OR is 0xFFFF, changes the
 address in every sleep and raises en again. The access bench enters every
 word from its complement address and from word 0 and times all 16 outputs
 after every edge to their last instant on the wrong side of half the supply.
-Both post scripts fail a run whose operating point fell back to a transient
-one. The measurement code is tested by ``tests/test_measure.py`` on the
+The post script fails a run whose operating point fell back to a transient
+one. The measurement code is tested by ``tests/test_measure.py`` and ``tests/test_readout.py`` on the
 synthetic waveforms in ``tests/cases``.
 
 7. Open items

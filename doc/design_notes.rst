@@ -73,7 +73,7 @@ point is 0.164 V (sign-off run of the read bench at ss, then the same deck by
 hand with the options varied). Default reltol converged but stopped the read
 and access transients at ss with "timestep too small". The sign-off options
 are now method=gear, reltol=1e-4 and vntol=1e-3, with which source stepping
-converges and the transients finish. Both post scripts read the run log and
+converges and the transients finish. The read and access post script reads the run log and
 fail a run whose operating point fell back to a transient one, because that
 fallback is otherwise silent.
 
@@ -94,6 +94,8 @@ step from word 15 to word 0 pulls bit line 1 down to 0.359 V by charge
 sharing into its stack nodes, 9 mV above half the supply (``row_array_fs``).
 The design review had judged that this case cannot cross vdd/2. It did not
 cross in that run, but the margin is small, and whether it reaches q depends
-on the output NAND2's trip point. The access bench runs only at ss, so the
-case is listed in ``signoff/pending`` until the access bench has been run by
-hand at sf and fs.
+on the output NAND2's trip point. The access bench was therefore run by hand
+at sf and fs (``signoff sim signoff/bidrom.toml access --corner sf,fs``, with
+``benches/post.py access`` run on each run folder afterwards). It counted no
+glitch on a steady output at either corner, and the worst access was 9.8 ns
+at sf and 10.4 ns at fs, both word 0 to word 1 on q14.

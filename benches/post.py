@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# post.py  Figures of the read and access benches
+# -----------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bidrom import measure, readout, rom, schedule  # noqa: E402
+
+SUPPLY = ["v(vdd_macro)"] + readout.address_names() + readout.output_names()
+
+
+def read(waves):
+    steps, stop = schedule.read_steps()
+    figures, read_words = readout.read_figures(waves, steps, stop, rom.load())
+    for address, word in read_words:
+        print(f"word {address:2d} read {word:04X}")
+    return figures
+
+
+def access(waves):
+    steps, stop = schedule.access_steps()
+    figures, (previous, address, bit) = readout.access_figures(waves, steps, stop, rom.load())
+    print(f"slowest access: word {previous} to word {address}, q{bit}")
+    return figures
+
+
+BENCHES = {
+    "read": (read, SUPPLY + ["i(vmacro)", "v(en)", "v(xdut.vddv)"]),
+    "access": (access, SUPPLY),
+}
+
+
+def main(bench):
+    analyse, required = BENCHES[bench]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    measure.check_operating_point(folder / "run.log")
+    figures = analyse(measure.load(folder / f"{bench}.txt", required))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: post.py {'|'.join(BENCHES)}")
+    try:
+        main(sys.argv[1])
+    except measure.MeasureError as error:
+        sys.exit(f"post {sys.argv[1]}: {error}")
