@@ -74,7 +74,7 @@ hand with the options varied). Default reltol converged but stopped the read
 and access transients at ss with "timestep too small". The sign-off options
 are now method=gear, reltol=1e-4 and vntol=1e-3, with which source stepping
 converges and the transients finish. The read and access post script reads the run log and
-fail a run whose operating point fell back to a transient one, because that
+fails a run whose operating point fell back to a transient one, because that
 fallback is otherwise silent.
 
 7. Clamp figure under a broken clamp
