@@ -23,59 +23,67 @@ xout     en vddv bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl1
 * The array is not drawn yet, so each long net carries a cparasitic for its
 * route at about 0.2 fF/um of Metal1 or Metal2. The drawn array replaces the
 * word-line and bit-line loads with extracted ones.
-xwire_a0    a0      vss cparasitic c=10f ; input route across the decoder, 50 um
-xwire_a1    a1      vss cparasitic c=10f ; input route across the decoder, 50 um
-xwire_a2    a2      vss cparasitic c=10f ; input route across the decoder, 50 um
-xwire_a3    a3      vss cparasitic c=10f ; input route across the decoder, 50 um
-xwire_sel0  sel_n0   vss cparasitic c=2f  ; decoder to driver, 10 um
-xwire_sel1  sel_n1   vss cparasitic c=2f  ; decoder to driver, 10 um
-xwire_sel2  sel_n2   vss cparasitic c=2f  ; decoder to driver, 10 um
-xwire_sel3  sel_n3   vss cparasitic c=2f  ; decoder to driver, 10 um
-xwire_sel4  sel_n4   vss cparasitic c=2f  ; decoder to driver, 10 um
-xwire_sel5  sel_n5   vss cparasitic c=2f  ; decoder to driver, 10 um
-xwire_sel6  sel_n6   vss cparasitic c=2f  ; decoder to driver, 10 um
-xwire_sel7  sel_n7   vss cparasitic c=2f  ; decoder to driver, 10 um
-xwire_sel8  sel_n8   vss cparasitic c=2f  ; decoder to driver, 10 um
-xwire_sel9  sel_n9   vss cparasitic c=2f  ; decoder to driver, 10 um
-xwire_sel10 sel_n10  vss cparasitic c=2f  ; decoder to driver, 10 um
-xwire_sel11 sel_n11  vss cparasitic c=2f  ; decoder to driver, 10 um
-xwire_sel12 sel_n12  vss cparasitic c=2f  ; decoder to driver, 10 um
-xwire_sel13 sel_n13  vss cparasitic c=2f  ; decoder to driver, 10 um
-xwire_sel14 sel_n14  vss cparasitic c=2f  ; decoder to driver, 10 um
-xwire_sel15 sel_n15  vss cparasitic c=2f  ; decoder to driver, 10 um
-xwire_wl0   wl0      vss cparasitic c=10f ; across 16 columns, 50 um
-xwire_wl1   wl1      vss cparasitic c=10f ; across 16 columns, 50 um
-xwire_wl2   wl2      vss cparasitic c=10f ; across 16 columns, 50 um
-xwire_wl3   wl3      vss cparasitic c=10f ; across 16 columns, 50 um
-xwire_wl4   wl4      vss cparasitic c=10f ; across 16 columns, 50 um
-xwire_wl5   wl5      vss cparasitic c=10f ; across 16 columns, 50 um
-xwire_wl6   wl6      vss cparasitic c=10f ; across 16 columns, 50 um
-xwire_wl7   wl7      vss cparasitic c=10f ; across 16 columns, 50 um
-xwire_wl8   wl8      vss cparasitic c=10f ; across 16 columns, 50 um
-xwire_wl9   wl9      vss cparasitic c=10f ; across 16 columns, 50 um
-xwire_wl10  wl10     vss cparasitic c=10f ; across 16 columns, 50 um
-xwire_wl11  wl11     vss cparasitic c=10f ; across 16 columns, 50 um
-xwire_wl12  wl12     vss cparasitic c=10f ; across 16 columns, 50 um
-xwire_wl13  wl13     vss cparasitic c=10f ; across 16 columns, 50 um
-xwire_wl14  wl14     vss cparasitic c=10f ; across 16 columns, 50 um
-xwire_wl15  wl15     vss cparasitic c=10f ; across 16 columns, 50 um
-xwire_bl0   bl0      vss cparasitic c=12f ; down 16 rows and on to the buffer, 60 um
-xwire_bl1   bl1      vss cparasitic c=12f ; down 16 rows and on to the buffer, 60 um
-xwire_bl2   bl2      vss cparasitic c=12f ; down 16 rows and on to the buffer, 60 um
-xwire_bl3   bl3      vss cparasitic c=12f ; down 16 rows and on to the buffer, 60 um
-xwire_bl4   bl4      vss cparasitic c=12f ; down 16 rows and on to the buffer, 60 um
-xwire_bl5   bl5      vss cparasitic c=12f ; down 16 rows and on to the buffer, 60 um
-xwire_bl6   bl6      vss cparasitic c=12f ; down 16 rows and on to the buffer, 60 um
-xwire_bl7   bl7      vss cparasitic c=12f ; down 16 rows and on to the buffer, 60 um
-xwire_bl8   bl8      vss cparasitic c=12f ; down 16 rows and on to the buffer, 60 um
-xwire_bl9   bl9      vss cparasitic c=12f ; down 16 rows and on to the buffer, 60 um
-xwire_bl10  bl10     vss cparasitic c=12f ; down 16 rows and on to the buffer, 60 um
-xwire_bl11  bl11     vss cparasitic c=12f ; down 16 rows and on to the buffer, 60 um
-xwire_bl12  bl12     vss cparasitic c=12f ; down 16 rows and on to the buffer, 60 um
-xwire_bl13  bl13     vss cparasitic c=12f ; down 16 rows and on to the buffer, 60 um
-xwire_bl14  bl14     vss cparasitic c=12f ; down 16 rows and on to the buffer, 60 um
-xwire_bl15  bl15     vss cparasitic c=12f ; down 16 rows and on to the buffer, 60 um
-xwire_pg     pg      vss cparasitic c=15f ; along 16 output slices, 75 um
-xwire_vddv   vddv    vss cparasitic c=40f ; virtual supply mesh over the core, 200 um
+
+* Address inputs, 50 um across the decoder
+xwire_a0     a0       vss cparasitic c=10f
+xwire_a1     a1       vss cparasitic c=10f
+xwire_a2     a2       vss cparasitic c=10f
+xwire_a3     a3       vss cparasitic c=10f
+
+* Decoder to drivers, 10 um
+xwire_sel0   sel_n0   vss cparasitic c=2f
+xwire_sel1   sel_n1   vss cparasitic c=2f
+xwire_sel2   sel_n2   vss cparasitic c=2f
+xwire_sel3   sel_n3   vss cparasitic c=2f
+xwire_sel4   sel_n4   vss cparasitic c=2f
+xwire_sel5   sel_n5   vss cparasitic c=2f
+xwire_sel6   sel_n6   vss cparasitic c=2f
+xwire_sel7   sel_n7   vss cparasitic c=2f
+xwire_sel8   sel_n8   vss cparasitic c=2f
+xwire_sel9   sel_n9   vss cparasitic c=2f
+xwire_sel10  sel_n10  vss cparasitic c=2f
+xwire_sel11  sel_n11  vss cparasitic c=2f
+xwire_sel12  sel_n12  vss cparasitic c=2f
+xwire_sel13  sel_n13  vss cparasitic c=2f
+xwire_sel14  sel_n14  vss cparasitic c=2f
+xwire_sel15  sel_n15  vss cparasitic c=2f
+
+* Word lines, 50 um across 16 columns
+xwire_wl0    wl0      vss cparasitic c=10f
+xwire_wl1    wl1      vss cparasitic c=10f
+xwire_wl2    wl2      vss cparasitic c=10f
+xwire_wl3    wl3      vss cparasitic c=10f
+xwire_wl4    wl4      vss cparasitic c=10f
+xwire_wl5    wl5      vss cparasitic c=10f
+xwire_wl6    wl6      vss cparasitic c=10f
+xwire_wl7    wl7      vss cparasitic c=10f
+xwire_wl8    wl8      vss cparasitic c=10f
+xwire_wl9    wl9      vss cparasitic c=10f
+xwire_wl10   wl10     vss cparasitic c=10f
+xwire_wl11   wl11     vss cparasitic c=10f
+xwire_wl12   wl12     vss cparasitic c=10f
+xwire_wl13   wl13     vss cparasitic c=10f
+xwire_wl14   wl14     vss cparasitic c=10f
+xwire_wl15   wl15     vss cparasitic c=10f
+
+* Bit lines, 60 um down 16 rows and on to the buffer
+xwire_bl0    bl0      vss cparasitic c=12f
+xwire_bl1    bl1      vss cparasitic c=12f
+xwire_bl2    bl2      vss cparasitic c=12f
+xwire_bl3    bl3      vss cparasitic c=12f
+xwire_bl4    bl4      vss cparasitic c=12f
+xwire_bl5    bl5      vss cparasitic c=12f
+xwire_bl6    bl6      vss cparasitic c=12f
+xwire_bl7    bl7      vss cparasitic c=12f
+xwire_bl8    bl8      vss cparasitic c=12f
+xwire_bl9    bl9      vss cparasitic c=12f
+xwire_bl10   bl10     vss cparasitic c=12f
+xwire_bl11   bl11     vss cparasitic c=12f
+xwire_bl12   bl12     vss cparasitic c=12f
+xwire_bl13   bl13     vss cparasitic c=12f
+xwire_bl14   bl14     vss cparasitic c=12f
+xwire_bl15   bl15     vss cparasitic c=12f
+xwire_pg     pg       vss cparasitic c=15f     ; along 16 output slices, 75 um
+xwire_vddv   vddv     vss cparasitic c=40f     ; virtual supply mesh over the core, 200 um
 
 .ends bidrom
