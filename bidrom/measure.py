@@ -117,6 +117,14 @@ def last_wrong_side(time, value, level, expect_high, start, stop):
     return start
 
 
+def last_wrong_side_or_stop(time, value, level, expect_high, start, stop):
+    """As last_wrong_side, but a value still wrong at stop is given stop, so a
+    figure taken from it reads as at least the whole window."""
+    if (value_at(time, value, stop) > level) != expect_high:
+        return stop
+    return last_wrong_side(time, value, level, expect_high, start, stop)
+
+
 def stays_below(time, value, level, start, stop):
     points = [v for t, v in zip(time, value) if start < t < stop]
     points += [value_at(time, value, start), value_at(time, value, stop)]

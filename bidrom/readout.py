@@ -47,14 +47,8 @@ def settle_times(waves, words, address, start, stop, half):
     so the figure reads as at least the whole window and fails its limit.
     """
     time = waves["time"]
-    settled = []
-    for bit, name in enumerate(output_names()):
-        want = expected(words, address, bit)
-        if (measure.value_at(time, waves[name], stop) > half) != want:
-            settled.append(stop)
-        else:
-            settled.append(measure.last_wrong_side(time, waves[name], half, want, start, stop))
-    return settled
+    return [measure.last_wrong_side_or_stop(time, waves[name], half, expected(words, address, bit), start, stop)
+            for bit, name in enumerate(output_names())]
 
 
 def power_good(time, vddv, half, rise, stop):
@@ -96,10 +90,7 @@ def clamp_check(time, en, vddv, outputs, vdd, stop):
                    for start, rise in phases)
         for fall in high_falls:
             later = [rise for rise in rises if rise > fall][0]
-            if measure.value_at(time, q, later) >= clamp_level:
-                below = later
-            else:
-                below = measure.last_wrong_side(time, q, clamp_level, False, fall, later)
+            below = measure.last_wrong_side_or_stop(time, q, clamp_level, False, fall, later)
             delays.append((below - fall, fall))
         clamped += int(held)
     return clamped, measure.worst(delays)[0]
