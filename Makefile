@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
 # Makefile  Bidrom build, simulation and sign-off targets
 # -----------------------------------------------------------------------------
+SHELL   := bash
 PYTHON  ?= python3
 VENV    := .venv
 VPY     := $(VENV)/bin/python
@@ -8,7 +9,7 @@ CONFIG  := signoff/bidrom.toml
 SIM     := signoff sim $(CONFIG)
 CORNER  ?= tt
 
-.PHONY: all check test signoff read tables plots sources stimuli array clean
+.PHONY: all check test signoff read tables plots sources stimuli array layout layout-plot extract crossings clean
 
 all: sources
 
@@ -24,9 +25,27 @@ sources: stimuli array
 
 stimuli:
 	$(PYTHON) -m bidrom.schedule
+	$(PYTHON) -m bidrom.column
 
 array:
 	$(PYTHON) -m bidrom.arraygen
+
+# Drawn array
+layout: $(VENV)/done
+	$(VPY) layout/draw_array.py build/layout/array.gds
+
+layout-plot: layout
+	$(VPY) layout/draw_array.py build/layout/array.gds --png doc/plots/array_layout.png
+
+# Magic leaves most shared diffusions at as=0, where the kit's devices take
+# isolated-device junctions, so the array is simulated from a copy of Magic's
+# netlist with the drawn shares. The first comparison is Magic's own netlist
+# and is expected to differ; the second must agree.
+extract: layout
+	signoff extract signoff/array.toml array -D drawn_netlist=
+	@$(VPY) layout/junctions.py --write build/extracted/array_drawn.spice; \
+	    status=$$?; [ $$status -le 1 ] || exit $$status
+	$(VPY) layout/junctions.py --extracted build/extracted/array_drawn.spice
 
 # Main job: the sixteen words read at typical
 read:
@@ -44,12 +63,24 @@ plots: $(VENV)/done
 	$(SIM) access --corner ss --out build/plots
 	$(VPY) -m bidrom.plots build/plots/spec/access/ss doc/plots
 
+# Block benches at the corner crossings, outside CI
+crossings: extract
+	$(PYTHON) -m bidrom.crossings run
+	$(PYTHON) -m bidrom.crossings table
+
 # Tests and sign-off
 test: $(VENV)/done
-	$(VPY) -m pytest -q tests
+	@start=$$SECONDS; $(VPY) -m pytest -q tests; status=$$?; \
+	    echo "stage pytest: $$((SECONDS - start)) s"; exit $$status
 
-signoff:
-	signoff run $(CONFIG)
+# Both configurations run even when the first fails, and each prints its
+# time, so a slow stage shows in the CI log.
+signoff: extract
+	@status=0; for config in signoff/array.toml $(CONFIG); do \
+	    start=$$SECONDS; \
+	    signoff run $$config || status=1; \
+	    echo "stage $$config: $$((SECONDS - start)) s"; \
+	done; exit $$status
 
 check: test signoff
 

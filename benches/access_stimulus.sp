@@ -1,8 +1,9 @@
 * -----------------------------------------------------------------------------
 * access_stimulus.sp  Generated access bench address and enable sources
 * -----------------------------------------------------------------------------
-* Written by `python3 -m bidrom.schedule` from bidrom/schedule.py. Do not edit.
-.param stop_time=4.6100e-05
+* Written by `python3 -m bidrom.schedule` from bidrom/schedule.py and
+* rom/code.hex. Do not edit.
+.param stop_time=4.6100e-05 power_up=5.0000e-08
 
 vsource_en source_en 0 pwl(
 + 0 {vdd}

@@ -14,8 +14,9 @@ SUPPLY = ["v(vdd_macro)"] + readout.address_names() + readout.output_names()
 
 
 def read(waves):
-    steps, stop = schedule.read_steps()
-    figures, read_words = readout.read_figures(waves, steps, stop, rom.load())
+    words = rom.load()
+    steps, stop = schedule.read_steps(words)
+    figures, read_words = readout.read_figures(waves, steps, stop, words)
     for address, word in read_words:
         print(f"word {address:2d} read {word:04X}")
     return figures

@@ -7,8 +7,11 @@
 .include read_stimulus.sp
 
 * Supplies
-vsupply vdd        0   {vdd}
-vbench  vdd_bench  0   {vdd}
+* Both supplies rise from 0 V with en low. The whole macro's sleep operating
+* point does not converge at every corner, and a failed one would silently
+* become a transient one, while the all-zero start always converges.
+vsupply vdd        0   pwl(0 0 {power_up} {vdd})
+vbench  vdd_bench  0   pwl(0 0 {power_up} {vdd})
 vmacro  vdd        vdd_macro 0
 
 * Pin drivers on the bench supply

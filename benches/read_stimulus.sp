@@ -1,25 +1,26 @@
 * -----------------------------------------------------------------------------
 * read_stimulus.sp  Generated read bench address and enable sources
 * -----------------------------------------------------------------------------
-* Written by `python3 -m bidrom.schedule` from bidrom/schedule.py. Do not edit.
-.param stop_time=2.3600e-05
+* Written by `python3 -m bidrom.schedule` from bidrom/schedule.py and
+* rom/code.hex. Do not edit.
+.param stop_time=2.2600e-05 power_up=5.0000e-08
 
 vsource_en source_en 0 pwl(
 + 0 0
 + 2.0000e-07 0
 + 2.0100e-07 {vdd}
-+ 1.8200e-05 {vdd}
-+ 1.8201e-05 0
-+ 1.9000e-05 0
-+ 1.9001e-05 {vdd}
-+ 2.0000e-05 {vdd}
-+ 2.0001e-05 0
-+ 2.0800e-05 0
-+ 2.0801e-05 {vdd}
-+ 2.1800e-05 {vdd}
-+ 2.1801e-05 0
-+ 2.2600e-05 0
-+ 2.2601e-05 {vdd}
++ 1.7200e-05 {vdd}
++ 1.7201e-05 0
++ 1.8000e-05 0
++ 1.8001e-05 {vdd}
++ 1.9000e-05 {vdd}
++ 1.9001e-05 0
++ 1.9800e-05 0
++ 1.9801e-05 {vdd}
++ 2.0800e-05 {vdd}
++ 2.0801e-05 0
++ 2.1600e-05 0
++ 2.1601e-05 {vdd}
 + )
 vsource_a0 source_a0 0 pwl(
 + 0 0
@@ -55,12 +56,10 @@ vsource_a0 source_a0 0 pwl(
 + 1.5201e-05 {vdd}
 + 1.6200e-05 {vdd}
 + 1.6201e-05 0
-+ 1.7200e-05 0
-+ 1.7201e-05 {vdd}
-+ 2.0300e-05 {vdd}
-+ 2.0301e-05 0
-+ 2.2100e-05 0
-+ 2.2101e-05 {vdd}
++ 1.7500e-05 0
++ 1.7501e-05 {vdd}
++ 2.1100e-05 {vdd}
++ 2.1101e-05 0
 + )
 vsource_a1 source_a1 0 pwl(
 + 0 0
@@ -80,8 +79,10 @@ vsource_a1 source_a1 0 pwl(
 + 1.4201e-05 {vdd}
 + 1.6200e-05 {vdd}
 + 1.6201e-05 0
-+ 2.2100e-05 0
-+ 2.2101e-05 {vdd}
++ 1.9300e-05 0
++ 1.9301e-05 {vdd}
++ 2.1100e-05 {vdd}
++ 2.1101e-05 0
 + )
 vsource_a2 source_a2 0 pwl(
 + 0 0
@@ -93,14 +94,10 @@ vsource_a2 source_a2 0 pwl(
 + 1.2201e-05 {vdd}
 + 1.6200e-05 {vdd}
 + 1.6201e-05 0
-+ 1.7200e-05 0
-+ 1.7201e-05 {vdd}
-+ 1.8500e-05 {vdd}
-+ 1.8501e-05 0
-+ 2.0300e-05 0
-+ 2.0301e-05 {vdd}
-+ 2.2100e-05 {vdd}
-+ 2.2101e-05 0
++ 1.9300e-05 0
++ 1.9301e-05 {vdd}
++ 2.1100e-05 {vdd}
++ 2.1101e-05 0
 + )
 vsource_a3 source_a3 0 pwl(
 + 0 0
@@ -108,8 +105,8 @@ vsource_a3 source_a3 0 pwl(
 + 8.2010e-06 {vdd}
 + 1.6200e-05 {vdd}
 + 1.6201e-05 0
-+ 1.8500e-05 0
-+ 1.8501e-05 {vdd}
-+ 2.2100e-05 {vdd}
-+ 2.2101e-05 0
++ 1.7500e-05 0
++ 1.7501e-05 {vdd}
++ 2.1100e-05 {vdd}
++ 2.1101e-05 0
 + )

@@ -14,6 +14,7 @@ from .measure import MeasureError
 BITS = 16
 CLAMP_GRACE = 20e-9
 CLAMP_SHARE = 0.1
+SUPPLY_UP = 0.95
 EDGE_SEARCH = 100e-9
 
 
@@ -58,22 +59,32 @@ def power_good(time, vddv, half, rise, stop):
     return measure.first_crossing(time, vddv, half, rise, stop, "rise")
 
 
-def clamp_check(time, en, vddv, outputs, vdd, stop):
+def supply_up(time, supply, vdd):
+    """First instant at which the macro's supply is within SUPPLY_UP of its
+    level. Below that the outputs of a powering-up chip are not defined."""
+    level = SUPPLY_UP * vdd
+    if measure.value_at(time, supply, time[0]) >= level:
+        return time[0]
+    return measure.first_crossing(time, supply, level, time[0], time[-1], "rise")
+
+
+def clamp_check(time, en, vddv, outputs, vdd, stop, constant=(), powered=0.0):
     """Outputs held low while the header is off, and the slowest clamp.
 
     An output counts when it was high at some en fall and, in every en-low
     phase, stays below a tenth of the supply from CLAMP_GRACE after en falls
-    (from the start for the first phase) until en rises and vddv is back at
+    (from the supply being up, at powered, for the first phase) until en rises and vddv is back at
     half the supply. An output high at no en fall is not tested, which is an
-    error. An output that never clamps in a sleep is given the whole sleep as
-    its delay.
+    error, unless its bit is in constant: the code holds it at 0 in every
+    word, so it counts when it stays low and gives no clamp delay. An output
+    that never clamps in a sleep is given the whole sleep as its delay.
     """
     half = vdd / 2
     rises = measure.crossings(time, en, half, direction="rise")
     falls = measure.crossings(time, en, half, direction="fall")
     if not rises:
         raise MeasureError("en never rises")
-    phases = [(0.0, rises[0])]
+    phases = [(powered, rises[0])]
     for fall in falls:
         later = [rise for rise in rises if rise > fall]
         if not later:
@@ -84,7 +95,7 @@ def clamp_check(time, en, vddv, outputs, vdd, stop):
     delays = []
     for bit, q in enumerate(outputs):
         high_falls = [fall for fall in falls if measure.value_at(time, q, fall) > half]
-        if not high_falls:
+        if not high_falls and bit not in constant:
             raise MeasureError(f"q{bit} is high at no en fall, so its clamp is not tested")
         held = all(measure.stays_below(time, q, clamp_level, start, power_good(time, vddv, half, rise, stop))
                    for start, rise in phases)
@@ -94,6 +105,10 @@ def clamp_check(time, en, vddv, outputs, vdd, stop):
             delays.append((below - fall, fall))
         clamped += int(held)
     return clamped, measure.worst(delays)[0]
+
+
+def constant_zero_bits(words):
+    return {bit for bit in range(BITS) if not any(expected(words, address, bit) for address in range(len(words)))}
 
 
 # Read bench
@@ -144,9 +159,13 @@ def read_figures(waves, steps, stop, words, sample_before=50e-9):
         valid.append((max(settled) - rise, rise))
     figures["enable_valid_ns"] = measure.worst(valid)[0] * 1e9
 
-    clamped, delay = clamp_check(time, en, vddv, [waves[name] for name in output_names()], vdd, stop)
+    constant = constant_zero_bits(words)
+    powered = supply_up(time, waves["v(vdd_macro)"], vdd)
+    clamped, delay = clamp_check(time, en, vddv, [waves[name] for name in output_names()], vdd, stop, constant,
+                                 powered)
     figures["outputs_clamped"] = clamped
     figures["clamp_delay_ns"] = delay * 1e9
+    figures["constant_outputs"] = len(constant)
     return figures, read_words
 
 

@@ -10,36 +10,55 @@ scripts take their windows from the same lists, so the two cannot drift apart.
 import sys
 from pathlib import Path
 
+from bidrom import rom
+
 US = 1e-6
 EDGE = 1e-9
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 RULE = "* " + "-" * 77
 
 # Read bench
-# en rises from the sleep state of the operating point, the sixteen words are
-# read in order at 1 MHz, and en then falls at three words whose OR is 0xFFFF
-# with the address changed in every sleep.
+# vdd rises from 0 V with en low, because the sleep operating point of the
+# whole macro does not converge at every corner. en then rises, the sixteen
+# words are read in order at 1 MHz, and en falls at words whose OR holds every
+# output that the code ever sets, with the address changed in every sleep.
+POWER_UP = 50e-9
 READ_WAKE = 0.2 * US
 READ_FIRST_EDGE = 1.2 * US
 READ_PERIOD = 1.0 * US
-CLAMP_WORDS = (5, 9, 12)
-LAST_WAKE_WORD = 3
 SLEEP_ADDRESS_DELAY = 0.3 * US
 SLEEP = 0.8 * US
 SAMPLE_BEFORE_EDGE = 50e-9
 
 
-def read_steps():
+def clamp_words(words):
+    """Fewest words, taken greedily, whose OR covers every bit that is 1 in
+    some word. An output that is 0 in every word cannot be high at an en
+    fall, so its clamp is judged only on staying low."""
+    wanted = 0
+    for word in words:
+        wanted |= word
+    chosen, covered = [], 0
+    while covered != wanted:
+        best = max(range(len(words)), key=lambda index: (bin(words[index] & ~covered).count("1"), -index))
+        chosen.append(best)
+        covered |= words[best]
+    return tuple(chosen) or (0,)
+
+
+def read_steps(words):
+    sleeps = clamp_words(words)
+    last_wake = 15 - sleeps[-1]
     steps = [(0.0, 0, 0), (READ_WAKE, 0, 1)]
     for word in range(1, 16):
         steps.append((READ_FIRST_EDGE + (word - 1) * READ_PERIOD, word, 1))
     time = READ_FIRST_EDGE + 15 * READ_PERIOD
     steps.append((time, 0, 1))
     time += READ_PERIOD
-    steps.append((time, CLAMP_WORDS[0], 1))
-    time += READ_PERIOD
-    next_words = CLAMP_WORDS[1:] + (LAST_WAKE_WORD,)
-    for word in next_words:
+    if sleeps[0] != 0:
+        steps.append((time, sleeps[0], 1))
+        time += READ_PERIOD
+    for word in sleeps[1:] + (last_wake,):
         steps.append((time, steps[-1][1], 0))
         steps.append((time + SLEEP_ADDRESS_DELAY, word, 0))
         steps.append((time + SLEEP, word, 1))
@@ -96,8 +115,9 @@ def pwl(steps, value_of):
 
 def stimulus(name, steps, stop):
     lines = [RULE, f"* {name}_stimulus.sp  Generated {name} bench address and enable sources", RULE,
-             f"* Written by `python3 -m bidrom.schedule` from bidrom/schedule.py. Do not edit.",
-             f".param stop_time={stop:.4e}", ""]
+             "* Written by `python3 -m bidrom.schedule` from bidrom/schedule.py and",
+             "* rom/code.hex. Do not edit.",
+             f".param stop_time={stop:.4e} power_up={POWER_UP:.4e}", ""]
     sources = [("en", lambda step: "{vdd}" if step[2] else "0")]
     for bit in range(4):
         sources.append((f"a{bit}", lambda step, bit=bit: "{vdd}" if (step[1] >> bit) & 1 else "0"))
@@ -109,8 +129,8 @@ def stimulus(name, steps, stop):
     return "\n".join(lines) + "\n"
 
 
-def write_stimuli(folder=BENCHES):
-    read, read_stop = read_steps()
+def write_stimuli(folder=BENCHES, words=None):
+    read, read_stop = read_steps(rom.load() if words is None else words)
     access, access_stop = access_steps()
     (Path(folder) / "read_stimulus.sp").write_text(stimulus("read", read, read_stop))
     (Path(folder) / "access_stimulus.sp").write_text(stimulus("access", access, access_stop))

@@ -72,8 +72,9 @@ of vdd over the five corners), and the outputs follow the addressed word.
 4. Characteristics
 ==================
 
-The figures below are from the schematic, with estimated wire loads, in the
-sign-off run ``signoff run signoff/bidrom.toml``. Each bench drives en and
+The figures below come from the sign-off run ``signoff run
+signoff/bidrom.toml``, with the drawn array simulated from its extracted
+netlist and the other blocks as schematics with estimated route loads. Each bench drives en and
 a[3:0] from sg13g2_buf_1 cells and loads every q with an sg13g2_inv_1 and
 10 fF of cparasitic wire. The limits are the specification's.
 
@@ -87,22 +88,19 @@ Row                             Corner              Figure      Limit
 ==============================  ==================  ==========  ============
 Bits read correctly             tt, ss, ff, sf, fs  256         256
 Outputs clamped in sleep        tt, ss, ff, sf, fs  16          16
-Access time, worst              ss, 0.7 V, 0 C      20.7 ns     60 ns max
-Enable to outputs valid         ss, 0.7 V, 0 C      46.3 ns     500 ns max
-Read energy per access          tt, 0.8 V, 25 C     0.240 pJ    2 pJ max
-Standby current, en low         ff, 0.9 V, 85 C     23.3 nA     100 nA max
-Column margin, worst of 40      ff, 0.7 V, 85 C     419         30 min
+Access time, worst              ss, 0.7 V, 0 C      19.8 ns     60 ns max
+Enable to outputs valid         ss, 0.7 V, 0 C      40.0 ns     500 ns max
+Read energy per access          tt, 0.8 V, 25 C     0.186 pJ    2 pJ max
+Standby current, en low         ff, 0.9 V, 85 C     24.0 nA     100 nA max
+Column margin, worst of 40      ff, 0.7 V, 85 C     131         30 min
 Column margin, worst of 40      ss, 0.7 V, 85 C     39 500      30 min
 Pattern read at 0.5 V           tt, 25 C            256         stretch
 ==============================  ==================  ==========  ============
 
-The slowest access is word 0 to word 1 on q14, entered from the operating
-point with en high at word 0, where the stack nodes of column 14 hold the
-charge of an unlimited stay (``doc/plots/access_ss.png``). No output crossed
-half the supply on a steady bit in the 46 timed address edges. The same
-bench run by hand at sf and fs (``signoff sim`` with ``--corner sf,fs``, post
-script run on its folders afterwards) gave 9.8 ns and 10.4 ns, also word 0 to
-word 1 on q14, with no glitch.
+The ss column margin line and the per-corner table below still hold the
+figures of the schematic run before the array was drawn. The access bench at
+ss, run on the extracted array, counted no glitch on a steady output in its
+46 timed address edges.
 
 4.2 Read bench at every corner
 ------------------------------
@@ -177,12 +175,21 @@ The post script fails a run whose operating point fell back to a transient
 one. The measurement code is tested by ``tests/test_measure.py`` and ``tests/test_readout.py`` on the
 synthetic waveforms in ``tests/cases``.
 
-7. Open items
+7. Layout
+=========
+
+The array is drawn by ``layout/draw_array.py`` from the ROM code, 36.46 um by
+13.34 um with a cell pitch of 2.165 um by 0.630 um. Each column has one
+unbroken n-active stack strip and one unbroken p-active pull-up strip under
+the 16 word-line poly lines, and the code lives on Metal1 only. It passes
+the kit's KLayout DRC and signoff's layout versus schematic
+(``signoff run signoff/array.toml``). The picture is
+``doc/plots/array_layout.png``.
+
+8. Open items
 =============
 
 The model of read errors and access time, the SystemVerilog view and its
-standard-cell flow, and the drawn array are not built yet. Until the array is
-drawn and extracted, the rows that the specification holds on the extracted
-array (the read at every corner, the access time, the read energy and the
-enable-to-valid time) are met on the schematic only. The list of open items
-is ``signoff/pending``.
+standard-cell flow are not built yet. The per-corner read table of section
+4.2 was not redone on the extracted array in this document; the sign-off run
+judges those rows on it. The list of open items is ``signoff/pending``.

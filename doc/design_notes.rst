@@ -6,45 +6,41 @@
 Bidrom design notes
 =====================
 
-Each note records a failure met while the first cut was built, what caused
-it and how it was fixed. Numbers name the run that gave them.
+Each note records a failure met while the macro was built, what caused it
+and how it was fixed. Numbers name the bench and corner that gave them.
 
 1. Header length
 ================
 
 The plan sized the header at minimum length, because the kit's threshold
 falls as the length grows and a longer device was expected to leak more.
-For the wide header PMOS the opposite was measured. At ff, 0.9 V, 85 C a
-10 um device leaks 2.31 nA/um at 0.13 um and 0.37 nA/um at 0.3 um, while at
-ss, 0.7 V, 0 C and 50 mV of drop it carries 4.92 and 3.30 uA/um (the power
-path's block runs ``lsw10_ff`` and ``lsw10_ss``). A minimum-length header
-meeting the 50 mV droop needs about 20 um and leaks about 47 nA, against a
-20 nA share. The header is four 10 um by 0.3 um devices, with 37 mV of droop
-at a 100 uA step at ss and 15 nA off at ff with vddv at 0 V. The rule holds
-for narrow NMOS (0.44 nA at 0.13 um and 5.0 nA at 0.5 um for 0.15 um width),
-which is why the output slices keep minimum-length NMOS.
+For the wide header PMOS the opposite was measured. With the header bench
+(``benches/header.sp``) and a 20 um switch at 0.13 um, the droop at a 100 uA
+step at ss was 48.8 mV and the off current at ff 46.4 nA, against a 20 nA
+share. The header is four 10 um by 0.3 um devices, which give 35.1 mV of
+droop at ss and 15.2 nA off at ff with vddv at 0 V on the same bench.
 
 2. Stack-node voltages
 ======================
 
-The plan took the stack nodes at 0.3 V after a 1 us read of word 0 and at
-0.45 V after 1 ms. With 0.7 um by 0.25 um stack devices the array block runs
-gave 0.37 to 0.44 V after 1 us and 0.52 to 0.60 V at the settled operating
-point, about 52 mV per decade of dwell time (``read_short_ss``,
-``read_long_ss``, ``read_settled_ss``). The access bench therefore starts
-from the operating point with en high at word 0, and the array was sized on
-that case, which gave an 8.6 ns bit-line fall at ss, 0.7 V, 0 C.
+The plan took the stack nodes at 0.3 V after a 1 us read of word 0. After a
+long stay at word 0 they charge further, and the bit-line fall from word 0 to
+word 1 on column 14 is then slowest. The access bench therefore starts from
+the operating point with en high at word 0, and the column bench measures
+the same fall from the settled operating point (10.5 ns at ss, 0.7 V, 0 C on
+the extracted array, ``signoff sim signoff/bidrom.toml column --corner ss``).
 
 3. Bit-line charge estimate
 ===========================
 
 The plan's estimate of the bit-line stage, (C_bl vdd/2 + sum of C_node
-V_node) / I_stack, gives about 12.5 ns for the chosen cell, where the
-transistors give 8.6 ns (``read_settled_ss``). The estimate takes the full
-stack current from the start of the fall, but the node charge is removed
-while the word line is still falling and the upper nodes discharge through
-fewer series devices. The model must be checked against the transistors on
-this stage before it is trusted.
+V_node) / I_stack, gave about 12.5 ns for the 0.7 um stack on the schematic,
+where the transistors gave 8.6 ns. The estimate takes the full stack current
+from the start of the fall, but the node charge is removed while the word
+line is still falling and the upper nodes discharge through fewer series
+devices. The model must be checked against the transistors on this stage
+before it is trusted, and the column bench's fall_ns is the figure to check
+it against.
 
 4. Kit capacitor card
 =====================
@@ -89,13 +85,121 @@ clamp_all_corners as it should. ``tests/test_measure.py`` holds that case.
 8. Charge sharing on a 1-to-1 read at fs
 ========================================
 
-The row path's block runs with the real array found that at fs, 0.7 V, 0 C a
-step from word 15 to word 0 pulls bit line 1 down to 0.359 V by charge
-sharing into its stack nodes, 9 mV above half the supply (``row_array_fs``).
-The design review had judged that this case cannot cross vdd/2. It did not
-cross in that run, but the margin is small, and whether it reaches q depends
-on the output NAND2's trip point. The access bench was therefore run by hand
-at sf and fs (``signoff sim signoff/bidrom.toml access --corner sf,fs``, with
-``benches/post.py access`` run on each run folder afterwards). It counted no
-glitch on a steady output at either corner, and the worst access was 9.8 ns
-at sf and 10.4 ns at fs, both word 0 to word 1 on q14.
+On the schematic with 12 fF of estimated wire per bit line, a step from word
+15 to word 0 at fs, 0.7 V, 0 C pulled bit line 1 down to 0.359 V by charge
+sharing into its stack nodes, 9 mV above half the supply. The design review
+had judged that this case cannot cross vdd/2. The drawn column carries far
+less wire than that estimate, so the case got its own bench and row (note 15,
+``bitline_droop``), and the pull-up was widened to hold it.
+
+9. Sleep operating point at ss, 85 C
+====================================
+
+The read bench started from the operating point with en low. At ss, 0.7 V,
+85 C (and at 0.6 V) that point did not converge even with vntol=1e-3, ngspice
+fell back to a transient operating point, and the post script refused the
+run, so the read could not be judged at a point inside the specification's
+ranges. The read bench now raises vdd and the bench supply from 0 V in 50 ns
+with en low, which is also what a chip sees at power-up. The all-zero
+starting point always converges, and the post script still refuses a
+fallback. ``signoff sim signoff/bidrom.toml read --corner ss --at vdd=0.7
+--at temp=85`` then read all 256 bits with every output clamped, on the
+schematic, and the case is kept as the project row ``read_ss_hot``.
+
+10. Mirrored column at the array edge
+=====================================
+
+The first extraction of the drawn array shorted bit line 15 to vss. The
+right edge of the array was taken from column 15's stack position, but column
+15 is mirrored in its pair, so that position is the left edge of its stack.
+The word lines then ended in the middle of column 15's strip and the matching
+dummy active overlapped it. The script now takes the larger of the two
+mirrored edges, and layout versus schematic matches.
+
+11. Extracted junction areas
+============================
+
+Magic writes the area of a diffusion shared by several devices on one of
+them and 0 on the others, and the kit's sg13_lv subcircuits give any device
+with as=0 the junctions of an isolated device for both its source and its
+drain. Compared node by node with the drawing (``layout/junctions.py``), 70
+of the 156 diffusion nodes of the extracted array simulated more than 5% off,
+vddv at 80.4 um2 against 47.1 um2 drawn, a strapped stack node at up to 94%
+over, and the whole array at 269 um2 against 151 um2 (``make extract``, with
+the 0.6u pull-up). Single-diffusion nodes
+such as column 14's stack nodes were exact. The array is therefore simulated
+from a copy of Magic's netlist in which every source and drain carries an
+equal share of its node's drawn area and perimeter (``make extract``), which
+agrees with the drawing on every node, keeps all of Magic's capacitors and
+passes layout versus schematic.
+
+12. Power-good trip at sf
+=========================
+
+With the 4 um vddv PMOS in the power-good NAND2, the worst of 40 mismatch
+samples at sf tripped at 0.742 of vdd, 0.008 under the ceiling of 0.75, while
+fs sat 0.047 above its floor of 0.5 (``signoff sim signoff/bidrom.toml
+out_buffer --corner sf,fs --samples 40``). The fast PMOS at sf pulls the trip
+up. The PMOS is now 2.5 um, which moved sf down by 0.017 and fs by 0.006, and
+the 80 samples then lie between 0.547 and 0.726.
+
+13. Standby from a power-up
+===========================
+
+The standby bench now starts from a power-up with en low, because the sleep
+operating point fails at ss, 0.7 V, 85 C. At ff the power-up settles at
+23.9 nA where the old operating-point start gave 23.3 nA. The difference sits
+on floating bit lines and output NAND2 stack nodes that carry sub-pA currents
+and do not move within 2 ms. The power-up value is the higher one, so the row
+is judged on the conservative side. At ss, 0.7 V, 85 C the bench now starts,
+but its current (1.7 nA) still wanders by about 5% over 1 ms, and that point
+carries no row.
+
+14. vddv before a wake-up
+=========================
+
+A power-up lifts a gated-off vddv to about 0.47 of vdd through the n-well
+junctions of the blocks behind the header. A wake-up timed from that state
+read about 4 ns fast at ss (36.1 ns against 40.8 ns from 0 V), so the header
+bench discharges vddv through a bench NMOS before en rises.
+
+15. Charge-sharing droop at fs
+==============================
+
+With the 0.3u pull-up the worst of 40 mismatch samples of the column bench at
+fs pulled a steady-high bit line down to 0.471 of vdd, against an output
+NAND2 trip of 0.428 of vdd (``signoff sim signoff/bidrom.toml column --corner
+fs --samples 40``). The pull-up is now 0.6u, which holds the worst sample at
+0.869 of vdd at fs and 0.913 at sf, and the column margin at ff still has its
+worst of 40 samples at 124 (``stack``).
+
+16. Picking the droop column
+============================
+
+The column bench first took its column from the stack diffusion that a step
+joins to the bit line. That picks the step from word 15 to word 0, but
+columns 0, 1 and 7 join equal diffusion there and only simulation separated
+them. The bench now measures every column that stays high on the chosen step
+and reports the lowest, with the highest NAND2 trip of those columns.
+
+17. Measures run twice
+======================
+
+A deck with ``.meas`` cards and a ``run`` inside ``.control`` ran its
+transient twice under ``ngspice -b``, and on the second pass the measures
+with parameter values failed ("insertnumber fails"). Decks that use ``.meas``
+cards leave ``run`` out of the control block.
+
+18. Stray word line on two-group steps
+======================================
+
+Every decoder stage was skewed for a fast select and a slow deselect,
+including the predecode lines. On a step that changes both predecode groups
+(word 5 to word 0, for example) the old and the new line of each group were
+high together for a moment, so the mixed words (1 and 4) were selected too,
+broke their stacks and glitched steady-low outputs. With the 0.6u pull-up the
+access bench at ss counted 7 such glitches. The predecode lines now fall fast
+and rise slowly, so no mixed word is selected, and the row NAND2 and the
+word-line driver alone give the new word line its lead. The access bench at
+ss then counts no glitch, and the decoder bench prints the lowest level of
+any uninvolved word line (``stray_ratio``, row ``wordline_stray``).

@@ -11,7 +11,8 @@ Bidrom design review table
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only
 the requirement and the plan and who worked each case through by hand. A
-second reading of the plan added case C1. The table below gives each failing
+second reading of the plan added case C1, and the review of the first cut
+added R10 to R20 (R18 belongs to the model). The table below gives each failing
 case, its severity, the fix taken and the test or run that covers it. The
 state column says whether that test or run exists in the project now.
 
@@ -127,4 +128,114 @@ state column says whether that test or run exists in the project now.
        voltages.
      - ``access`` bench at ss, first edge. Its post script fails the run if
        the operating point fell back to a transient one.
+     - covered
+   * - R10
+     - A step between two words that are both 1 in a column joins
+       discharged stack nodes to its bit line. On the schematic bit line 1
+       fell to 0.359 V at fs, and with the drawn column's small wire load two
+       steady-high outputs glitched at sf.
+     - serious
+     - The pull-up went from 0.15u to 0.6u. The column bench takes the worst
+       step from the ROM code and measures every column that stays high on
+       it, fed by the real decoder and drivers and loaded by the output
+       buffer and a 3 fF route estimate.
+     - Project row ``bitline_droop``, at least 0.71 of vdd (the highest
+       NAND2 trip of 0.606 plus 0.1), 40 samples at sf and fs on the
+       extracted array: worst 0.898. Project rows ``wordline_overlap`` and
+       ``wordline_stray`` at every corner.
+     - covered
+   * - R11
+     - Size comments and design notes cited decks that were not in the
+       project, so no figure behind a size could be rerun.
+     - serious
+     - Each block has a committed short bench (``header``, ``decoder``,
+       ``column``, ``out_buffer``, with ``stack``, ``read``, ``access`` and
+       ``standby`` for the whole macro), and every size comment cites one of
+       them with its corner.
+     - The block benches run under ``signoff sim`` and in ``make
+       crossings``.
+     - covered
+   * - R12
+     - The word-line drivers were sized for 100 fF of wire a line while the
+       top level carried 10 fF.
+     - minor
+     - The driver rows were resized on the real array load (0.15u/0.40u and
+       0.50u first stage, 1.50u and 0.40u second stage). Read energy at tt
+       went from 0.247 pJ to 0.186 pJ and the ss access from 20.7 ns to
+       19.8 ns, the latter with the decoder fix of design note 18 and the
+       extracted array.
+     - ``read`` at tt (``read_energy``), ``access`` at ss, ``decoder`` at
+       every corner.
+     - covered
+   * - R13
+     - The power-good trip was sampled nowhere. Its lowest sample at fs was
+       0.514 of vdd, against a floor of half the supply.
+     - minor
+     - The output buffer bench prints the trip as a fraction of vdd. The
+       trip PMOS went from 4 um to 2.5 um after the sf samples reached 0.742
+       against the ceiling of 0.75.
+     - Project row ``pg_trip_mismatch``, 0.5 to 0.75, 40 samples at sf and
+       fs.
+     - covered
+   * - R14
+     - Standby was measured at word 5 only.
+     - minor
+     - Five pin states were run at ff (a[3:0] at 0, 1, 5, 14 and 15). They
+       lie within 0.012 nA, and the bench holds the highest, a[3:0] = 14.
+     - ``standby`` at ff (``standby_current``).
+     - covered
+   * - R15
+     - The read at ss, 0.7 V, 85 C was refused because the sleep operating
+       point fell back to a transient one, so the read could not be judged
+       at a point inside the ranges.
+     - serious
+     - The read and standby benches raise vdd from 0 V with en low, which
+       always converges. The post script still refuses a fallback.
+     - Project row ``read_ss_hot``.
+     - covered
+   * - R16
+     - A word-line poly across a continuous p-active strip makes a PMOS in
+       every row, while the netlist had pull-ups only at present cells.
+     - serious
+     - The strip stays continuous. Every diffusion of it is contacted to
+       vddv or to the bit line as the code says, so a shorted row's PMOS has
+       drain and source on one net, and the netlist carries all 256 PMOS from
+       the same column plan. The code lives on Metal1 only. The edge dummy
+       poly lies off active and is tied to vss and vdd.
+     - ``lvs`` of ``signoff/array.toml``, ``tests/test_arraygen.py`` and
+       ``tests/test_layout.py``.
+     - covered
+   * - R17
+     - Magic puts a shared diffusion's area on one device and 0 on the
+       others, and the kit then gives a device with as=0 isolated-device
+       junctions. 70 of 156 nodes simulated more than 5% off the drawing,
+       and the array as a whole at 269 um2 against 151 um2 drawn.
+     - serious
+     - The array is simulated from a copy of Magic's netlist in which every
+       source and drain carries an equal share of its node's drawn area and
+       perimeter (``extracted`` in both configurations).
+     - ``layout/junctions.py`` in ``make extract`` compares every node with
+       the drawing and must find no difference above 5% in the netlist that
+       signoff simulates. ``tests/test_junctions.py`` tests its arithmetic.
+     - covered
+   * - R19
+     - The clamp fault reran an every-corner read, 300 s of a 660 s CI run,
+       and the drawn array and the block rows add more.
+     - minor
+     - The clamp fault aims at the output buffer's own row ``output_clamp``
+       at ss, the layout fault at ``lvs``. The Makefile prints the time of
+       each stage.
+     - The CI log.
+     - covered
+   * - R20
+     - The read bench's sleep words were fixed for one code, and the netlist
+       script refused a column with no present cell.
+     - minor
+     - The sleep words are taken from the code (fewest words whose OR covers
+       every output that the code sets). A column with no present cell is
+       drawn with its stack on the bit line and a tie NMOS to vss, and its
+       output counts as clamped when it stays low.
+     - ``tests/test_schedule.py``, ``tests/test_arraygen.py``,
+       ``tests/test_layout.py`` and ``tests/test_readout.py`` on the
+       committed code, seed 7's code and codes with an unused column.
      - covered

@@ -1,5 +1,5 @@
 * -----------------------------------------------------------------------------
-* bidrom.sp  Bidrom macro top level with estimated wire loads
+* bidrom.sp  Bidrom macro top level with estimated route loads
 * -----------------------------------------------------------------------------
 
 .subckt bidrom en a0 a1 a2 a3 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
@@ -20,9 +20,9 @@ xout     en vddv bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl1
 + pg vdd vss out_buffer
 
 * Estimated wire loads
-* The array is not drawn yet, so each long net carries a cparasitic for its
-* route at about 0.2 fF/um of Metal1 or Metal2. The drawn array replaces the
-* word-line and bit-line loads with extracted ones.
+* The drawn array carries its own word-line poly and bit-line metal, so only
+* the routes outside it are estimated here, at about 0.2 fF/um of Metal1 or
+* Metal2.
 
 * Address inputs, 50 um across the decoder
 xwire_a0     a0       vss cparasitic c=10f
@@ -48,41 +48,41 @@ xwire_sel13  sel_n13  vss cparasitic c=2f
 xwire_sel14  sel_n14  vss cparasitic c=2f
 xwire_sel15  sel_n15  vss cparasitic c=2f
 
-* Word lines, 50 um across 16 columns
-xwire_wl0    wl0      vss cparasitic c=10f
-xwire_wl1    wl1      vss cparasitic c=10f
-xwire_wl2    wl2      vss cparasitic c=10f
-xwire_wl3    wl3      vss cparasitic c=10f
-xwire_wl4    wl4      vss cparasitic c=10f
-xwire_wl5    wl5      vss cparasitic c=10f
-xwire_wl6    wl6      vss cparasitic c=10f
-xwire_wl7    wl7      vss cparasitic c=10f
-xwire_wl8    wl8      vss cparasitic c=10f
-xwire_wl9    wl9      vss cparasitic c=10f
-xwire_wl10   wl10     vss cparasitic c=10f
-xwire_wl11   wl11     vss cparasitic c=10f
-xwire_wl12   wl12     vss cparasitic c=10f
-xwire_wl13   wl13     vss cparasitic c=10f
-xwire_wl14   wl14     vss cparasitic c=10f
-xwire_wl15   wl15     vss cparasitic c=10f
+* Drivers to the array's word-line contacts, 5 um
+xwire_wl0    wl0      vss cparasitic c=1f
+xwire_wl1    wl1      vss cparasitic c=1f
+xwire_wl2    wl2      vss cparasitic c=1f
+xwire_wl3    wl3      vss cparasitic c=1f
+xwire_wl4    wl4      vss cparasitic c=1f
+xwire_wl5    wl5      vss cparasitic c=1f
+xwire_wl6    wl6      vss cparasitic c=1f
+xwire_wl7    wl7      vss cparasitic c=1f
+xwire_wl8    wl8      vss cparasitic c=1f
+xwire_wl9    wl9      vss cparasitic c=1f
+xwire_wl10   wl10     vss cparasitic c=1f
+xwire_wl11   wl11     vss cparasitic c=1f
+xwire_wl12   wl12     vss cparasitic c=1f
+xwire_wl13   wl13     vss cparasitic c=1f
+xwire_wl14   wl14     vss cparasitic c=1f
+xwire_wl15   wl15     vss cparasitic c=1f
 
-* Bit lines, 60 um down 16 rows and on to the buffer
-xwire_bl0    bl0      vss cparasitic c=12f
-xwire_bl1    bl1      vss cparasitic c=12f
-xwire_bl2    bl2      vss cparasitic c=12f
-xwire_bl3    bl3      vss cparasitic c=12f
-xwire_bl4    bl4      vss cparasitic c=12f
-xwire_bl5    bl5      vss cparasitic c=12f
-xwire_bl6    bl6      vss cparasitic c=12f
-xwire_bl7    bl7      vss cparasitic c=12f
-xwire_bl8    bl8      vss cparasitic c=12f
-xwire_bl9    bl9      vss cparasitic c=12f
-xwire_bl10   bl10     vss cparasitic c=12f
-xwire_bl11   bl11     vss cparasitic c=12f
-xwire_bl12   bl12     vss cparasitic c=12f
-xwire_bl13   bl13     vss cparasitic c=12f
-xwire_bl14   bl14     vss cparasitic c=12f
-xwire_bl15   bl15     vss cparasitic c=12f
+* Array top to the output slices, 15 um
+xwire_bl0    bl0      vss cparasitic c=3f
+xwire_bl1    bl1      vss cparasitic c=3f
+xwire_bl2    bl2      vss cparasitic c=3f
+xwire_bl3    bl3      vss cparasitic c=3f
+xwire_bl4    bl4      vss cparasitic c=3f
+xwire_bl5    bl5      vss cparasitic c=3f
+xwire_bl6    bl6      vss cparasitic c=3f
+xwire_bl7    bl7      vss cparasitic c=3f
+xwire_bl8    bl8      vss cparasitic c=3f
+xwire_bl9    bl9      vss cparasitic c=3f
+xwire_bl10   bl10     vss cparasitic c=3f
+xwire_bl11   bl11     vss cparasitic c=3f
+xwire_bl12   bl12     vss cparasitic c=3f
+xwire_bl13   bl13     vss cparasitic c=3f
+xwire_bl14   bl14     vss cparasitic c=3f
+xwire_bl15   bl15     vss cparasitic c=3f
 xwire_pg     pg       vss cparasitic c=15f     ; along 16 output slices, 75 um
 xwire_vddv   vddv     vss cparasitic c=40f     ; virtual supply mesh over the core, 200 um
 

@@ -2,34 +2,36 @@
 * decoder.sp  Static 4-to-16 address decoder on vddv
 * -----------------------------------------------------------------------------
 
-* Every stage makes its select edge fast and its deselect edge slow, so the
-* new word line falls before the old one rises and the word lines are never
-* all high at once. Every PMOS has its n-well on vdd.
+* The predecode lines fall fast and rise slowly, so on a step that changes
+* both groups no old line of one group is still high when a new line of the
+* other rises, and no third word is selected. The row selects and the drivers
+* alone give the new word line its lead over the old one. Every PMOS has its
+* n-well on vdd.
 
 * ---- Address input -----------------------------------------------------------
 .subckt decoder_input a a_n a_buf vdd vddv vss
-xn_invert  a_n    a     vss   vss  sg13_lv_nmos  w=0.30u  l=0.13u  ; a_n in 0.6 to 0.7 ns at ss (row_ss)
-xp_invert  a_n    a     vddv  vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ; P/N 1.7 for equal edges
-xn_buffer  a_buf  a_n   vss   vss  sg13_lv_nmos  w=0.30u  l=0.13u  ; a_buf 0.5 ns after a_n at ss (row_ss)
-xp_buffer  a_buf  a_n   vddv  vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ; P/N 1.7 for equal edges
+xn_invert  a_n    a     vss   vss  sg13_lv_nmos  w=0.30u  l=0.13u  ; select_ns 5.21 at ss, benches/decoder.sp
+xp_invert  a_n    a     vddv  vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ; P/N 1.7 for equal edges, select_ns 5.21 at ss, benches/decoder.sp
+xn_buffer  a_buf  a_n   vss   vss  sg13_lv_nmos  w=0.30u  l=0.13u  ; select_ns 5.21 at ss, benches/decoder.sp
+xp_buffer  a_buf  a_n   vddv  vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ; P/N 1.7 for equal edges, select_ns 5.21 at ss, benches/decoder.sp
 .ends decoder_input
 
 * ---- Predecode line ----------------------------------------------------------
 .subckt decoder_predecode a b y vdd vddv vss
-xn_a       y_n    a     stack vss  sg13_lv_nmos  w=0.60u  l=0.13u  ; select, line up 0.9 ns after input at ss (row_ss)
-xn_b       stack  b     vss   vss  sg13_lv_nmos  w=0.60u  l=0.13u  ; as xn_a
-xp_a       y_n    a     vddv  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ; minimum, line down 2.1 ns after input at ss (row_ss)
-xp_b       y_n    b     vddv  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ; as xp_a
-xn_invert  y      y_n   vss   vss  sg13_lv_nmos  w=0.15u  l=0.13u  ; minimum, slow deselect fall
-xp_invert  y      y_n   vddv  vdd  sg13_lv_pmos  w=1.00u  l=0.13u  ; 4 row selects and wire, about 12 fF
+xn_a       y_n    a     stack vss  sg13_lv_nmos  w=0.30u  l=0.13u  ; slow y rise, stray_ratio 0.905 at sf, benches/decoder.sp
+xn_b       stack  b     vss   vss  sg13_lv_nmos  w=0.30u  l=0.13u  ; as xn_a
+xp_a       y_n    a     vddv  vdd  sg13_lv_pmos  w=0.40u  l=0.13u  ; fast y fall, stray_ratio 0.905 at sf, benches/decoder.sp
+xp_b       y_n    b     vddv  vdd  sg13_lv_pmos  w=0.40u  l=0.13u  ; as xp_a
+xn_invert  y      y_n   vss   vss  sg13_lv_nmos  w=0.40u  l=0.13u  ; fast y fall, deselect_ns 8.56 at ss, benches/decoder.sp
+xp_invert  y      y_n   vddv  vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ; slow y rise, stray_ratio 0.905 at sf, benches/decoder.sp
 .ends decoder_predecode
 
 * ---- Row select --------------------------------------------------------------
 .subckt decoder_select a b y_n vdd vddv vss
-xn_a       y_n    a     stack vss  sg13_lv_nmos  w=0.80u  l=0.13u  ; sel_n down 0.7 ns after its line at ss (row_ss)
+xn_a       y_n    a     stack vss  sg13_lv_nmos  w=0.80u  l=0.13u  ; select edge, select_ns 5.21 at ss, benches/decoder.sp
 xn_b       stack  b     vss   vss  sg13_lv_nmos  w=0.80u  l=0.13u  ; as xn_a
-xp_a       y_n    a     vddv  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ; minimum, sel_n up 2.4 ns after its line at ss (row_ss)
-xp_b       y_n    b     vddv  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ; as xp_a
+xp_a       y_n    a     vddv  vdd  sg13_lv_pmos  w=0.15u  l=0.40u  ; long, slow deselect, overlap_ns 0.41 at ff, benches/decoder.sp
+xp_b       y_n    b     vddv  vdd  sg13_lv_pmos  w=0.15u  l=0.40u  ; as xp_a
 .ends decoder_select
 
 * ---- Decoder -----------------------------------------------------------------

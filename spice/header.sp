@@ -8,18 +8,18 @@
 * The pull-down is three minimum devices in series. The gate then falls slowly
 * enough that the Miller feedback of the switch paces vddv, which keeps the
 * inrush below 1 mA at ff.
-xdrive_p   gate    en  vdd     vdd  sg13_lv_pmos  w=0.5u   l=0.13u  ; gate back at vdd/2 6.7 ns after en falls, path_ss_0.sp
-xdrive_n1  gate    en  drive1  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ; 0.73 mA inrush peak at ff, path_ff_0.sp
-xdrive_n2  drive1  en  drive2  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ; two in series gave 0.84 mA at ff, wake_ff.sp
-xdrive_n3  drive2  en  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u  ; gate at vdd/2 15 ns after en at ss, path_ss_0.sp
+xdrive_p   gate    en  vdd     vdd  sg13_lv_pmos  w=0.5u   l=0.13u  ; gate_rise_ns 8.4 at ss, header bench
+xdrive_n1  gate    en  drive1  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ; inrush_ma 0.31 at ff, header bench
+xdrive_n2  drive1  en  drive2  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ; two in series gave inrush_ma 0.36 at ff, header bench
+xdrive_n3  drive2  en  vss     vss  sg13_lv_nmos  w=0.15u  l=0.13u  ; gate_fall_ns 14.7 at ss, header bench
 
 * Switch
-* The length is 0.3 um, not minimum. At 0.13 um the short-channel leakage at
-* 0.9 V and 85 C is three times higher for the same drive at 0.7 V, 0 C
-* (20 um would leak 47 nA), while 40 um at 0.3 um leaks 15 nA.
-xswitch1   vddv    gate  vdd   vdd  sg13_lv_pmos  w=10u    l=0.3u   ; 37 mV droop at 100 uA, droop_ss.sp
-xswitch2   vddv    gate  vdd   vdd  sg13_lv_pmos  w=10u    l=0.3u   ; 15 nA off with vddv at 0 V, standby_ff_bl1_ground.sp
-xswitch3   vddv    gate  vdd   vdd  sg13_lv_pmos  w=10u    l=0.3u   ; vddv at 95% 48 ns after en at ss, path_ss_0.sp
+* The length is 0.3 um, not minimum. The header bench with 20 um at 0.13 um
+* gave 48.8 mV of droop at ss and 46.4 nA off at ff, against 35.1 mV and
+* 15.2 nA for these 40 um at 0.3 um.
+xswitch1   vddv    gate  vdd   vdd  sg13_lv_pmos  w=10u    l=0.3u   ; droop_mv 35.1 at load_ua 97 at ss, header bench
+xswitch2   vddv    gate  vdd   vdd  sg13_lv_pmos  w=10u    l=0.3u   ; off_current_na 15.2 at ff, header bench
+xswitch3   vddv    gate  vdd   vdd  sg13_lv_pmos  w=10u    l=0.3u   ; wake_ns 40.2 at ss, header bench
 xswitch4   vddv    gate  vdd   vdd  sg13_lv_pmos  w=10u    l=0.3u   ; 10 um is the widest device the kit allows
 
 .ends header

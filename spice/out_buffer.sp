@@ -8,29 +8,32 @@
 
 * Power good
 * The NAND2 of en and vddv is skewed by a wide vddv PMOS against two stacked
-* vddv NMOS, so pg rises between 0.54 and 0.69 of vdd over the five corners.
+* vddv NMOS, so pg rises between 0.57 (fs) and 0.69 (ss) of vdd over the five
+* corners of the out_buffer bench. The vddv PMOS was cut from 4 um to 2.5 um,
+* because at 4 um the worst of 40 samples at sf reached 0.742 of vdd against
+* a ceiling of 0.75.
 * With en low the en NMOS is off and the en PMOS holds good_n at vdd, so a
 * floating vddv draws no current.
-xgood_pen    good_n       en      vdd          vdd  sg13_lv_pmos  w=0.15u  l=0.13u   ; no load but the pg inverter, Vds 0 in standby
-xgood_pvddv  good_n       vddv    vdd          vdd  sg13_lv_pmos  w=4u     l=0.13u   ; trip 0.54 vdd at fs, 0.69 at sf, pg_trip_dc_fs.sp, pg_trip_dc_sf.sp
-xgood_nvddv1 good_n       vddv    good_stack1  vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; one vddv NMOS gave 0.52 vdd at fs, tripdc_fs.sp
-xgood_nvddv2 good_stack1  vddv    good_stack2  vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; trip sigma 0.016 vdd over 40 samples, pg_trip_mc_fs.sp
-xgood_nen    good_stack2  en      vss          vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; 0.41 nA off at ff, standby_ff_bl1_high.sp
+xgood_pen    good_n       en      vdd          vdd  sg13_lv_pmos  w=0.15u  l=0.13u   ; minimum, pg_ns 39.2 at ss, header bench
+xgood_pvddv  good_n       vddv    vdd          vdd  sg13_lv_pmos  w=2.5u   l=0.13u   ; pg_trip_ratio 0.726 at sf, 0.547 at fs, worst of 40, out_buffer bench
+xgood_nvddv1 good_n       vddv    good_stack1  vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; pg_trip_ratio 0.573 at fs, out_buffer bench
+xgood_nvddv2 good_stack1  vddv    good_stack2  vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; pg_trip_ratio sigma 0.014 at fs over 40 samples, out_buffer bench
+xgood_nen    good_stack2  en      vss          vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; standby_na 10.5 at ff, out_buffer bench
 
 * Power-good inverter
-xpg_p        pg           good_n  vdd          vdd  sg13_lv_pmos  w=0.15u  l=0.35u   ; 0.19 nA off at ff, pg 6 ns after vddv at 95% at ss
-xpg_n        pg           good_n  vss          vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; pg low 3.2 ns after en falls at ss, path_ss_0.sp
+xpg_p        pg           good_n  vdd          vdd  sg13_lv_pmos  w=0.15u  l=0.35u   ; long for leakage, pg_ns 39.2 at ss, header bench
+xpg_n        pg           good_n  vss          vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; clamp_delay_ns 7.7 at ss, out_buffer bench
 
 * Output slices
 * With pg low the pg NMOS is off and the pg PMOS holds the NAND2 output at
 * vdd, so q is 0 and a floating bl draws no current. The bl NMOS sits at the
 * output because bl is the late input during a read.
-xnand_pbl0   nand0        bl0     vdd          vdd  sg13_lv_pmos  w=0.15u  l=0.13u   ; bl to q falling 2.0 ns at ss, path_ss_0.sp
-xnand_ppg0   nand0        pg      vdd          vdd  sg13_lv_pmos  w=0.15u  l=0.13u   ; Vds 0 in standby, so minimum costs nothing
-xnand_nbl0   nand0        bl0     stack0       vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; bl to q rising 2.9 ns at ss, path_ss_0.sp
-xnand_npg0   stack0       pg      vss          vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; 0.41 nA off at ff with bl high, standby_ff_bl1_high.sp
-xinv_p0      q0           nand0   vdd          vdd  sg13_lv_pmos  w=0.3u   l=0.35u   ; 0.21 nA off at ff, standby_ff_bl1_high.sp
-xinv_n0      q0           nand0   vss          vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; on in standby, drives inv_1 plus 10 fF
+xnand_pbl0   nand0        bl0     vdd          vdd  sg13_lv_pmos  w=0.15u  l=0.13u   ; bl_q_fall_ns 1.9 at ss, out_buffer bench
+xnand_ppg0   nand0        pg      vdd          vdd  sg13_lv_pmos  w=0.15u  l=0.13u   ; clamp_delay_ns 7.7 at ss, out_buffer bench
+xnand_nbl0   nand0        bl0     stack0       vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; bl_q_rise_ns 2.7 at ss, out_buffer bench
+xnand_npg0   stack0       pg      vss          vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; standby_na 10.5 at ff with bl high, out_buffer bench
+xinv_p0      q0           nand0   vdd          vdd  sg13_lv_pmos  w=0.3u   l=0.35u   ; long for leakage, bl_q_rise_ns 2.7 at ss, out_buffer bench
+xinv_n0      q0           nand0   vss          vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; into inv_1 and 10 fF, bl_q_fall_ns 1.9 at ss, out_buffer bench
 
 * Slices 1 to 15, sized as slice 0
 xnand_pbl1   nand1        bl1     vdd          vdd  sg13_lv_pmos  w=0.15u  l=0.13u

@@ -2,16 +2,22 @@
 * wl_driver.sp  Word-line drivers, two inverters a row
 * -----------------------------------------------------------------------------
 
-* Sized for 196 fF a line at tt: 100 fF of wire and 16 cells with
-* 2.0u/0.30u NMOS and 0.30u/0.13u PMOS gates. The wl fall is the select edge
-* and is kept faster than the rise. Every PMOS has its n-well on vdd.
+* Each line carries the gates of 16 stack NMOS (0.7u/0.25u) and 16 pull-up
+* PMOS (0.3u/0.13u), one of each in every column, plus its poly and route.
+* The wl fall is the select edge and is kept faster than the rise, so the new
+* line falls before the old one rises. Every PMOS has its n-well on vdd.
 
 * ---- Driver row --------------------------------------------------------------
+* The row was 0.2u/1.5u and 3.5u/2.5u for 100 fF of wire a line. On the real
+* load both stages are about three times smaller, and the weaker last pull-up
+* keeps the skew. The slow first-stage NMOS is lengthened to 0.4u because it
+* is already at minimum width. The overlap is smallest on the step from word 8
+* to word 7.
 .subckt wl_driver_row sel_n wl vdd vddv vss
-xn_first   select  sel_n   vss   vss  sg13_lv_nmos  w=0.20u  l=0.13u  ; deselect, select down 2.4 ns after sel_n at ss (row_ss)
-xp_first   select  sel_n   vddv  vdd  sg13_lv_pmos  w=1.50u  l=0.13u  ; select up 0.6 ns after sel_n at ss (row_ss)
-xn_second  wl      select  vss   vss  sg13_lv_nmos  w=3.50u  l=0.13u  ; wl down 1.0 ns after select, 1.3 ns fall at ss (row_ss)
-xp_second  wl      select  vddv  vdd  sg13_lv_pmos  w=2.50u  l=0.13u  ; wl up 2.9 ns after select, 4.2 ns rise at ss (row_ss)
+xn_first   select  sel_n   vss   vss  sg13_lv_nmos  w=0.15u  l=0.40u  ; long, slow deselect, overlap_ns 0.41 at ff, benches/decoder.sp
+xp_first   select  sel_n   vddv  vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ; select_ns 5.21 at ss, benches/decoder.sp
+xn_second  wl      select  vss   vss  sg13_lv_nmos  w=1.50u  l=0.13u  ; select_ns 5.21 at ss, benches/decoder.sp
+xp_second  wl      select  vddv  vdd  sg13_lv_pmos  w=0.40u  l=0.13u  ; overlap_ns 0.41 at ff and deselect_ns 8.56 at ss, benches/decoder.sp
 .ends wl_driver_row
 
 * ---- Word-line drivers -------------------------------------------------------

@@ -42,23 +42,21 @@ def test_ports_in_order():
     assert ports(arraygen.netlist(rom.load())) == PORTS
 
 
-def test_device_counts_follow_the_code(case):
+def test_every_row_has_both_devices(case):
     words, found = case
     for column in range(16):
-        nmos = [name for name in found if name.startswith(f"xn{column}_")]
-        pmos = [name for name in found if name.startswith(f"xp{column}_")]
-        assert len(nmos) == 16
-        assert len(pmos) == sum(rom.column_bits(words, column))
+        assert len([name for name in found if name.startswith(f"xn{column}_")]) == 16
+        assert len([name for name in found if name.startswith(f"xp{column}_")]) == 16
 
 
-def test_shorted_cells_have_joined_terminals_and_no_pull_up(case):
+def test_shorted_cells_have_joined_terminals(case):
     words, found = case
     for column in range(16):
         for row, bit in enumerate(rom.column_bits(words, column)):
-            cell = found[f"xn{column}_{row}"]
-            assert cell["g"] == f"wl{row}"
-            assert (cell["d"] == cell["s"]) == (not bit)
-            assert (f"xp{column}_{row}" in found) == bool(bit)
+            for device in (f"xn{column}_{row}", f"xp{column}_{row}"):
+                cell = found[device]
+                assert cell["g"] == f"wl{row}"
+                assert (cell["d"] == cell["s"]) == (not bit), device
 
 
 def test_stack_runs_from_vss_at_row_0_to_the_bit_line(case):
@@ -75,31 +73,65 @@ def test_stack_runs_from_vss_at_row_0_to_the_bit_line(case):
 
 
 def test_pull_ups_sit_between_vddv_and_the_bit_line_on_a_vdd_well(case):
-    _, found = case
-    pull_ups = {name: cell for name, cell in found.items() if name.startswith("xp")}
-    assert pull_ups
-    for name, cell in pull_ups.items():
-        column, row = name[2:].split("_")
-        assert cell == {"d": f"bl{column}", "g": f"wl{row}", "s": "vddv", "b": "vdd", "model": "sg13_lv_pmos"}
+    words, found = case
+    for column in range(16):
+        for row, bit in enumerate(rom.column_bits(words, column)):
+            cell = found[f"xp{column}_{row}"]
+            assert cell["b"] == "vdd" and cell["model"] == "sg13_lv_pmos"
+            if bit:
+                assert (cell["d"], cell["s"]) == (f"bl{column}", "vddv")
+            else:
+                assert cell["d"] in (f"bl{column}", "vddv")
+
+
+def test_strip_nets_alternate_at_present_rows(case):
+    words, _ = case
+    for column in range(16):
+        plan = arraygen.column_plan(words, column)
+        assert len(plan.strip) == len(plan.stack) == 17
+        for row, bit in enumerate(plan.bits):
+            assert (plan.strip[row] != plan.strip[row + 1]) == bool(bit)
+        assert set(plan.strip) <= {"vddv", f"bl{column}"}
+
+
+def test_strip_takes_the_start_with_fewer_bit_line_diffusions():
+    # rows 0 and 1 present, the rest shorted: from vddv the strip is
+    # vddv bl vddv ... with one bit-line diffusion, from bl it has sixteen
+    words = [0x0001, 0x0001] + [0] * 14
+    plan = arraygen.column_plan(words, 0)
+    assert plan.strip.count("bl0") == 1
+    words = [0x0001] + [0] * 15
+    plan = arraygen.column_plan(words, 0)
+    assert plan.strip.count("bl0") == 1 and plan.strip[0] == "bl0"
 
 
 def test_every_stack_device_is_on_vss_bulk(case):
     _, found = case
     for name, cell in found.items():
-        if name.startswith("xn"):
+        if name.startswith("xn") or name.startswith("xt"):
             assert cell["b"] == "vss" and cell["model"] == "sg13_lv_nmos"
 
 
 def test_column_14_has_its_shorted_cell_in_row_1():
     found = devices(arraygen.netlist(rom.load()))
     assert found["xn14_1"]["d"] == found["xn14_1"]["s"] == found["xn14_0"]["d"]
-    assert "xp14_1" not in found and "xp14_0" in found
+    assert found["xp14_1"]["d"] == found["xp14_1"]["s"]
+    assert found["xp14_0"]["d"] == "bl14"
 
 
-def test_column_without_a_present_cell_is_refused():
+def test_column_without_a_present_cell_is_tied_to_vss():
     words = [word & ~1 for word in rom.load()]
-    with pytest.raises(arraygen.ArrayError):
-        arraygen.netlist(words)
+    found = devices(arraygen.netlist(words))
+    assert found["xt0"] == {"d": "bl0", "g": "vdd", "s": "vss", "b": "vss", "model": "sg13_lv_nmos"}
+    for row in range(16):
+        assert found[f"xn0_{row}"]["d"] == found[f"xn0_{row}"]["s"] == "bl0"
+        assert found[f"xp0_{row}"]["d"] == found[f"xp0_{row}"]["s"] == "vddv"
+    assert not [name for name in found if name.startswith("xt") and name != "xt0"]
+
+
+def test_no_tie_where_a_cell_is_present():
+    found = devices(arraygen.netlist(rom.load()))
+    assert not [name for name in found if name.startswith("xt")]
 
 
 def test_committed_netlist_is_current():

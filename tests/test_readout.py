@@ -14,7 +14,7 @@ CURRENT = 1e-6
 def ideal_read(words, flip=None):
     """Waveforms of a macro whose vddv follows en, whose outputs settle 5 ns
     after each step and are 0 in sleep, and which draws a constant 1 uA."""
-    steps, stop = schedule.read_steps()
+    steps, stop = schedule.read_steps(words)
     names = ["v(vdd_macro)", "i(vmacro)", "v(en)", "v(xdut.vddv)"] + readout.address_names() + readout.output_names()
     waves = {name: [] for name in ["time"] + names}
 
@@ -76,3 +76,53 @@ def test_enable_to_valid_of_an_ideal_macro():
     figures, _ = readout.read_figures(waves, steps, stop, words)
     # en and the outputs both cross half the supply half way up a 1 ns ramp
     assert figures["enable_valid_ns"] == pytest.approx(DELAY * 1e9, abs=0.01)
+
+
+def test_output_constant_at_zero_counts_when_low():
+    # Column 3 is 0 in every word, so q3 is high at no en fall.
+    words = [word & ~(1 << 3) for word in rom.load()]
+    waves, steps, stop = ideal_read(words)
+    figures, _ = readout.read_figures(waves, steps, stop, words)
+    assert figures["outputs_clamped"] == 16
+    assert figures["constant_outputs"] == 1
+    assert figures["bits_correct"] == 256
+
+
+def test_output_constant_at_zero_that_rises_in_sleep_is_not_clamped():
+    words = [word & ~(1 << 3) for word in rom.load()]
+    waves, steps, stop = ideal_read(words)
+    rise = next(index for index, at in enumerate(waves["time"]) if at > steps[-1][0] - 0.5e-6)
+    waves["v(q3)"][rise] = VDD
+    figures, _ = readout.read_figures(waves, steps, stop, words)
+    assert figures["outputs_clamped"] == 15
+
+
+def powered_up(waves, glitch_at, glitch):
+    """Ramps the supply over the first 50 ns and puts a q0 glitch at glitch_at."""
+    time = waves["time"]
+    index = next(index for index, at in enumerate(time) if at > 0)
+    time[index:index] = [10e-9, 40e-9, 50e-9, 60e-9, 70e-9]
+    for name in waves:
+        if name != "time":
+            waves[name][index:index] = [waves[name][index - 1]] * 5
+    for offset, at in enumerate(time[index:index + 5]):
+        waves["v(vdd_macro)"][index + offset] = VDD * min(at / 50e-9, 1.0)
+    waves["v(vdd_macro)"][0] = 0.0
+    waves["v(q0)"][time.index(glitch_at)] = glitch
+    return waves
+
+
+# A q0 glitch while the supply ramps is not judged, one after it is up fails.
+@pytest.mark.parametrize("glitch_at, clamped", [(10e-9, 16), (60e-9, 15)])
+def test_clamp_is_judged_once_the_supply_is_up(glitch_at, clamped):
+    words = rom.load()
+    waves, steps, stop = ideal_read(words)
+    waves = powered_up(waves, glitch_at, 0.5 * VDD)
+    figures, _ = readout.read_figures(waves, steps, stop, words)
+    assert figures["outputs_clamped"] == clamped
+
+
+def test_supply_up_time_of_a_ramp():
+    time = [0.0, 50e-9, 100e-9]
+    assert readout.supply_up(time, [0.0, VDD, VDD], VDD) == pytest.approx(47.5e-9)
+    assert readout.supply_up(time, [VDD, VDD, VDD], VDD) == 0.0

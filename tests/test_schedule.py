@@ -3,28 +3,63 @@
 # -----------------------------------------------------------------------------
 from functools import reduce
 
+import pytest
+
 from bidrom import rom, schedule
 
 
-def test_clamp_words_set_every_output():
-    words = rom.load()
-    assert reduce(lambda left, right: left | right, (words[word] for word in schedule.CLAMP_WORDS)) == 0xFFFF
+# Codes of the project's own: the committed one, seed 7's, one with a column
+# that is 0 in every word, and one whose words each set a single bit.
+CODES = {
+    "committed": rom.load(),
+    "seed7": rom.draw(7),
+    "unused_bit": [word & ~(1 << 6) for word in rom.draw(7)],
+    "one_hot": [1 << word for word in range(16)],
+}
+
+
+def covered(words, chosen):
+    return reduce(lambda left, right: left | right, (words[word] for word in chosen), 0)
+
+
+@pytest.mark.parametrize("name", CODES)
+def test_clamp_words_set_every_output_the_code_uses(name):
+    words = CODES[name]
+    assert covered(words, schedule.clamp_words(words)) == covered(words, range(16))
+
+
+def test_clamp_words_of_single_bit_words_take_every_word():
+    assert sorted(schedule.clamp_words(CODES["one_hot"])) == list(range(16))
+
+
+def test_clamp_words_greedy_takes_the_widest_first():
+    words = [0x0001, 0x00FF, 0xFF00, 0x0F0F] + [0] * 12
+    assert schedule.clamp_words(words) == (1, 2)
+
+
+@pytest.mark.parametrize("name", CODES)
+def test_read_sleeps_follow_the_code(name):
+    words = CODES[name]
+    steps, _ = schedule.read_steps(words)
+    falls = [steps[index - 1][1] for index, step in enumerate(steps) if index and steps[index - 1][2] and not step[2]]
+    assert covered(words, falls) == covered(words, range(16))
 
 
 def test_read_visits_every_word_in_order_after_wake():
-    steps, stop = schedule.read_steps()
+    steps, stop = schedule.read_steps(rom.load())
     assert steps[0] == (0.0, 0, 0)
     assert [step[1] for step in steps[1:17]] == list(range(16))
     assert all(step[2] == 1 for step in steps[1:17])
     assert stop > steps[-1][0]
 
 
-def test_read_changes_address_while_asleep():
-    steps, _ = schedule.read_steps()
-    asleep = [step for step in steps[1:] if step[2] == 0]
-    addresses = {step[1] for step in asleep}
-    assert len(asleep) == 2 * len(schedule.CLAMP_WORDS)
-    assert len(addresses) > len(schedule.CLAMP_WORDS)
+@pytest.mark.parametrize("name", CODES)
+def test_read_changes_address_in_every_sleep(name):
+    steps, _ = schedule.read_steps(CODES[name])
+    for index, step in enumerate(steps):
+        if index and steps[index - 1][2] and not step[2]:
+            assert steps[index + 1][2] == 0 and steps[index + 1][1] != step[1]
+            assert steps[index + 2][2] == 1 and steps[index + 2][1] == steps[index + 1][1]
 
 
 def test_access_enters_every_word_from_complement_and_from_zero():
@@ -42,5 +77,6 @@ def test_stimulus_edges_follow_steps(tmp_path):
     schedule.write_stimuli(tmp_path)
     text = (tmp_path / "read_stimulus.sp").read_text()
     assert "vsource_en source_en 0 pwl(" in text
+    assert f"power_up={schedule.POWER_UP:.4e}" in text
     assert f"{schedule.READ_WAKE:.4e} 0" in text
     assert f"{schedule.READ_WAKE + schedule.EDGE:.4e} {{vdd}}" in text

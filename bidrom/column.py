@@ -1,0 +1,244 @@
+# -----------------------------------------------------------------------------
+# column.py  Worst charge-sharing step and the column bench stimulus
+# -----------------------------------------------------------------------------
+"""Run `python3 -m bidrom.column` from the project root to rewrite
+benches/column_stimulus.sp.
+
+A bit line that stays high across a step from word `old` to word `new` below
+it picks up every stack node between the two rows. Those nodes were held at
+vss through the cells under row `old`, and they join the bit line once the
+cell of row `old` turns on again. The worst step joins the most diffusion to
+the bit line, and among equal steps the one with the least on the bit line
+itself wins.
+
+The estimate counts diffusion width only. Columns whose joined diffusion is
+equal still droop by different amounts in simulation, so the bench measures
+every column that stays high across the chosen step.
+"""
+
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from bidrom import arraygen, rom
+
+OUTPUT_PATH = Path(__file__).resolve().parent.parent / "benches" / "column_stimulus.sp"
+RULE = "* " + "-" * 77
+
+# Column bench timing
+US = 1e-6
+NS = 1e-9
+EDGE = 1 * NS
+FIRST_EDGE = 0.1 * US
+PERIOD = 0.3 * US
+FALL_COLUMN = rom.ONE_SHORTED_COLUMN
+FALL_WORD = rom.SHORTED_ROW
+
+
+class ColumnError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Step:
+    column: int
+    old: int
+    new: int
+    nodes: int
+    joined: float
+    bit_line: float
+    columns: tuple = ()
+
+
+# -----------------------------------------------------------------------------
+# Charge estimate
+# -----------------------------------------------------------------------------
+def microns(size):
+    return float(size.rstrip("u"))
+
+
+def diffusion_width(plan, net):
+    """Diffusion width on one net of a column, in um, as a stand-in for its
+    junction charge. The kit's isolated-device junctions scale with width."""
+    stack = microns(arraygen.STACK_WIDTH)
+    pull_up = microns(arraygen.PULL_UP_WIDTH)
+    width = 0.0
+    for row in range(rom.WORDS):
+        width += stack * plan.nmos(row).count(net)
+        width += pull_up * plan.pmos(row).count(net)
+    return width
+
+
+def joined_nets(plan, old, new):
+    """Stack nets that were at vss while row old was read and sit on the bit
+    line once row new is read."""
+    nets = []
+    for net in plan.stack[new + 1:old + 1]:
+        if net not in nets and net not in ("vss", plan.bit_line):
+            nets.append(net)
+    return nets
+
+
+def step_share(words, column, old, new):
+    plan = arraygen.column_plan(words, column)
+    nets = joined_nets(plan, old, new)
+    joined = sum(diffusion_width(plan, net) for net in nets)
+    bit_line = diffusion_width(plan, plan.bit_line)
+    return Step(column, old, new, len(nets), round(joined, 6), round(bit_line, 6))
+
+
+def steady_high(words, old, new):
+    return tuple(column for column in range(rom.BITS)
+                 if rom.bit(words, old, column) and rom.bit(words, new, column))
+
+
+# -----------------------------------------------------------------------------
+# Worst step
+# -----------------------------------------------------------------------------
+def candidate_steps(words):
+    for column in range(rom.BITS):
+        bits = rom.column_bits(words, column)
+        for old in range(rom.WORDS):
+            for new in range(old):
+                if bits[old] and bits[new]:
+                    yield step_share(words, column, old, new)
+
+
+def check_words(words):
+    if len(words) != rom.WORDS:
+        raise ColumnError(f"{len(words)} words, expected {rom.WORDS}")
+    for word in words:
+        if not isinstance(word, int) or not 0 <= word < 1 << rom.BITS:
+            raise ColumnError(f"{word!r} is not a {rom.BITS}-bit word")
+
+
+def rank(step):
+    return (step.joined, -step.bit_line)
+
+
+def worst_step(words):
+    """The 1-to-1 step that joins the most discharged diffusion to a
+    steady-high bit line. Ties go to the lowest column, then the lowest words."""
+    check_words(words)
+    best = None
+    for step in candidate_steps(words):
+        if step.nodes == 0:
+            continue
+        if best is None or rank(step) > rank(best):
+            best = step
+    if best is None:
+        raise ColumnError("no column has a 1-to-1 step that joins a stack node to its bit line")
+    return replace(best, columns=steady_high(words, best.old, best.new))
+
+
+# -----------------------------------------------------------------------------
+# Stimulus file
+# -----------------------------------------------------------------------------
+def sequence(step):
+    """Word 0 from the operating point, word 1 for the slow fall, word 0 again
+    for the rise, then the droop step."""
+    return [(FIRST_EDGE, FALL_WORD), (FIRST_EDGE + PERIOD, 0),
+            (FIRST_EDGE + 2 * PERIOD, step.old), (FIRST_EDGE + 3 * PERIOD, step.new)]
+
+
+def pwl(edges, bit):
+    level = 0
+    points = ["0 0"]
+    for start, word in edges:
+        new = (word >> bit) & 1
+        if new != level:
+            points.append(f"{start:.4e} {'{vdd}' if level else '0'}")
+            points.append(f"{start + EDGE:.4e} {'{vdd}' if new else '0'}")
+            level = new
+    return points
+
+
+def first_bit(old, new):
+    changed = old ^ new
+    if not changed:
+        raise ColumnError(f"word {old} to word {new} changes no address bit")
+    return (changed & -changed).bit_length() - 1
+
+
+def nest(function, names):
+    expression = names[0]
+    for name in names[1:]:
+        expression = f"{function}({expression},{name})"
+    return expression
+
+
+def stimulus(words):
+    step = worst_step(words)
+    edges = sequence(step)
+    stop = edges[-1][0] + PERIOD
+    fall_start, rise_start, _, droop_start = (start for start, _ in edges)
+    column = step.column
+    lines = [
+        RULE,
+        "* column_stimulus.sp  Generated column bench address sources and measures",
+        RULE,
+        "* Written by `python3 -m bidrom.column` from bidrom/column.py. Do not edit.",
+        f"* Droop step: word {step.old} to word {step.new}, estimated worst on column {column}"
+        f" with {step.nodes} stack nodes joined.",
+        f".param stop_time={stop:.4e}",
+        "",
+    ]
+    for bit in range(4):
+        lines.append(f"vsource_a{bit} source_a{bit} 0 pwl(")
+        lines += [f"+ {point}" for point in pwl(edges, bit)]
+        lines.append("+ )")
+
+    droop_bit = first_bit(step.old, step.new)
+    saved = [f"v(a{bit})" for bit in range(4)]
+    saved += [f"v(wl{row})" for row in (0, FALL_WORD, step.old, step.new)]
+    saved += [f"v(bl{FALL_COLUMN})"] + [f"v(bl{high})" for high in step.columns]
+    saved += ["v(trip_bit_line)"] + [f"v(xtrip.nand{high})" for high in step.columns]
+    lines += [
+        "",
+        "* Trip input ramps from vdd to 0 V over the run",
+        f"vtrip trip_bit_line 0 pwl(0 {{vdd}} {stop:.4e} 0)",
+        "",
+        f"* Column {FALL_COLUMN} falls on word {FALL_WORD} and rises on word 0",
+        f".meas tran fall_bit_line trig v(wl{FALL_WORD}) val={{vdd/2}} fall=1 td={fall_start:.4e}"
+        f" targ v(bl{FALL_COLUMN}) val={{vdd/2}} fall=1 td={fall_start:.4e}",
+        f".meas tran fall_overlap trig v(wl{FALL_WORD}) val={{vdd/2}} fall=1 td={fall_start:.4e}"
+        f" targ v(wl0) val={{vdd/2}} rise=1 td={fall_start:.4e}",
+        f".meas tran rise_bit_line trig v(wl0) val={{vdd/2}} fall=1 td={rise_start:.4e}"
+        f" targ v(bl{FALL_COLUMN}) val={{vdd/2}} rise=1 td={rise_start:.4e}",
+        f".meas tran rise_overlap trig v(wl0) val={{vdd/2}} fall=1 td={rise_start:.4e}"
+        f" targ v(wl{FALL_WORD}) val={{vdd/2}} rise=1 td={rise_start:.4e}",
+        "",
+        f"* Columns {', '.join(map(str, step.columns))} stay high from word {step.old} to word {step.new}",
+    ]
+    for high in step.columns:
+        lines.append(f".meas tran droop_low{high} min v(bl{high}) from={droop_start:.4e} to={stop:.4e}")
+    lines += [
+        f".meas tran droop_select trig v(a{droop_bit}) val={{vdd/2}} cross=1 td={droop_start:.4e}"
+        f" targ v(wl{step.new}) val={{vdd/2}} fall=1 td={droop_start:.4e}",
+        f".meas tran droop_overlap trig v(wl{step.new}) val={{vdd/2}} fall=1 td={droop_start:.4e}"
+        f" targ v(wl{step.old}) val={{vdd/2}} rise=1 td={droop_start:.4e}",
+        "",
+        "* Output NAND2 trip of the same columns, with pg high",
+    ]
+    for high in step.columns:
+        lines.append(f".meas tran trip{high} find v(trip_bit_line) when v(xtrip.nand{high})={{vdd/2}} rise=1")
+    lines += [
+        "",
+        "* Figures",
+        ".meas tran fall_ns param='1e9*fall_bit_line'",
+        ".meas tran rise_ns param='1e9*rise_bit_line'",
+        f".meas tran droop_ratio param='{nest('min', [f'droop_low{high}' for high in step.columns])}/vdd'",
+        f".meas tran trip_ratio param='{nest('max', [f'trip{high}' for high in step.columns])}/vdd'",
+        ".meas tran overlap_ns param='1e9*min(min(fall_overlap,rise_overlap),droop_overlap)'",
+        "",
+        ".save " + " ".join(dict.fromkeys(saved)),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main(path=OUTPUT_PATH, code=rom.DEFAULT_PATH):
+    Path(path).write_text(stimulus(rom.load(code)))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else OUTPUT_PATH)

@@ -22,23 +22,45 @@ far are in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
-The figures below come from one `signoff run signoff/bidrom.toml` of the whole
-macro on this tree. Every figure is from the schematic, with estimated wire
-loads, because the array is not drawn yet. The limits are the specification's.
+The figures below come from `signoff run signoff/bidrom.toml` and
+`signoff run signoff/array.toml` on this tree. The array is the drawn one,
+simulated from its extracted netlist with the drawn junction shares
+(`make extract`); the header, decoder, word-line drivers and output buffer are
+schematics with estimated route loads. The limits are the specification's.
 
-| Row                         | Corner                    | Figure     | Limit        |
-|-----------------------------|---------------------------|------------|--------------|
-| Pattern read, 256 bits      | tt, ss, ff, sf, fs        | 256        | 256          |
-| Outputs clamped in sleep    | tt, ss, ff, sf, fs        | 16         | 16           |
-| Access time, worst          | ss, 0.7 V, 0 C            | 20.7 ns    | at most 60   |
-| Enable to all outputs valid | ss, 0.7 V, 0 C            | 46.3 ns    | at most 500  |
-| Read energy per access      | tt, 0.8 V, 25 C           | 0.240 pJ   | at most 2    |
-| Standby current, header off | ff, 0.9 V, 85 C           | 23.3 nA    | at most 100  |
-| Column margin, worst of 40  | ss and ff, 0.7 V, 85 C    | 419 (ff)   | at least 30  |
-| Pattern read at 0.5 V       | tt, 25 C (stretch)        | 256        | 256          |
+| Row                         | Corner                    | Figure     | Limit        | Netlist of the array |
+|-----------------------------|---------------------------|------------|--------------|----------------------|
+| Pattern read, 256 bits      | tt, ss, ff, sf, fs        | 256        | 256          | extracted            |
+| Outputs clamped in sleep    | tt, ss, ff, sf, fs        | 16         | 16           | extracted            |
+| Access time, worst          | ss, 0.7 V, 0 C            | 19.8 ns    | at most 60   | extracted            |
+| Enable to all outputs valid | ss, 0.7 V, 0 C            | 40.0 ns    | at most 500  | extracted            |
+| Read energy per access      | tt, 0.8 V, 25 C           | 0.186 pJ   | at most 2    | extracted            |
+| Standby current, header off | ff, 0.9 V, 85 C           | 24.0 nA    | at most 100  | extracted            |
+| Column margin, worst of 40  | ss and ff, 0.7 V, 85 C    | 131 (ff)   | at least 30  | extracted            |
+| Column margin, array alone  | ss and ff, 0.7 V, 85 C    | 131 (ff)   | at least 30  | extracted            |
+| Pattern read at 0.5 V       | tt, 25 C (stretch)        | 256        | 256          | extracted            |
 
-The model, the SystemVerilog view, its flow and the array's layout are not
-built yet. They and the rows that need them are listed in `signoff/pending`.
+The project's own rows guard what the specification's rows would see late.
+Their figures come from the same run.
+
+| Row               | What it holds                                         | Corner               | Figure          | Limit          |
+|-------------------|-------------------------------------------------------|----------------------|-----------------|----------------|
+| read_ss_hot       | pattern read from a power-up                          | ss, 0.7 V, 85 C      | 256             | 256            |
+| wordline_overlap  | new word line falls before the old one rises          | all five             | 0.41 ns (ff)    | at least 0.1   |
+| wordline_stray    | lowest level of an uninvolved word line, over vdd     | all five             | 0.857 (ff)      | at least 0.8   |
+| bitline_droop     | steady-high bit line on its worst step, over vdd, 40 samples | sf and fs     | 0.898           | at least 0.71  |
+| pg_trip_mismatch  | vddv at which pg rises, over vdd, 40 samples          | sf and fs            | 0.547 to 0.726  | 0.5 to 0.75    |
+| output_clamp      | outputs of the buffer held low with en low            | ss                   | 16              | 16             |
+
+The drawn array is 36.46 um by 13.34 um (486.4 um2, `array.area_um2`), with a
+cell pitch of 2.165 um by 0.630 um, and it passes the kit's KLayout DRC and
+signoff's layout versus schematic. The array's extraction holds 103 fF of
+wiring capacitance. Its picture is `doc/plots/array_layout.png`. The block
+benches were also run once at the corner crossings (`make crossings`), and
+`doc/crossings.rst` holds every run, including three that did not finish.
+
+The model, the SystemVerilog view and its flow are not built yet. They and
+the rows that need them are listed in `signoff/pending`.
 
 ## Tools
 
@@ -48,7 +70,7 @@ machines, together with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`.
 macro is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` means the run failed.
 Python 3.11 runs the post scripts with its standard library alone, and the
-tests and plots use pytest and matplotlib from a local environment that the
+tests, plots and layout use pytest, matplotlib and gdstk from a local environment that the
 Makefile creates.
 
 ## Commands
@@ -57,20 +79,29 @@ Makefile creates.
 (`CORNER=ss` and the other corner names select another corner). It prints each
 word read, the figures and the run folder they came from.
 
-`make check` is the test command. It runs the pytest tests, then the whole
-sign-off, `signoff run signoff/bidrom.toml`.
+`make check` is the test command. It runs the pytest tests, draws and
+extracts the array (`make layout`, `make extract`), then runs the whole
+sign-off of both configurations, `signoff run signoff/array.toml` and
+`signoff run signoff/bidrom.toml`, and prints the time of each stage.
 
-Other targets: `make tables` rebuilds the sizing tables in `doc/tables` and
-their plot, `make plots` rebuilds the access plot, and `make sources`
-regenerates `spice/array.sp` and the bench stimulus files from their scripts.
+Other targets: `make layout` writes the array's GDS into `build/layout`,
+`make layout-plot` redraws its picture, `make extract` writes the extracted
+netlists into `build/extracted`, `make crossings` runs the block benches at
+the corner crossings and rewrites `doc/crossings.rst`, `make tables` rebuilds
+the sizing tables in `doc/tables` and their plot, `make plots` rebuilds the
+access plot, and `make sources` regenerates `spice/array.sp` and the bench
+stimulus files from their scripts. The array, the layout and the benches all
+read the ROM code in `rom/code.hex`.
 
 ## Layout of the repository
 
 | Folder     | Contents                                                     |
 |------------|--------------------------------------------------------------|
 | spice/     | one SPICE file a block, and the top level                    |
+| layout/    | the gdstk script of the array and its junction check         |
+| sweeps/    | the corner-crossing configuration, outside CI                |
 | rom/       | the ROM code                                                 |
-| benches/   | ngspice decks, their stimulus files and post scripts         |
+| benches/   | ngspice decks of the macro and of each block, stimulus files, post script |
 | bidrom/    | Python: ROM code, schedules, measurements, sizing tables     |
 | signoff/   | sign-off configuration, the locked limits copy, pending list |
 | tests/     | pytest tests, cases/, fixtures/, faults/                     |
