@@ -9,7 +9,7 @@ CONFIG  := signoff/bidrom.toml
 SIM     := signoff sim $(CONFIG)
 CORNER  ?= tt
 
-.PHONY: all check test signoff read tables plots sources stimuli array layout layout-plot extract crossings clean
+.PHONY: all check test signoff read tables plots sources stimuli array rtl layout layout-plot extract crossings clean
 
 all: sources
 
@@ -21,7 +21,7 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 # Generated sources
-sources: stimuli array
+sources: stimuli array rtl
 
 stimuli:
 	$(PYTHON) -m bidrom.schedule
@@ -29,6 +29,9 @@ stimuli:
 
 array:
 	$(PYTHON) -m bidrom.arraygen
+
+rtl:
+	$(PYTHON) -m bidrom.rtl_code
 
 # Drawn array
 layout: $(VENV)/done
