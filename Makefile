@@ -9,7 +9,7 @@ CONFIG  := signoff/bidrom.toml
 SIM     := signoff sim $(CONFIG)
 CORNER  ?= tt
 
-.PHONY: all check test signoff read tables plots sources stimuli array rtl layout layout-plot extract crossings clean
+.PHONY: all check test signoff read model logic flow flow-slow-path tables datasheet-plots sources stimuli array rtl layout layout-plot extract crossings clean
 
 all: sources
 
@@ -56,15 +56,37 @@ read:
 	@cat build/read/spec/read/$(CORNER)/post.log
 	@echo "figures from the schematic, run folder build/read/spec/read/$(CORNER)"
 
+# Model against the transistors at one corner
+model:
+	$(SIM) model --corner $(CORNER) --out build/model
+	@column -s, -t build/model/spec/model/$(CORNER)/stages.csv
+
+# Logic view in Icarus, and its standard-cell build
+logic:
+	$(PYTHON) -m bidrom.logic build/logic
+
+flow:
+	$(PYTHON) -m bidrom.flow
+
+# The view with a long inverter chain on q[0] must show negative setup slack
+flow-slow-path:
+	$(PYTHON) -m bidrom.flow --slow-path
+
 # Sizing tables at typical, slow and fast
 tables: $(VENV)/done
 	$(SIM) tables --corner tt,ss,ff --out build/tables
 	$(VPY) -m bidrom.collect_tables build/tables/spec/tables doc/tables doc/plots
 
-# Datasheet plot of the slowest access at ss
-plots: $(VENV)/done
-	$(SIM) access --corner ss --out build/plots
-	$(VPY) -m bidrom.plots build/plots/spec/access/ss doc/plots
+# Datasheet plots, each from its own runs under build/plots
+# signoff sim exits 1 when a row misses its limit or a run fails, so its
+# status is ignored and bidrom.plots judges every run folder itself. The
+# extra --at settings keep the rows' own conditions from adding runs.
+datasheet-plots: $(VENV)/done
+	rm -rf build/plots
+	-$(SIM) read access --corner ss --at vdd=0.7 --at temp=0 -j 3 --out build/plots/waves
+	-$(SIM) model --corner ss --at vdd=0.5,0.6,0.7,0.8,0.9 --at temp=0 -j 3 --out build/plots/supply
+	-$(SIM) model --corner ss,ff --at vdd=0.7 --at temp=85 -j 3 --out build/plots/hot
+	$(VPY) -m bidrom.plots build/plots doc/plots
 
 # Block benches at the corner crossings, outside CI
 crossings: extract

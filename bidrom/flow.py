@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 RTL = ("rtl/bidrom.sv", "rtl/bidrom_code.sv")
 SLOW_PATCH = ROOT / "tests" / "cases" / "flow_slow_path.patch"
-SLOW_WORK = ROOT / "build" / "helper_flow" / "slow"
+SLOW_WORK = ROOT / "build" / "flow_slow_path"
 
 PLATFORM = "ihp-sg13g2"
 DESIGN = "bidrom"

@@ -29,6 +29,7 @@ FALL_COLUMN = rom.ONE_SHORTED_COLUMN
 AC_FREQUENCY = 1e6
 STEP_AT = 5 * NS
 STOP = 200 * NS
+LOW_SUPPLY_STOP = 1000 * NS       # below 0.6 V the ss access passes 200 ns
 MISMATCH_LIBRARY = "sg13g2_moslv_mismatch.lib"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -478,7 +479,8 @@ def transistor_access(folder, header, netlist, stdcells, nodes, vdd):
         lines.append(f"vsource_a{bit} source_a{bit} 0 pwl(0 {before} {STEP_AT} {before} {STEP_AT + 1 * NS} {after})")
     saved = ["a0"] + sorted(set(nodes)) + [f"q{bit}" for bit in range(rom.BITS)]
     vectors = " ".join(f"v({node})" for node in saved)
-    lines += [f".tran 0.1n {STOP}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    stop = STOP if vdd >= 0.6 else LOW_SUPPLY_STOP
+    lines += [f".tran 0.1n {stop}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"save {' '.join(saved)}", "run", f"wrdata access.txt {vectors}", ".endc"]
     run_deck(folder, "access", "\n".join(lines), header, netlist)
     return read_table(Path(folder) / "access.txt")

@@ -13,10 +13,10 @@ Bidrom is a 256-bit mask ROM organised as 16 words of 16 bits for IHP SG13G2.
 It reads from one supply of 0.7 to 0.9 V at 0 to 85 C with no trim. Each bit
 line is a static 16-input CMOS NAND gate. A present cell is an sg13_lv NMOS in
 the column's series stack and a PMOS pull-up from the virtual supply vddv to
-the bit line, both gated by the word line. A shorted cell keeps its NMOS with
-drain and source joined, so every word line carries the same gate load, and
-has no pull-up. The selected word line falls and the other fifteen stay high,
-so each bit line settles to the NAND of its present cells with no clock,
+the bit line, both gated by the word line. A shorted cell keeps its NMOS and
+PMOS with drain and source on one net, so every word line carries the same
+gate load. The selected word line falls and the other fifteen stay high, so
+each bit line settles to the NAND of its present cells with no clock,
 precharge or keeper.
 
 The decoder, the word-line drivers and the array sit behind an sg13_lv PMOS
@@ -26,6 +26,10 @@ vdd. The ROM code is ``rom/code.hex``. Bit c of word w is 1 when the cell at
 row w of column c is present. Column 15 is present in every row, column 14 is
 shorted in row 1 only, and the other bits are random from the seed named in
 the file.
+
+The macro contains no feedback amplifier and no self-biased block, so no
+stability or start-up row applies. Its only start-up is the header's
+wake-up, which the enable-to-valid row covers.
 
 2. Pins
 =======
@@ -58,72 +62,210 @@ at once and a steady-high column does not dip. Each output is q = bl AND pg,
 made by a NAND2 and an inverter on vdd. The address may change at any time
 and the outputs follow after the access time.
 
+The slowest access is the step from word 0 to word 1 after a long stay at
+word 0. Column 14 is present in row 0 and shorted in row 1, so the old word
+line rising turns on the foot of a stack whose fourteen inner nodes were
+charged to vdd through the read of word 0, and that charge leaves through
+the stack before the bit line can fall.
+
 3.2 Sleep and wake-up
 ---------------------
 
 With en low the header gate driver holds the header gate at vdd and vddv
 decays to the level at which the header leakage equals that of the blocks
-behind it. The power-good NAND2 of en and vddv then has its en NMOS off, so
-pg is low, every output NAND2 has its pg NMOS off and its pg PMOS on, and q
-is held at 0 whatever level vddv and the bit lines float to. When en rises the
-header charges vddv, pg rises once vddv passes its trip point (0.54 to 0.69
-of vdd over the five corners), and the outputs follow the addressed word.
+behind it. When en rises the header charges vddv, the power-good signal pg
+rises once vddv passes its trip point (0.55 to 0.73 of vdd over 40
+mismatch samples at sf and fs), and the outputs follow the addressed word.
 
-4. Characteristics
-==================
+3.3 Output clamp
+----------------
 
-The figures below come from the sign-off run ``signoff run
-signoff/bidrom.toml``, with the drawn array simulated from its extracted
-netlist and the other blocks as schematics with estimated route loads. Each bench drives en and
-a[3:0] from sg13g2_buf_1 cells and loads every q with an sg13g2_inv_1 and
-10 fF of cparasitic wire. The limits are the specification's.
+With en low the power-good NAND2 has its en NMOS off, so pg is low, every
+output NAND2 has its pg NMOS off and its pg PMOS on, and q is held at 0
+whatever level vddv and the bit lines float to. No path from vdd to vss
+remains. The outputs stay low while en rises until vddv passes the pg trip.
 
-4.1 Rows of the specification
------------------------------
+4. Electrical characteristics
+=============================
 
-The table below gives each locked row at the corners where it is judged.
+The figures below come from one run of ``signoff run signoff/bidrom.toml``
+on this tree, which ended SIGNOFF PASS. The array is simulated from its
+extracted netlist with the drawn junction shares. The header, decoder,
+word-line drivers and output buffer are schematics with estimated route
+loads. Every macro bench drives en and a[3:0] from sg13g2_buf_1 cells and
+loads every q with an sg13g2_inv_1 and 10 fF of cparasitic wire. Minimum,
+typical and maximum are taken over the corners named in the conditions
+column, typical being tt where it is run. The limits are the
+specification's.
 
-==============================  ==================  ==========  ============
-Row                             Corner              Figure      Limit
-==============================  ==================  ==========  ============
-Bits read correctly             tt, ss, ff, sf, fs  256         256
-Outputs clamped in sleep        tt, ss, ff, sf, fs  16          16
-Access time, worst              ss, 0.7 V, 0 C      19.8 ns     60 ns max
-Enable to outputs valid         ss, 0.7 V, 0 C      40.0 ns     500 ns max
-Read energy per access          tt, 0.8 V, 25 C     0.186 pJ    2 pJ max
-Standby current, en low         ff, 0.9 V, 85 C     24.0 nA     100 nA max
-Column margin, worst of 40      ff, 0.7 V, 85 C     131         30 min
-Column margin, worst of 40      ss, 0.7 V, 85 C     39 500      30 min
-Pattern read at 0.5 V           tt, 25 C            256         stretch
-==============================  ==================  ==========  ============
+=================================  ====================  =========  =========  =========  ============
+Parameter                          Conditions            Min        Typ        Max        Limit
+=================================  ====================  =========  =========  =========  ============
+Bits read correctly                tt ss ff sf fs        256        256        256        256
+Bits read correctly                ss, 0.7 V, 85 C       256                              256
+Outputs clamped in sleep           tt ss ff sf fs        16         16         16         16
+Access time, worst of 46 edges     ss, 0.7 V, 0 C                              19.8 ns    60 ns max
+Access time, word 0 to word 1      tt ss ff sf fs        3.56 ns    6.54 ns    19.7 ns
+Glitches on steady outputs         ss, 0.7 V, 0 C                              0
+Enable to all outputs valid        tt ss ff sf fs        5.55 ns    10.6 ns    40.0 ns    500 ns max
+Read energy per access             tt ss ff sf fs        0.136 pJ   0.186 pJ   0.558 pJ   2 pJ max
+Clamp delay after en falls         tt ss ff sf fs        0.86 ns    1.79 ns    7.57 ns
+Standby current, en low            ff, 0.9 V, 85 C                             24.0 nA    100 nA max
+Column margin, worst of 40         ss and ff, 0.7 V,     131 (ff)              4865 (ss)  30 min
+                                   85 C
+pg trip over vdd, worst of 40      sf and fs             0.547                 0.726      project row
+Bit line droop over vdd, 40        sf and fs             0.898                            project row
+Word-line overlap                  tt ss ff sf fs        0.41 ns                          project row
+Model access error                 tt ss ff sf fs        3.3%       6.1%       15.4%      25% max
+=================================  ====================  =========  =========  =========  ============
 
-The ss column margin line and the per-corner table below still hold the
-figures of the schematic run before the array was drawn. The access bench at
-ss, run on the extracted array, counted no glitch on a steady output in its
-46 timed address edges.
+The limits apply at the corner that the specification names: access time and
+enable to valid at ss, energy at tt, standby current at ff. The access time
+of the word 0 to word 1 step comes from the transistor run inside the model
+bench. The project's own rows (pg trip, droop, overlap and the others in
+``signoff/bidrom.toml``) hold 0.5 to 0.75, at least 0.71 and at least 0.1 ns.
 
-4.2 Read bench at every corner
-------------------------------
+At 0.5 V, typical, 25 C (stretch) the pattern reads correctly (256 bits),
+the enable-to-valid time is 130 ns and the clamp takes 23.4 ns. That is past
+the 20 ns after en falls from which the clamp figure judges an output, so
+the read bench counts no output as clamped there. The clamp is not specified
+at that supply.
 
-The read bench also prints the figures below at every corner. The clamp
-delay is the time from en falling through half the supply to the last
-output falling below a tenth of it.
+The read at ss on the extracted array is shown in ``doc/plots/read_ss.png``
+and the slowest access in ``doc/plots/access_ss.png``, both from
+``make datasheet-plots``.
 
-======  =====  ============  ===============  ===============
-Corner  Bits   Energy (pJ)   Enable (ns)      Clamp (ns)
-======  =====  ============  ===============  ===============
-tt      256    0.240         12.1             1.9
-ss      256    0.179         46.3             8.0
-ff      256    0.635         6.3              0.9
-sf      256    0.220         21.9             3.1
-fs      256    0.179         18.8             3.2
-======  =====  ============  ===============  ===============
+5. Model
+========
 
-At 0.5 V, typical, 25 C the pattern reads correctly, the enable-to-valid time
-is 151 ns and the clamp takes 24.4 ns, which is past the 20 ns that the clamp
-figure allows. The clamp is not specified at that supply.
+5.1 Read errors
+---------------
 
-5. Blocks
+The model (``bidrom/model.py``) treats the log of a subthreshold current as
+Gaussian in threshold voltage, with a spread of sigma_Vth / (n U_T).
+sigma_Vth follows Pelgrom's law from the kit's mismatch coefficients, read
+from the kit's mismatch library at run time (3.9 mV um for sg13_lv_nmos and
+2.2 mV um for sg13_lv_pmos), which gives 9.32 mV for the 0.7 um by 0.25 um
+stack NMOS and 7.88 mV for the 0.6 um by 0.13 um pull-up. The model refuses a
+coefficient of zero. The slope factor n and the DIBL coefficient come from
+ngspice runs of the two array devices at the same corner.
+
+A bit fails in one of two ways. A 0 fails when the summed off-current of
+column 14's fifteen pull-ups beats the on-current of its fifteen-present
+stack at the level where the output NAND2 turns. A 1 fails when the one off
+NMOS of a stack leaks more at that level than the one selected pull-up
+delivers. The trip level is taken from a DC run of the output buffer at the
+same corner, never from a constant. The summed leakage and the stack's
+series devices are sums of lognormals, which the model reduces to one
+lognormal each (Fenton and Wilkinson).
+
+The table below gives the model's figures from the same run. Below 1e-308 the
+probability itself prints as 0, and its log10 is the figure to read.
+
+==========================  =========  ==========  ==================  ===================
+Corner                      Trip (V)   log10 fail  Margin, transistors Margin, model
+==========================  =========  ==========  ==================  ===================
+tt, 0.8 V, 25 C             0.390      -334        13 850              16 660
+ss, 0.7 V, 0 C              0.337      -370        201 600             549 000
+ff, 0.9 V, 85 C             0.441      -268        254                 260
+sf, 0.7 V, 85 C             0.391      -332        230                 230
+fs, 0.7 V, 0 C              0.293      -264        51 000              214 500
+ss, 0.6 V, 85 C (stretch)   0.288      -274        2 795               2 827
+==========================  =========  ==========  ==================  ===================
+
+The margin is the stack's on-current over the summed pull-up leakage, both at
+full drain voltage. The model's leakage is fifteen times one pull-up's
+off-current, and the transistors' is column 14 of the extracted array, which
+also carries its junction leakage. They agree within 3% where leakage is
+large (ff, sf and 85 C) and differ by up to 4.2 times in the cold corners,
+where junction leakage dominates a tiny subthreshold current. The predicted
+bit failure at ss, 0.6 V, 85 C is 4.3e-275 against the stretch limit of
+1e-6. In every corner the 1 held against the stack's leakage is the
+dominant case. ``doc/plots/current_margin.png`` and
+``doc/plots/bit_failure.png`` show both against supply at ss and ff, 85 C.
+
+5.2 Access time
+---------------
+
+The access part sums the stages of the word 0 to word 1 step, each as its
+node's charge to vdd/2 over the effective current (I_H + I_L) / 2 of the
+devices that drive it. I_H is the current at full gate drive with the
+output at vdd/2, and I_L at half gate drive with the output at the far rail.
+Each node's capacitance is taken on the whole macro with the array
+extracted, by a source at the node's settled level and the imaginary part of
+its current at 1 MHz, before and after the step, so it holds the gate,
+junction and wiring charge that Magic's capacitor cards leave out. The
+falling column's stack nodes start at vdd and are weighted by their depth in
+the stack, because a node k devices above vss is emptied through k of the
+N devices. The transistor run of the same step is part of the model bench.
+
+The table below compares the falling output (q14, through the old word line,
+the discharge of column 14 and the output buffer) stage by stage, in ns,
+model first.
+
+======  ==============  ==============  ==============  ==============  ===============  ======
+Corner  Decoder         Word line       Bit line        Output          Total            Error
+======  ==============  ==============  ==============  ==============  ===============  ======
+tt      1.20 / 1.30     1.70 / 1.29     3.41 / 2.84     0.59 / 1.16     6.91 / 6.59      +5%
+ss      3.53 / 3.98     5.53 / 3.73     10.38 / 7.59    2.49 / 4.43     21.93 / 19.74    +11%
+ff      0.61 / 0.69     0.82 / 0.74     1.70 / 1.67     0.27 / 0.48     3.40 / 3.58      -5%
+sf      1.78 / 1.85     1.88 / 1.61     6.08 / 4.49     1.11 / 1.55     10.85 / 9.49     +14%
+fs      2.07 / 2.35     3.99 / 2.54     4.65 / 4.08     0.86 / 2.29     11.57 / 11.26    +3%
+======  ==============  ==============  ==============  ==============  ===============  ======
+
+The model overstates the word-line and bit-line stages at every corner, and
+understates the output stage, whose transistor time starts when the bit line passes vdd/2
+although the output NAND2 turns only at 0.29 to 0.44 V. The errors partly
+cancel. The rising output (q8, through the new word line and one pull-up)
+agrees within 6% in total at every corner. The figure that the row
+``model_access_agreement`` judges is the worst of three comparisons (falling
+output, rising output, and the model's slowest against the transistors'
+slowest of all sixteen outputs): 6.1% at tt, 11.2% at ss, 5.6% at ff, 15.4%
+at sf and 3.3% at fs, against 25%. At ss, 0.6 V, 85 C it is 10.3%.
+
+``doc/plots/access_supply.png`` shows the step at ss, 0 C from 0.5 to 0.9 V
+on the transistors and the model, from ``make datasheet-plots``: 316 and
+343 ns at 0.5 V, 53.6 and 58.5 ns at 0.6 V, 19.7 and 21.9 ns at 0.7 V,
+10.4 and 11.6 ns at 0.8 V, 6.66 and 7.24 ns at 0.9 V.
+
+6. Logic view and standard-cell build
+=====================================
+
+``rtl/bidrom.sv`` gives q = en ? word[a] : 0, with the code in
+``rtl/bidrom_code.sv``, which ``python3 -m bidrom.rtl_code`` writes from
+``rom/code.hex``. The self-checking testbench ``tb/bidrom_tb.sv`` reads the
+code file on its own, reads every word in both directions, checks that q is
+exactly 0 while en is low and the address moves, and checks the word after
+each wake-up (124 checks). The reset test ``tb/reset_tb.sv`` holds en low
+from time 0 with an unknown address and fails on any unknown or nonzero
+output (8 checks). Both run in Icarus under ``python3 -m bidrom.logic``, with
+no failure.
+
+The kit's stock OpenROAD flow builds the view (``python3 -m bidrom.flow``,
+configuration in ``flow/``) against the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty with a 5% derate. Its ports are timed on a 20 ns
+virtual clock whose input and output delays leave 10 ns from a or en to q,
+with a minimum output delay of -0.2 ns for hold. The table gives the figures
+of the same sign-off run.
+
+=====================================  ==========
+Figure                                 Value
+=====================================  ==========
+Setup slack (slow / fast)              7.84 / 9.12 ns
+Hold slack (slow / fast)               0.70 / 0.17 ns
+a-to-q budget                          10 ns
+Worst a-to-q, slow Liberty             2.16 ns
+Routing, antenna and local DRC         0
+Cell area                              943 um2 (103 cells)
+=====================================  ==========
+
+The platform's minimal KLayout deck also reports 15 global density and
+coverage violations, which chip-level fill meets. They are printed as
+``chip_density_violations`` and are not counted in the routing row. A copy
+with 480 inverters on q[0] (``make flow-slow-path``) gave -9.21 ns of setup
+slack, so the constraint catches a path that misses its budget.
+
+7. Blocks
 =========
 
 Each block is one SPICE file under ``spice/``. The sizes and the runs that
@@ -135,61 +277,48 @@ Block         File            Structure and main sizes
 header        header.sp       four 10 um by 0.3 um PMOS switches, gate pulled down
                               by three minimum NMOS in series to keep the inrush
                               below 1 mA
-decoder       decoder.sp      input inverters, two 2-to-4 predecoders, 16 NAND2
-                              with fast select and slow deselect edges
-wl_driver     wl_driver.sp    16 chains of two inverters, second stage 3.5 um NMOS
-                              and 2.5 um PMOS
-array         array.sp        stack NMOS 0.7 um by 0.25 um, pull-up PMOS 0.15 um by
+decoder       decoder.sp      input inverters, two 2-to-4 predecoders with
+                              break-before-make lines, 16 NAND2 with fast select
+                              and slow deselect edges
+wl_driver     wl_driver.sp    16 chains of two inverters, second stage 1.5 um NMOS
+                              and 0.4 um PMOS
+array         array.sp        stack NMOS 0.7 um by 0.25 um, pull-up PMOS 0.6 um by
                               0.13 um, written by ``bidrom/arraygen.py``
-out_buffer    out_buffer.sp   power-good NAND2 skewed by a 4 um vddv PMOS against
+out_buffer    out_buffer.sp   power-good NAND2 skewed by a 2.5 um vddv PMOS against
                               two stacked NMOS, minimum-size output slices
 ============  ==============  =====================================================
 
-The sizing tables in ``doc/tables`` (gm/ID and ID/W against VGS, stack current
-against depth, inverter and NAND2 delays at tt, ss and ff) are made by
-``make tables`` and plotted in ``doc/plots/sizing_tables.png``.
+The sizing tables in ``doc/tables`` are made by ``make tables`` and plotted
+in ``doc/plots/sizing_tables.png``. Those tables date from the first cut and
+were not run again on the current tree.
 
-6. Verification
-===============
-
-The benches below give the figures of section 4. Each is a plain ngspice
-deck under ``benches/``.
-
-=========  ===============================  ===================================================
-Bench      Circuit                          Figures
-=========  ===============================  ===================================================
-read       whole macro, 23.6 us             bits_correct, outputs_clamped, enable_valid_ns,
-                                            energy_per_access_pj, clamp_delay_ns
-access     whole macro at ss, 46.1 us       worst_ns, glitches
-standby    whole macro, en low, 40 us       current_na
-stack      the array, 40 mismatch samples   on_off_ratio, on_current_ua, leak_current_na
-=========  ===============================  ===================================================
-
-The read bench starts from the operating point with en low, raises en, reads
-the sixteen words at 1 MHz and samples each bit 50 ns before the next address
-edge. It then lowers en at words 5, 9 and 12, whose OR is 0xFFFF, changes the
-address in every sleep and raises en again. The access bench enters every
-word from its complement address and from word 0 and times all 16 outputs
-after every edge to their last instant on the wrong side of half the supply.
-The post script fails a run whose operating point fell back to a transient
-one. The measurement code is tested by ``tests/test_measure.py`` and ``tests/test_readout.py`` on the
-synthetic waveforms in ``tests/cases``.
-
-7. Layout
+8. Layout
 =========
 
 The array is drawn by ``layout/draw_array.py`` from the ROM code, 36.46 um by
-13.34 um with a cell pitch of 2.165 um by 0.630 um. Each column has one
-unbroken n-active stack strip and one unbroken p-active pull-up strip under
-the 16 word-line poly lines, and the code lives on Metal1 only. It passes
-the kit's KLayout DRC and signoff's layout versus schematic
-(``signoff run signoff/array.toml``). The picture is
-``doc/plots/array_layout.png``.
+13.34 um (486.4 um2) with a cell pitch of 2.165 um by 0.630 um. Each column
+has one unbroken n-active stack strip and one unbroken p-active pull-up strip
+under the 16 word-line poly lines, and the code lives on Metal1 only. It
+passes the kit's KLayout DRC and signoff's layout versus schematic
+(``signoff run signoff/array.toml``), and its extraction holds 103 fF of
+wiring capacitance. The picture is ``doc/plots/array_layout.png``. The
+header, decoder, drivers and output buffer are not drawn, so the macro has no
+total area yet.
 
-8. Open items
-=============
+9. What was not run
+===================
 
-The model of read errors and access time, the SystemVerilog view and its
-standard-cell flow are not built yet. The per-corner read table of section
-4.2 was not redone on the extracted array in this document; the sign-off run
-judges those rows on it. The list of open items is ``signoff/pending``.
+The following were not run or are not met:
+
+* The periphery (header, decoder, word-line drivers, output buffer) is not
+  drawn or extracted. Its figures come from schematics with estimated route
+  loads.
+* The block benches were run at the corner crossings once. The decoder and
+  column benches did not finish at ss, 0.9 V, 0 C, nor the decoder bench at
+  ss, 0.7 V, 0 C with bcs passives (``doc/crossings.rst``). Both stand in
+  ``signoff/pending``.
+* The flow's own ``make lvs`` was not run, because it fails as installed.
+  The standard-cell layout is judged by its routing and DRC counts only.
+* The column 0 edge has no dummy neighbour column.
+* ngspice's devices are silent in transient and no noise figure applies to a
+  static ROM, so no noise was simulated.

@@ -203,3 +203,45 @@ and rise slowly, so no mixed word is selected, and the row NAND2 and the
 word-line driver alone give the new word line its lead. The access bench at
 ss then counts no glitch, and the decoder bench prints the lowest level of
 any uninvolved word line (``stray_ratio``, row ``wordline_stray``).
+
+19. Slow operating points of the whole macro
+============================================
+
+The model's first charge runs forced each stage's node through a sweep of
+levels with the macro's address already changed, so the source fought the
+node's own driver. One operating point of the macro took 23 s with ngspice's
+default sparse solver, and the point at half the supply failed after source
+stepping ("timestep too small" in the transient fallback). The model now
+holds every node at its settled level before and after the step, where no
+source fights a driver, and its decks use KLU, which gave the same operating
+point in 2.8 s.
+
+20. Stack current seen through other columns
+============================================
+
+The first stack-drive run held vddv at the bit line's level with the other
+bit lines at 0 V. With the row-0 word line at half the supply, the row-0
+pull-ups of every other column conducted from vddv into their own bit lines,
+and the source on column 14 read 76 uA of I_L against 7.7 uA of I_H at ff.
+The model then gave 0.29 ns for the bit-line stage at ff against 1.67 ns on
+the transistors, an access error of 45%. vddv and every other bit line now
+follow the bit line, and a meter in column 14's bit line takes its current
+alone. The error at ff fell to 5.6%.
+
+21. Floating n-well in the array device runs
+============================================
+
+The model's array runs left the n-well pin of the array unconnected. With the
+design's 0.6u pull-ups the operating points converged, but a copy with 6u
+pull-ups (the planted width fault) fell back to a transient operating point
+at ss, and the bench stopped, as it must. The n-well now follows the supply
+in every array run.
+
+22. Standard-cell core too narrow for the power grid
+====================================================
+
+The first build of the logic view at 30% placement density stopped in the
+power-grid step (PDN-0185), because the 51 um core could not hold the
+platform's top-metal straps. The flow now places at 20%. In the same flow,
+OpenSTA's fanout-violation count crashed when no check report had run
+before it, so ``flow/report.tcl`` runs ``report_check_types`` first.

@@ -71,9 +71,10 @@ state column says whether that test or run exists in the project now.
      - Column 14 is shorted in row 1 with row 0 at the vss end. The bit-line
        budget and the energy share carry the node charge, and the model
        carries the node term.
-     - ``access`` bench at ss (schematic now, extracted array later). The
-       model's unit tests come with the model.
-     - covered on the schematic, model waiting
+     - ``access`` bench at ss on the extracted array. The model carries the
+       node charge with each node weighted by its depth in the stack, and
+       ``tests/test_model.py`` checks that sum on a hand-worked case.
+     - covered
    * - R5
      - signoff loads the mismatch sections only for sampled rows, so a spread
        measured inside the model command is zero and the failure probability
@@ -81,17 +82,23 @@ state column says whether that test or run exists in the project now.
      - serious
      - The spread comes from the kit's mismatch coefficients read at run time,
        and the model refuses a spread of zero.
-     - Model unit test at 0.15 x 0.13 um2 giving 27.9 mV, and the model at ss,
-       0.6 V, 85 C printing a nonzero spread.
-     - waiting for the model
+     - ``tests/test_model.py`` gives 27.9 mV at 0.15 x 0.13 um2 and refuses
+       a zero coefficient. The ``model`` bench at ss, 0.6 V, 85 C prints
+       ``sigma_vth_mv`` (9.32 mV for the stack NMOS) and a failure
+       probability that rises as the supply falls (``read_error.csv`` in its
+       run folder).
+     - covered
    * - R6
      - With no register, the standard-cell view's slack cannot fail under a
        1 us virtual clock.
      - minor
      - A 20 ns virtual clock with input and output delays leaves a 10 ns
        a-to-q budget, printed beside the slack.
-     - A copy with a long buffer chain gives negative setup slack.
-     - waiting for the flow
+     - ``python3 -m bidrom.flow --slow-path`` builds a copy with 480
+       inverters on q[0] and gives a setup slack of -9.21 ns against the
+       10 ns budget. The ``flow`` bench prints ``budget_ns`` beside the
+       slack, read back from the a-to-q path report.
+     - covered
    * - R7
      - The cap corners reached no element because wire and bench loads were
        plain capacitors.
@@ -217,6 +224,22 @@ state column says whether that test or run exists in the project now.
      - ``layout/junctions.py`` in ``make extract`` compares every node with
        the drawing and must find no difference above 5% in the netlist that
        signoff simulates. ``tests/test_junctions.py`` tests its arithmetic.
+     - covered
+   * - R18
+     - Magic's capacitor cards hold no gate or junction charge, so a word line
+       shows 5 to 10 fF against about 46 fF of gate, and most of a bit line's
+       charge sits in its stack nodes. The decoder, driver and output stages
+       use devices that no stack or leakage bench measures. From the cards
+       alone the model would give about 13 ns against 20.7 ns at ss.
+     - serious
+     - The ``model`` bench measures every node's capacitance on the macro
+       with the array extracted, at the corner, by a source at the node's
+       settled level and the imaginary part of its current at 1 MHz, before
+       and after the step. Each stage's own devices are simulated for their
+       effective current at the corner's supply and temperature.
+     - The ``model`` bench compares each stage's crossing with a transistor
+       run of the same step and prints both, at all five corners
+       (``model_access_agreement``).
      - covered
    * - R19
      - The clamp fault reran an every-corner read, 300 s of a 660 s CI run,

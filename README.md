@@ -22,23 +22,28 @@ far are in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
-The figures below come from `signoff run signoff/bidrom.toml` and
-`signoff run signoff/array.toml` on this tree. The array is the drawn one,
-simulated from its extracted netlist with the drawn junction shares
-(`make extract`); the header, decoder, word-line drivers and output buffer are
-schematics with estimated route loads. The limits are the specification's.
+The figures below come from one run of `signoff run signoff/bidrom.toml` on
+this tree, which ended SIGNOFF PASS, and from `signoff run
+signoff/array.toml`. The array is the drawn one, simulated from its extracted
+netlist with the drawn junction shares (`make extract`). The header, decoder,
+word-line drivers and output buffer are schematics with estimated route
+loads. The limits are the specification's.
 
-| Row                         | Corner                    | Figure     | Limit        | Netlist of the array |
-|-----------------------------|---------------------------|------------|--------------|----------------------|
-| Pattern read, 256 bits      | tt, ss, ff, sf, fs        | 256        | 256          | extracted            |
-| Outputs clamped in sleep    | tt, ss, ff, sf, fs        | 16         | 16           | extracted            |
-| Access time, worst          | ss, 0.7 V, 0 C            | 19.8 ns    | at most 60   | extracted            |
-| Enable to all outputs valid | ss, 0.7 V, 0 C            | 40.0 ns    | at most 500  | extracted            |
-| Read energy per access      | tt, 0.8 V, 25 C           | 0.186 pJ   | at most 2    | extracted            |
-| Standby current, header off | ff, 0.9 V, 85 C           | 24.0 nA    | at most 100  | extracted            |
-| Column margin, worst of 40  | ss and ff, 0.7 V, 85 C    | 131 (ff)   | at least 30  | extracted            |
-| Column margin, array alone  | ss and ff, 0.7 V, 85 C    | 131 (ff)   | at least 30  | extracted            |
-| Pattern read at 0.5 V       | tt, 25 C (stretch)        | 256        | 256          | extracted            |
+| Row                         | Corner                    | Figure         | Limit        | Source                         |
+|-----------------------------|---------------------------|----------------|--------------|--------------------------------|
+| Pattern read, 256 bits      | tt, ss, ff, sf, fs        | 256            | 256          | transistors, array extracted   |
+| Outputs clamped in sleep    | tt, ss, ff, sf, fs        | 16             | 16           | transistors, array extracted   |
+| Access time, worst          | ss, 0.7 V, 0 C            | 19.8 ns        | at most 60   | transistors, array extracted   |
+| Enable to all outputs valid | ss, 0.7 V, 0 C            | 40.0 ns        | at most 500  | transistors, array extracted   |
+| Read energy per access      | tt, 0.8 V, 25 C           | 0.186 pJ       | at most 2    | transistors, array extracted   |
+| Standby current, header off | ff, 0.9 V, 85 C           | 24.0 nA        | at most 100  | transistors, array extracted   |
+| Column margin, worst of 40  | ss and ff, 0.7 V, 85 C    | 131 (ff)       | at least 30  | transistors, array extracted   |
+| Model access error          | tt, ss, ff, sf, fs        | 15.4% (sf)     | at most 25%  | model against transistors      |
+| Logic bench failures        | Icarus                    | 0              | 0            | SystemVerilog view             |
+| Setup and hold slack        | slow and fast Liberty     | 7.84 / 0.17 ns | at least 0   | standard-cell build            |
+| Routing and DRC violations  | routed view               | 0              | 0            | standard-cell build            |
+| Pattern read at 0.5 V       | tt, 25 C (stretch)        | 256            | 256          | transistors, array extracted   |
+| Bit failure probability     | ss, 0.6 V, 85 C (stretch) | 4.3e-275       | at most 1e-6 | model                          |
 
 The project's own rows guard what the specification's rows would see late.
 Their figures come from the same run.
@@ -52,20 +57,31 @@ Their figures come from the same run.
 | pg_trip_mismatch  | vddv at which pg rises, over vdd, 40 samples          | sf and fs            | 0.547 to 0.726  | 0.5 to 0.75    |
 | output_clamp      | outputs of the buffer held low with en low            | ss                   | 16              | 16             |
 
-The drawn array is 36.46 um by 13.34 um (486.4 um2, `array.area_um2`), with a
-cell pitch of 2.165 um by 0.630 um, and it passes the kit's KLayout DRC and
-signoff's layout versus schematic. The array's extraction holds 103 fF of
-wiring capacitance. Its picture is `doc/plots/array_layout.png`. The block
-benches were also run once at the corner crossings (`make crossings`), and
-`doc/crossings.rst` holds every run, including three that did not finish.
+The same code built in sg13g2 standard cells by the kit's stock OpenROAD flow
+is compared with the macro below. The standard cells are characterised at
+1.08 V and above only, so the two are not at one supply.
 
-The model, the SystemVerilog view and its flow are not built yet. They and
-the rows that need them are listed in `signoff/pending`.
+| Figure               | Macro                                      | Standard-cell build                  |
+|----------------------|--------------------------------------------|--------------------------------------|
+| Area                 | 486.4 um2 (array alone, periphery not drawn) | 943 um2 of cells (103 cells)       |
+| Worst a-to-q         | 19.8 ns at ss, 0.7 V, 0 C                  | 2.16 ns at slow Liberty, 1.08 V, 125 C |
+| Supply               | 0.7 to 0.9 V, power-gated                  | 1.08 to 1.32 V in its Liberty        |
+
+The drawn array has a cell pitch of 2.165 um by 0.630 um and passes the kit's
+KLayout DRC and signoff's layout versus schematic. Its picture is
+`doc/plots/array_layout.png`. The block benches were also run once at the
+corner crossings (`make crossings`), and `doc/crossings.rst` holds every run,
+including three that did not finish and stand in `signoff/pending`. The
+datasheet gives the model's agreement stage by stage, and the routed view's
+15 global density violations, which chip-level fill meets and which are not
+counted.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, together with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`.
+machines, together with ngspice, Icarus Verilog, Yosys, OpenROAD with its flow under
+`$FLOW_HOME`, KLayout, Magic, netgen and the IHP SG13G2 PDK under
+`$PDK_ROOT`.
 `signoff run` ends with one verdict line, and only `SIGNOFF PASS` means the
 macro is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` means the run failed.
@@ -84,14 +100,22 @@ extracts the array (`make layout`, `make extract`), then runs the whole
 sign-off of both configurations, `signoff run signoff/array.toml` and
 `signoff run signoff/bidrom.toml`, and prints the time of each stage.
 
+`make model` runs the model bench at one corner (`CORNER=ss`) and prints its
+stage table. `make logic` runs the Icarus benches of the SystemVerilog view,
+`make flow` builds the view with the stock OpenROAD flow, and
+`make flow-slow-path` builds a copy with a long inverter chain on q[0],
+which must show negative setup slack. `make datasheet-plots` runs the read,
+access and model benches it needs and redraws the datasheet's plots in
+`doc/plots`.
+
 Other targets: `make layout` writes the array's GDS into `build/layout`,
 `make layout-plot` redraws its picture, `make extract` writes the extracted
 netlists into `build/extracted`, `make crossings` runs the block benches at
 the corner crossings and rewrites `doc/crossings.rst`, `make tables` rebuilds
-the sizing tables in `doc/tables` and their plot, `make plots` rebuilds the
-access plot, and `make sources` regenerates `spice/array.sp` and the bench
-stimulus files from their scripts. The array, the layout and the benches all
-read the ROM code in `rom/code.hex`.
+the sizing tables in `doc/tables` and their plot, and `make sources`
+regenerates `spice/array.sp`, the bench stimulus files and
+`rtl/bidrom_code.sv` from their scripts. The array, the layout, the benches
+and the logic view all read the ROM code in `rom/code.hex`.
 
 ## Layout of the repository
 
@@ -102,7 +126,9 @@ read the ROM code in `rom/code.hex`.
 | sweeps/    | the corner-crossing configuration, outside CI                |
 | rom/       | the ROM code                                                 |
 | benches/   | ngspice decks of the macro and of each block, stimulus files, post script |
-| bidrom/    | Python: ROM code, schedules, measurements, sizing tables     |
+| bidrom/    | Python: ROM code, schedules, measurements, sizing tables, model, logic and flow runners |
+| rtl/, tb/  | the SystemVerilog view and its Icarus benches                |
+| flow/      | the ORFS configuration of the standard-cell build            |
 | signoff/   | sign-off configuration, the locked limits copy, pending list |
 | tests/     | pytest tests, cases/, fixtures/, faults/                     |
 | doc/       | datasheet, design review, design notes, tables and plots     |
