@@ -9,8 +9,6 @@ the same corner and the same netlist as the transistor access run that it is
 compared with. Nothing is shared with other benches.
 """
 
-import csv
-import math
 import os
 import re
 import subprocess
@@ -18,8 +16,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from bidrom import arraygen, model, rom
+from bidrom import arraygen, measure, model, rom
+from bidrom.measure import MeasureError
 from bidrom.model import ModelError
+from bidrom.tables import write_csv
 
 ROOT = Path(__file__).resolve().parent.parent
 NS = 1e-9
@@ -486,17 +486,6 @@ def transistor_access(folder, header, netlist, stdcells, nodes, vdd):
     return read_table(Path(folder) / "access.txt")
 
 
-def crossing(time, value, level, rising, start):
-    """First crossing of level in the given direction after start."""
-    for index in range(1, len(time)):
-        if time[index] < start:
-            continue
-        before, after = value[index - 1], value[index]
-        if (before < level <= after) if rising else (before > level >= after):
-            return time[index - 1] + (level - before) / (after - before) * (time[index] - time[index - 1])
-    raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V after {start / NS:.1f} ns")
-
-
 def settle(time, value, level, expect_high, start):
     """Last instant on the wrong side of level after start."""
     last = start
@@ -592,13 +581,6 @@ def supply_row(rows, vdd):
     raise BenchError(f"no read-error row at {vdd} V")
 
 
-def write_csv(path, rows):
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
-
-
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
@@ -648,7 +630,7 @@ def main():
     nodes = [stage.node for path in paths.values() for stage in path]
     waves = transistor_access(folder, header, netlist, stdcells, nodes, vdd)
     time = waves["time"]
-    edge = crossing(time, waves["v(a0)"], vdd / 2, True, STEP_AT - NS)
+    edge = measure.first_crossing(time, waves["v(a0)"], vdd / 2, STEP_AT - NS, time[-1], "rise")
 
     stage_rows, totals = [], {}
     for name, path in paths.items():
@@ -663,7 +645,8 @@ def main():
                 high, low = drives[keys[(stage.kind, tuple(stage.network))]]
             delay = model.stage_delay(charges[index], high, low)
             model_time += delay
-            tran_at = crossing(time, waves[f"v({stage.node})"], vdd / 2, stage.rising, tran_before)
+            tran_at = measure.first_crossing(time, waves[f"v({stage.node})"], vdd / 2, tran_before, time[-1],
+                                             "rise" if stage.rising else "fall")
             stage_rows.append({"path": name, "stage": stage.label, "node": stage.node,
                                "c_old_ff": capacitances[0][index] * 1e15, "c_new_ff": capacitances[1][index] * 1e15,
                                "charge_fc": charges[index] * 1e15, "i_high_ua": high * 1e6, "i_low_ua": low * 1e6,
@@ -706,6 +689,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ModelError, KeyError) as error:
+    except (BenchError, MeasureError, ModelError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

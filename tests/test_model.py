@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from bidrom import model, model_bench, rom
+from bidrom import measure, model, model_bench, rom
+from bidrom.measure import MeasureError
 from bidrom.model import ModelError
 from bidrom.model_bench import BenchError
 
@@ -202,11 +203,11 @@ def test_cells_are_read_with_continuations():
 def test_crossing_direction_and_settling():
     time = [0.0, 1.0, 2.0, 3.0, 4.0]
     value = [0.0, 0.7, 0.7, 0.0, 0.0]
-    assert model_bench.crossing(time, value, 0.35, True, 0.0) == pytest.approx(0.5)
-    assert model_bench.crossing(time, value, 0.35, False, 0.0) == pytest.approx(2.5)
+    assert measure.first_crossing(time, value, 0.35, 0.0, time[-1], "rise") == pytest.approx(0.5)
+    assert measure.first_crossing(time, value, 0.35, 0.0, time[-1], "fall") == pytest.approx(2.5)
     assert model_bench.settle(time, value, 0.35, False, 0.0) == pytest.approx(2.0)
-    with pytest.raises(BenchError):
-        model_bench.crossing(time, value, 0.35, True, 1.5)
+    with pytest.raises(MeasureError):
+        measure.first_crossing(time, value, 0.35, 1.5, time[-1], "rise")
 
 
 # Access paths from the code
