@@ -51,13 +51,14 @@ extract: layout
 	$(VPY) layout/junctions.py --extracted build/extracted/array_drawn.spice
 
 # Main job: the sixteen words read at typical
-read:
+read: extract
 	$(SIM) read --corner $(CORNER) --out build/read
 	@cat build/read/spec/read/$(CORNER)/post.log
-	@echo "figures from the schematic, run folder build/read/spec/read/$(CORNER)"
+	@echo "run folder build/read/spec/read/$(CORNER), cells simulated as:"
+	@$(PYTHON) -m bidrom.cells build/read/spec/read/$(CORNER)
 
 # Model against the transistors at one corner
-model:
+model: extract
 	$(SIM) model --corner $(CORNER) --out build/model
 	@column -s, -t build/model/spec/model/$(CORNER)/stages.csv
 
@@ -81,7 +82,7 @@ tables: $(VENV)/done
 # signoff sim exits 1 when a row misses its limit or a run fails, so its
 # status is ignored and bidrom.plots judges every run folder itself. The
 # extra --at settings keep the rows' own conditions from adding runs.
-datasheet-plots: $(VENV)/done
+datasheet-plots: $(VENV)/done extract
 	rm -rf build/plots
 	-$(SIM) read access --corner ss --at vdd=0.7 --at temp=0 -j 3 --out build/plots/waves
 	-$(SIM) model --corner ss --at vdd=0.5,0.6,0.7,0.8,0.9 --at temp=0 -j 3 --out build/plots/supply

@@ -118,7 +118,8 @@ def rank(step):
 
 def worst_step(words):
     """The 1-to-1 step that joins the most discharged diffusion to a
-    steady-high bit line. Ties go to the lowest column, then the lowest words."""
+    steady-high bit line, or None when the code has no such step. Ties go to
+    the lowest column, then the lowest words."""
     check_words(words)
     best = None
     for step in candidate_steps(words):
@@ -127,7 +128,7 @@ def worst_step(words):
         if best is None or rank(step) > rank(best):
             best = step
     if best is None:
-        raise ColumnError("no column has a 1-to-1 step that joins a stack node to its bit line")
+        return None
     return replace(best, columns=steady_high(words, best.old, best.new))
 
 
@@ -136,9 +137,11 @@ def worst_step(words):
 # -----------------------------------------------------------------------------
 def sequence(step):
     """Word 0 from the operating point, word 1 for the slow fall, word 0 again
-    for the rise, then the droop step."""
-    return [(FIRST_EDGE, FALL_WORD), (FIRST_EDGE + PERIOD, 0),
-            (FIRST_EDGE + 2 * PERIOD, step.old), (FIRST_EDGE + 3 * PERIOD, step.new)]
+    for the rise, then the droop step where the code has one."""
+    edges = [(FIRST_EDGE, FALL_WORD), (FIRST_EDGE + PERIOD, 0)]
+    if step is not None:
+        edges += [(FIRST_EDGE + 2 * PERIOD, step.old), (FIRST_EDGE + 3 * PERIOD, step.new)]
+    return edges
 
 
 def pwl(edges, bit):
@@ -171,15 +174,21 @@ def stimulus(words):
     step = worst_step(words)
     edges = sequence(step)
     stop = edges[-1][0] + PERIOD
-    fall_start, rise_start, _, droop_start = (start for start, _ in edges)
-    column = step.column
+    fall_start, rise_start = edges[0][0], edges[1][0]
+    if step is None:
+        summary = ("* No step keeps a bit line high across a stack node, so this code has no"
+                   " charge-sharing droop and droop_ratio is not measured.")
+        high_columns = ()
+    else:
+        summary = (f"* Droop step: word {step.old} to word {step.new}, estimated worst on column {step.column}"
+                   f" with {step.nodes} stack nodes joined.")
+        high_columns = step.columns
     lines = [
         RULE,
         "* column_stimulus.sp  Generated column bench address sources and measures",
         RULE,
         "* Written by `python3 -m bidrom.column` from bidrom/column.py. Do not edit.",
-        f"* Droop step: word {step.old} to word {step.new}, estimated worst on column {column}"
-        f" with {step.nodes} stack nodes joined.",
+        summary,
         f".param stop_time={stop:.4e}",
         "",
     ]
@@ -188,11 +197,12 @@ def stimulus(words):
         lines += [f"+ {point}" for point in pwl(edges, bit)]
         lines.append("+ )")
 
-    droop_bit = first_bit(step.old, step.new)
+    # Trip copies: the steady-high columns, or column 15 where the code has none
+    trip_columns = high_columns or (rom.BITS - 1,)
     saved = [f"v(a{bit})" for bit in range(4)]
-    saved += [f"v(wl{row})" for row in (0, FALL_WORD, step.old, step.new)]
-    saved += [f"v(bl{FALL_COLUMN})"] + [f"v(bl{high})" for high in step.columns]
-    saved += ["v(trip_bit_line)"] + [f"v(xtrip.nand{high})" for high in step.columns]
+    saved += [f"v(wl{row})" for row in (0, FALL_WORD) + ((step.old, step.new) if step else ())]
+    saved += [f"v(bl{FALL_COLUMN})"] + [f"v(bl{high})" for high in high_columns]
+    saved += ["v(trip_bit_line)"] + [f"v(xtrip.nand{high})" for high in trip_columns]
     lines += [
         "",
         "* Trip input ramps from vdd to 0 V over the run",
@@ -207,29 +217,35 @@ def stimulus(words):
         f" targ v(bl{FALL_COLUMN}) val={{vdd/2}} rise=1 td={rise_start:.4e}",
         f".meas tran rise_overlap trig v(wl0) val={{vdd/2}} fall=1 td={rise_start:.4e}"
         f" targ v(wl{FALL_WORD}) val={{vdd/2}} rise=1 td={rise_start:.4e}",
-        "",
-        f"* Columns {', '.join(map(str, step.columns))} stay high from word {step.old} to word {step.new}",
     ]
-    for high in step.columns:
-        lines.append(f".meas tran droop_low{high} min v(bl{high}) from={droop_start:.4e} to={stop:.4e}")
-    lines += [
-        f".meas tran droop_select trig v(a{droop_bit}) val={{vdd/2}} cross=1 td={droop_start:.4e}"
-        f" targ v(wl{step.new}) val={{vdd/2}} fall=1 td={droop_start:.4e}",
-        f".meas tran droop_overlap trig v(wl{step.new}) val={{vdd/2}} fall=1 td={droop_start:.4e}"
-        f" targ v(wl{step.old}) val={{vdd/2}} rise=1 td={droop_start:.4e}",
-        "",
-        "* Output NAND2 trip of the same columns, with pg high",
-    ]
-    for high in step.columns:
+    overlaps = ["fall_overlap", "rise_overlap"]
+    if step is not None:
+        droop_start = edges[3][0]
+        droop_bit = first_bit(step.old, step.new)
+        lines += ["", f"* Columns {', '.join(map(str, step.columns))} stay high from word {step.old} to word {step.new}"]
+        for high in step.columns:
+            lines.append(f".meas tran droop_low{high} min v(bl{high}) from={droop_start:.4e} to={stop:.4e}")
+        lines += [
+            f".meas tran droop_select trig v(a{droop_bit}) val={{vdd/2}} cross=1 td={droop_start:.4e}"
+            f" targ v(wl{step.new}) val={{vdd/2}} fall=1 td={droop_start:.4e}",
+            f".meas tran droop_overlap trig v(wl{step.new}) val={{vdd/2}} fall=1 td={droop_start:.4e}"
+            f" targ v(wl{step.old}) val={{vdd/2}} rise=1 td={droop_start:.4e}",
+        ]
+        overlaps.append("droop_overlap")
+    lines += ["", "* Output NAND2 trip of the same columns, with pg high"]
+    for high in trip_columns:
         lines.append(f".meas tran trip{high} find v(trip_bit_line) when v(xtrip.nand{high})={{vdd/2}} rise=1")
     lines += [
         "",
         "* Figures",
         ".meas tran fall_ns param='1e9*fall_bit_line'",
         ".meas tran rise_ns param='1e9*rise_bit_line'",
-        f".meas tran droop_ratio param='{nest('min', [f'droop_low{high}' for high in step.columns])}/vdd'",
-        f".meas tran trip_ratio param='{nest('max', [f'trip{high}' for high in step.columns])}/vdd'",
-        ".meas tran overlap_ns param='1e9*min(min(fall_overlap,rise_overlap),droop_overlap)'",
+    ]
+    if step is not None:
+        lines.append(f".meas tran droop_ratio param='{nest('min', [f'droop_low{high}' for high in step.columns])}/vdd'")
+    lines += [
+        f".meas tran trip_ratio param='{nest('max', [f'trip{high}' for high in trip_columns])}/vdd'",
+        f".meas tran overlap_ns param='1e9*{nest('min', overlaps)}'",
         "",
         ".save " + " ".join(dict.fromkeys(saved)),
     ]

@@ -22,47 +22,14 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "layout"))
 
 from bidrom import arraygen, rom  # noqa: E402
-
-# -----------------------------------------------------------------------------
-# Layers
-# -----------------------------------------------------------------------------
-ACTIV        = (1, 0)
-GATPOLY      = (5, 0)
-CONT         = (6, 0)
-METAL1       = (8, 0)
-METAL2       = (10, 0)
-PSD          = (14, 0)
-VIA1         = (19, 0)
-NWELL        = (31, 0)
-METAL1_LABEL = (8, 25)
-METAL2_LABEL = (10, 25)
-
-# -----------------------------------------------------------------------------
-# Rules, um
-# -----------------------------------------------------------------------------
-GRID            = 0.005
-ACTIV_SPACE     = 0.21   # Act.b
-CONT_SIZE       = 0.16   # Cnt.a
-CONT_IN_ACTIV   = 0.07   # Cnt.c
-CONT_TO_GATE    = 0.11   # Cnt.f
-CONT_IN_POLY    = 0.07   # Cnt.d
-POLY_CONT_SPACE = 0.14   # Cnt.e
-POLY_END        = 0.18   # Gat.c
-POLY_TO_ACTIV   = 0.07   # Gat.d
-METAL1_WIDTH    = 0.16   # M1.a
-METAL1_SPACE    = 0.18   # M1.b
-METAL1_END      = 0.05   # M1.c1
-METAL2_SPACE    = 0.21   # Mn.b
-VIA1_SIZE       = 0.19   # V1.a
-VIA1_SIDE       = 0.01   # V1.c
-VIA1_END        = 0.05   # V1.c1
-NWELL_PACTIV    = 0.31   # NW.c
-NWELL_NACTIV    = 0.31   # NW.d
-NWELL_TIE       = 0.24   # NW.e
-PSD_GATE        = 0.30   # pSD.i and pSD.j
-PSD_PACTIV      = 0.18   # pSD.c
+from shapes import (  # noqa: E402
+    ACTIV, ACTIV_SPACE, CONT, CONT_IN_ACTIV, CONT_IN_POLY, CONT_SIZE, CONT_TO_GATE, GATPOLY, METAL1,
+    METAL1_END, METAL1_LABEL, METAL1_SPACE, METAL1_WIDTH, METAL2, METAL2_LABEL, METAL2_SPACE, NWELL,
+    NWELL_NACTIV, NWELL_PACTIV, NWELL_TIE, POLY_CONT_SPACE, POLY_END, POLY_TO_ACTIV, PSD, PSD_GATE,
+    PSD_PACTIV, VIA1, VIA1_END, VIA1_SIDE, VIA1_SIZE, box, contact_on_activ, label, snap, square, via)
 
 # -----------------------------------------------------------------------------
 # Array choices, um
@@ -79,24 +46,6 @@ STRAP_WIDTH     = 0.30   # vdd strap on Metal2 at the right edge
 
 def microns(value):
     return float(value.rstrip("u"))
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def square(cell, layer, x, y, size):
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(cell, layer, text, x, y):
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
 
 
 # -----------------------------------------------------------------------------
@@ -203,17 +152,6 @@ class Geometry:
 # -----------------------------------------------------------------------------
 # Drawing
 # -----------------------------------------------------------------------------
-def contact_on_activ(cell, x, y, pad_width, pad_height):
-    square(cell, CONT, x, y, CONT_SIZE)
-    box(cell, METAL1, x - pad_width / 2, y - pad_height / 2, x + pad_width / 2, y + pad_height / 2)
-
-
-def via(cell, x, y):
-    square(cell, VIA1, x, y, VIA1_SIZE)
-    box(cell, METAL1, x - VIA1_SIZE / 2 - VIA1_SIDE, y - VIA1_SIZE / 2 - VIA1_END,
-        x + VIA1_SIZE / 2 + VIA1_SIDE, y + VIA1_SIZE / 2 + VIA1_END)
-
-
 def draw_column(cell, geometry, plan):
     g = geometry
     c = plan.index

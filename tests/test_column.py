@@ -82,9 +82,13 @@ def test_shorted_rows_between_present_rows_share_one_node():
     [1 << row for row in range(16)],
     [0] * 16,
 ], ids=["one_present_row_each", "all_shorted"])
-def test_no_one_to_one_step_raises(words):
-    with pytest.raises(column.ColumnError):
-        column.worst_step(words)
+def test_code_without_droop_step_still_gives_a_bench(words):
+    assert column.worst_step(words) is None
+    text = column.stimulus(words)
+    assert "no charge-sharing droop" in text
+    assert ".meas tran droop" not in text
+    assert ".meas tran fall_ns" in text and ".meas tran trip_ratio param='trip15/vdd'" in text
+    assert ".meas tran overlap_ns param='1e9*min(fall_overlap,rise_overlap)'" in text
 
 
 @pytest.mark.parametrize("words", [[0xFFFF] * 15, [0xFFFF] * 15 + [0x10000]], ids=["short", "wide"])
