@@ -9,7 +9,10 @@ CONFIG  := signoff/bidrom.toml
 SIM     := signoff sim $(CONFIG)
 CORNER  ?= tt
 
-.PHONY: all check test signoff read model logic flow flow-slow-path tables datasheet-plots sources stimuli array rtl layout layout-plot extract crossings clean
+LEAVES  := header decoder wl_driver out_buffer
+CONFIGS := array header decoder wl_driver out_buffer macro bidrom
+
+.PHONY: all check test signoff read model logic flow flow-slow-path tables datasheet-plots sources stimuli array rtl layout-array layout layout-plot extract extract-array views crossings supply-sweep worst-energy clean
 
 all: sources
 
@@ -33,22 +36,52 @@ array:
 rtl:
 	$(PYTHON) -m bidrom.rtl_code
 
-# Drawn array
-layout: $(VENV)/done
+# Drawn blocks, the top cell and its LEF abstract
+layout-array: $(VENV)/done
 	$(VPY) layout/draw_array.py build/layout/array.gds
+
+layout: layout-array
+	@for leaf in $(LEAVES); do $(VPY) layout/draw_$$leaf.py build/layout/$$leaf.gds || exit 1; done
+	$(VPY) layout/draw_bidrom.py build/layout/bidrom.gds
+	$(VPY) layout/write_lef.py build/layout/bidrom.gds build/layout/bidrom.lef
 
 layout-plot: layout
 	$(VPY) layout/draw_array.py build/layout/array.gds --png doc/plots/array_layout.png
+	$(VPY) layout/draw_bidrom.py build/layout/bidrom.gds --png doc/plots/macro_layout.png
 
-# Magic leaves most shared diffusions at as=0, where the kit's devices take
-# isolated-device junctions, so the array is simulated from a copy of Magic's
-# netlist with the drawn shares. The first comparison is Magic's own netlist
-# and is expected to differ; the second must agree.
-extract: layout
+# Magic leaves most of the array's shared diffusions at as=0, where the kit's
+# devices take isolated-device junctions, so the array is simulated from a
+# copy of Magic's netlist with the drawn shares. The first comparison is
+# Magic's own netlist and is expected to differ; the second must agree.
+extract-array: layout-array
 	signoff extract signoff/array.toml array -D drawn_netlist=
 	@$(VPY) layout/junctions.py --write build/extracted/array_drawn.spice; \
 	    status=$$?; [ $$status -le 1 ] || exit $$status
 	$(VPY) layout/junctions.py --extracted build/extracted/array_drawn.spice
+
+# The leaves' own netlists must agree with their drawing as Magic writes
+# them. Magic's netlist of the top cell does not, so every device of the copy
+# that is simulated takes its areas from its own leaf's netlist.
+extract: layout extract-array
+	@for leaf in $(LEAVES); do \
+	    signoff extract signoff/$$leaf.toml $$leaf || exit 1; \
+	    $(VPY) layout/junctions.py --any-cell --extracted build/extracted/$$leaf.spice \
+	        --gds build/layout/$$leaf.gds || exit 1; \
+	done
+	signoff extract signoff/macro.toml bidrom -D top_netlist=
+	@$(VPY) layout/junctions.py --top spice/bidrom.sp --extracted build/extracted/bidrom.spice \
+	    --gds build/layout/bidrom.gds --leaf array=build/extracted/array_drawn.spice \
+	    $(foreach leaf,$(LEAVES),--leaf $(leaf)=build/extracted/$(leaf).spice) \
+	    --write build/extracted/bidrom_drawn.spice; \
+	    status=$$?; [ $$status -le 1 ] || exit $$status
+	$(VPY) layout/junctions.py --any-cell --extracted build/extracted/bidrom_drawn.spice --gds build/layout/bidrom.gds
+
+# GDS, LEF and extracted netlist of the macro for a chip team
+views: extract
+	mkdir -p build/views
+	cp build/layout/bidrom.gds build/layout/bidrom.lef build/views/
+	cp build/extracted/bidrom_drawn.spice build/views/bidrom.spice
+	@ls -l build/views
 
 # Main job: the sixteen words read at typical
 read: extract
@@ -94,19 +127,42 @@ crossings: extract
 	$(PYTHON) -m bidrom.crossings run
 	$(PYTHON) -m bidrom.crossings table
 
+# Lowest supply at which every figure of the read holds, outside CI
+supply-sweep: extract
+	rm -rf build/supply
+	-$(SIM) read --corner tt,ss --at vdd=0.45,0.5,0.55,0.6,0.65,0.7 -j 6 --out build/supply
+	$(PYTHON) -m bidrom.supply build/supply | tee build/supply/summary.txt
+
 # Tests and sign-off
 test: $(VENV)/done
 	@start=$$SECONDS; $(VPY) -m pytest -q tests; status=$$?; \
 	    echo "stage pytest: $$((SECONDS - start)) s"; exit $$status
 
-# Both configurations run even when the first fails, and each prints its
-# time, so a slow stage shows in the CI log.
+# Energy of a code in which every output toggles on every step, read on a
+# copy of the tree rebuilt from that code, outside CI
+worst-energy: $(VENV)/done
+	rm -rf build/worst
+	mkdir -p build/worst/tree
+	rsync -a --exclude /build --exclude /.git --exclude /.venv ./ build/worst/tree/
+	cp sweeps/code_toggling.hex build/worst/tree/rom/code.hex
+	ln -s $(CURDIR)/$(VENV) build/worst/tree/$(VENV)
+	$(MAKE) -C build/worst/tree sources extract
+	-cd build/worst/tree && signoff sim signoff/bidrom.toml read --corner tt --out ../read
+	cat build/worst/read/spec/read/tt/post.log
+
+# The configurations run side by side, each into its own log, and every
+# log is printed in turn with the time of its configuration.
 signoff: extract
-	@status=0; for config in signoff/array.toml $(CONFIG); do \
-	    start=$$SECONDS; \
-	    signoff run $$config || status=1; \
-	    echo "stage $$config: $$((SECONDS - start)) s"; \
-	done; exit $$status
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	    cores=2; [ $$config = bidrom ] && cores=6; \
+	    ( start=$$SECONDS; signoff run signoff/$$config.toml -j $$cores > build/logs/$$config.log 2>&1; \
+	      status=$$?; \
+	      echo "stage signoff/$$config.toml: $$((SECONDS - start)) s, exit $$status" >> build/logs/$$config.log; \
+	      exit $$status ) & \
+	done; \
+	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$config.log; done; exit $$status
 
 check: test signoff
 

@@ -3,6 +3,12 @@
 * header.sp  Header wake-up, droop, inrush and off-current
 * -----------------------------------------------------------------------------
 
+.include ../spice/header.sp
+.include ../spice/decoder.sp
+.include ../spice/wl_driver.sp
+.include ../spice/array.sp
+.include ../spice/out_buffer.sp
+
 * Supplies
 * Both supplies rise from 0 V with en low, so the operating point is the
 * all-zero one at every corner.

@@ -2,7 +2,8 @@
 # crossings.py  Block benches at the corner crossings, and their table
 # -----------------------------------------------------------------------------
 """`python3 -m bidrom.crossings run` simulates every block bench at every
-crossing of sweeps/crossings.toml into build/crossings, and
+crossing of sweeps/crossings.toml into build/crossings (or only the benches
+and crossings named after `run`), and
 `python3 -m bidrom.crossings table` writes doc/crossings.rst from those runs.
 A run that fails or prints no figures stays in the table as a failure.
 """
@@ -61,9 +62,9 @@ def simulate(bench, crossing, folder=BUILD):
     return result.returncode
 
 
-def run_all(folder=BUILD, jobs=JOBS):
+def run_all(folder=BUILD, jobs=JOBS, benches=BENCHES, crossings=tuple(CROSSINGS)):
     Path(folder).mkdir(parents=True, exist_ok=True)
-    pairs = [(bench, crossing) for bench in BENCHES for crossing in CROSSINGS]
+    pairs = [(bench, crossing) for bench in benches for crossing in crossings]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         codes = list(pool.map(lambda pair: simulate(*pair, folder), pairs))
     return sum(code != 0 for code in codes)
@@ -175,13 +176,19 @@ def table(folder=BUILD):
 
 
 def main(argv):
-    if argv == ["run"]:
-        failed = run_all()
+    if argv[:1] == ["run"]:
+        names = argv[1:]
+        unknown = [name for name in names if name not in BENCHES and name not in CROSSINGS]
+        if unknown:
+            sys.exit(f"crossings: no bench or crossing named {', '.join(unknown)}")
+        benches = [name for name in names if name in BENCHES] or BENCHES
+        crossings = [name for name in names if name in CROSSINGS] or tuple(CROSSINGS)
+        failed = run_all(benches=benches, crossings=crossings)
         print(f"crossings: {failed} runs failed" if failed else "crossings: every run finished")
     elif argv == ["table"]:
         TABLE.write_text(table())
     else:
-        sys.exit("usage: python3 -m bidrom.crossings run|table")
+        sys.exit("usage: python3 -m bidrom.crossings run [BENCH ...] [CROSSING ...] | table")
 
 
 if __name__ == "__main__":

@@ -139,6 +139,34 @@ def read_cells(netlist):
     return devices
 
 
+def schematic_devices():
+    """Devices of the stage networks, from the blocks' schematics. A drawn
+    block's extraction is flat, and LVS holds its sizes to these."""
+    devices = {}
+    for block in ("decoder", "wl_driver", "out_buffer"):
+        devices.update(read_cells(ROOT / "spice" / f"{block}.sp"))
+    return devices
+
+
+def flat_blocks(netlist):
+    """Blocks whose subcircuit in the netlist holds devices only, as an
+    extraction does; their inner nets are joined with '_' (x1.n is x1_n)."""
+    cells = read_cells(netlist)
+    text = Path(netlist).read_text().lower()
+    flat = set()
+    for block in ("decoder", "wl_driver"):
+        if f".subckt {block} " not in text:
+            raise BenchError(f"no subcircuit {block} in {netlist}")
+        if not any(cell != block for cell, _ in cells if cell.startswith(block + "_")):
+            flat.add(block)
+    return flat
+
+
+def inner(block, path, flat):
+    """Name of a net inside a block instance of the macro."""
+    return path.replace(".", "_") if block in flat else path
+
+
 def find_device(devices, cell, name):
     try:
         return devices[(cell, name.lower())]
@@ -165,16 +193,18 @@ class Stage:
     kind: str
 
 
-def fall_path(column):
+def fall_path(column, flat=frozenset()):
     """q of a column that goes 1 to 0: the old word line rises and lets the
     stack discharge the bit line."""
     old = STEP[0]
     return [
         Stage("a_n", "xdut.xdecoder.a0_n", False, [("decoder_input", "xn_invert")], "nmos"),
-        Stage("predecode_n", f"xdut.xdecoder.xlow{old}.y_n", True, [("decoder_predecode", "xp_a")], "pmos"),
+        Stage("predecode_n", "xdut.xdecoder." + inner("decoder", f"xlow{old}.y_n", flat), True,
+              [("decoder_predecode", "xp_a")], "pmos"),
         Stage("predecode", f"xdut.xdecoder.predecode_low{old}", False, [("decoder_predecode", "xn_invert")], "nmos"),
         Stage("sel_n", f"xdut.sel_n{old}", True, [("decoder_select", "xp_a")], "pmos"),
-        Stage("select", f"xdut.xdriver.xrow{old}.select", False, [("wl_driver_row", "xn_first")], "nmos"),
+        Stage("select", "xdut.xdriver." + inner("wl_driver", f"xrow{old}.select", flat), False,
+              [("wl_driver_row", "xn_first")], "nmos"),
         Stage("wl", f"xdut.wl{old}", True, [("wl_driver_row", "xp_second")], "pmos"),
         Stage("bl", f"xdut.bl{column}", False, [], "stack"),
         Stage("nand", f"xdut.xout.nand{column}", True, [("out_buffer", f"xnand_pbl{column}")], "pmos"),
@@ -182,18 +212,19 @@ def fall_path(column):
     ]
 
 
-def rise_path(column):
+def rise_path(column, flat=frozenset()):
     """q of a column that goes 0 to 1: the new word line falls and turns on
     the column's pull-up."""
     new = STEP[1]
     return [
         Stage("a_n", "xdut.xdecoder.a0_n", False, [("decoder_input", "xn_invert")], "nmos"),
         Stage("a_buf", "xdut.xdecoder.a0_buf", True, [("decoder_input", "xp_buffer")], "pmos"),
-        Stage("predecode_n", f"xdut.xdecoder.xlow{new}.y_n", False,
+        Stage("predecode_n", "xdut.xdecoder." + inner("decoder", f"xlow{new}.y_n", flat), False,
               [("decoder_predecode", "xn_a"), ("decoder_predecode", "xn_b")], "nmos"),
         Stage("predecode", f"xdut.xdecoder.predecode_low{new}", True, [("decoder_predecode", "xp_invert")], "pmos"),
         Stage("sel_n", f"xdut.sel_n{new}", False, [("decoder_select", "xn_a"), ("decoder_select", "xn_b")], "nmos"),
-        Stage("select", f"xdut.xdriver.xrow{new}.select", True, [("wl_driver_row", "xp_first")], "pmos"),
+        Stage("select", "xdut.xdriver." + inner("wl_driver", f"xrow{new}.select", flat), True,
+              [("wl_driver_row", "xp_first")], "pmos"),
         Stage("wl", f"xdut.wl{new}", False, [("wl_driver_row", "xn_second")], "nmos"),
         Stage("bl", f"xdut.bl{column}", True, [], "pull_up"),
         Stage("nand", f"xdut.xout.nand{column}", False,
@@ -613,7 +644,8 @@ def main():
 
     # access
     column = rise_column(words)
-    paths = {"fall": fall_path(FALL_COLUMN), "rise": rise_path(column)}
+    flat = flat_blocks(netlist)
+    paths = {"fall": fall_path(FALL_COLUMN, flat), "rise": rise_path(column, flat)}
     networks, keys = [], {}
     for name, path in paths.items():
         for stage in path:
@@ -622,7 +654,7 @@ def main():
                 if key not in keys:
                     keys[key] = len(networks)
                     networks.append((stage.kind, stage.network))
-    drives = network_drive(folder, header, netlist, devices, networks, vdd)
+    drives = network_drive(folder, header, netlist, schematic_devices(), networks, vdd)
     stack_high, stack_low = stack_drive(folder, header, netlist, vdd)
     pull_up_high = abs(pmos_grid(vdd, vdd / 2))
     pull_up_low = abs(pmos_grid(vdd / 2, vdd))

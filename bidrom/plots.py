@@ -35,7 +35,8 @@ HOT_CORNERS    = ("ss", "ff")
 HOT_SUPPLY     = 0.7
 HOT_TEMP       = 85.0
 STRETCH_LIMIT  = 1e-6
-EXTRACTED      = {"array"}
+MACRO_EXTRACTED = {"bidrom"}
+LEAVES_EXTRACTED = {"header", "decoder", "wl_driver", "array", "out_buffer"}
 READ_OUTPUTS   = (15, 14, 0)
 ACCESS_OUTPUTS = (14, 15, 0)
 
@@ -47,7 +48,8 @@ WIDE           = (7.0, 3.5)
 LARGEST_BYTES  = 60_000
 FONT           = 7
 TITLE_FONT     = 8
-SOURCE         = "transistors, extracted array, other blocks schematic"
+SOURCE         = "transistors, whole macro extracted"
+MODEL_SOURCE   = "transistors, every block extracted on its own"
 
 READ_ERROR_COLUMNS = ("supply_v", "stack_on_a", "leak_tran_a", "leak_model_a",
                       "log10_zero_fail", "log10_one_fail", "log10_fail")
@@ -159,11 +161,12 @@ def extracted_cells(run):
     return set(re.findall(r"(?m)^\* (\w+), extracted by ", path.read_text()))
 
 
-def check_extracted(run):
-    """The titles say that the array alone is extracted."""
+def check_extracted(run, expected):
+    """The titles say which cells are extracted: the whole macro for the
+    read and access runs, every leaf for the model's runs."""
     cells = extracted_cells(run)
-    if cells != EXTRACTED:
-        raise PlotError(f"{run}: extracted cells are {sorted(cells) or 'none'}, the plots say {sorted(EXTRACTED)}")
+    if not expected <= cells:
+        raise PlotError(f"{run}: extracted cells are {sorted(cells) or 'none'}, the plots say {sorted(expected)}")
 
 
 # -----------------------------------------------------------------------------
@@ -346,7 +349,7 @@ def supply_points(folder, corners):
     done, failed = [], []
     for vdd in SUPPLY_POINTS:
         run = find_run(folder, "model", corner, vdd, temp, corners)
-        check_extracted(run)
+        check_extracted(run, LEAVES_EXTRACTED)
         reason = run_failure(run / "command.log")
         if reason is not None:
             failed.append((vdd, reason))
@@ -385,7 +388,7 @@ def access_supply_plot(done, failed, path):
     if failed:
         missing = ", no point at " + ", ".join(f"{vdd:g} V" for vdd, _ in failed) + " (run failed)"
     axis.set_title(f"Word 0 to word 1 access against supply, {corner}, {temp:g} C{missing}\n"
-                   f"{SOURCE}, and the model from its own device runs", fontsize=TITLE_FONT)
+                   f"{MODEL_SOURCE}, and the model from its own device runs", fontsize=TITLE_FONT)
     figure.tight_layout()
     save(figure, path)
 
@@ -397,7 +400,7 @@ def hot_tables(folder, corners):
     tables = {}
     for corner in HOT_CORNERS:
         run = find_run(folder, "model", corner, HOT_SUPPLY, HOT_TEMP, corners)
-        check_extracted(run)
+        check_extracted(run, LEAVES_EXTRACTED)
         reason = run_failure(run / "command.log")
         if reason is not None:
             raise PlotError(f"{run}: the model run failed: {reason}")
@@ -453,7 +456,7 @@ def bit_failure_plot(tables, path):
     axis.tick_params(labelsize=FONT)
     axis.legend(fontsize=FONT - 1, loc="center left", bbox_to_anchor=(1.01, 0.5))
     axis.set_title(f"Model bit-failure probability against supply, {HOT_TEMP:g} C\n"
-                   "model from device runs, the extracted array and the output buffer schematic",
+                   "model from device runs on the extracted blocks",
                    fontsize=TITLE_FONT)
     figure.tight_layout()
     save(figure, path)
@@ -471,7 +474,7 @@ def draw(runs, plots):
     read_run = find_run(runs / WAVES, "read", *SLOW, corners)
     access_run = find_run(runs / WAVES, "access", *SLOW, corners)
     for run in (read_run, access_run):
-        check_extracted(run)
+        check_extracted(run, MACRO_EXTRACTED)
     read = read_inputs(read_run)
     access = access_inputs(access_run)
     done, failed = supply_points(runs / SUPPLY, corners)

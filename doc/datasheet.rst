@@ -88,15 +88,14 @@ remains. The outputs stay low while en rises until vddv passes the pg trip.
 4. Electrical characteristics
 =============================
 
-The figures below come from one run of ``signoff run signoff/bidrom.toml``
-on this tree, which ended SIGNOFF PASS. The array is simulated from its
-extracted netlist with the drawn junction shares. The header, decoder,
-word-line drivers and output buffer are schematics with estimated route
-loads. Every macro bench drives en and a[3:0] from sg13g2_buf_1 cells and
-loads every q with an sg13g2_inv_1 and 10 fF of cparasitic wire. Minimum,
-typical and maximum are taken over the corners named in the conditions
-column, typical being tt where it is run. The limits are the
-specification's.
+The figures below come from the run of ``make signoff`` on this tree that
+CI makes, every configuration ending SIGNOFF PASS. Every macro bench
+simulates the flat extraction of the whole drawn macro, and every block
+bench the extraction of its own leaf (section 8.3). Every macro bench drives
+en and a[3:0] from sg13g2_buf_1 cells and loads every q with an
+sg13g2_inv_1 and 10 fF of cparasitic wire. Minimum, typical and maximum are
+taken over the corners named in the conditions column, typical being tt
+where it is run. The limits are the specification's.
 
 =================================  ====================  =========  =========  =========  ============
 Parameter                          Conditions            Min        Typ        Max        Limit
@@ -104,19 +103,19 @@ Parameter                          Conditions            Min        Typ        M
 Bits read correctly                tt ss ff sf fs        256        256        256        256
 Bits read correctly                ss, 0.7 V, 85 C       256                              256
 Outputs clamped in sleep           tt ss ff sf fs        16         16         16         16
-Access time, worst of 46 edges     ss, 0.7 V, 0 C                              19.8 ns    60 ns max
-Access time, word 0 to word 1      tt ss ff sf fs        3.56 ns    6.54 ns    19.7 ns
+Access time, worst of 46 edges     ss, 0.7 V, 0 C                              20.6 ns    60 ns max
+Access time, word 0 to word 1      tt ss ff sf fs        3.90 ns    7.19 ns    20.2 ns
 Glitches on steady outputs         ss, 0.7 V, 0 C                              0
-Enable to all outputs valid        tt ss ff sf fs        5.55 ns    10.6 ns    40.0 ns    500 ns max
-Read energy per access             tt ss ff sf fs        0.136 pJ   0.186 pJ   0.558 pJ   2 pJ max
-Clamp delay after en falls         tt ss ff sf fs        0.86 ns    1.79 ns    7.57 ns
-Standby current, en low            ff, 0.9 V, 85 C                             24.0 nA    100 nA max
+Enable to all outputs valid        tt ss ff sf fs        4.36 ns    8.68 ns    31.6 ns    500 ns max
+Read energy per access             tt ss ff sf fs        0.133 pJ   0.189 pJ   0.541 pJ   2 pJ max
+Clamp delay after en falls         tt ss ff sf fs        0.78 ns    1.60 ns    6.52 ns
+Standby current, en low            ff, 0.9 V, 85 C                             26.2 nA    100 nA max
 Column margin, worst of 40         ss and ff, 0.7 V,     131 (ff)              4865 (ss)  30 min
                                    85 C
-pg trip over vdd, worst of 40      sf and fs             0.547                 0.726      project row
-Bit line droop over vdd, 40        sf and fs             0.898                            project row
-Word-line overlap                  tt ss ff sf fs        0.41 ns                          project row
-Model access error                 tt ss ff sf fs        3.3%       6.1%       15.4%      25% max
+pg trip over vdd, worst of 40      sf and fs             0.547                 0.717      project row
+Bit line droop over vdd, 40        sf and fs             @DROOP@                          project row
+Word-line overlap                  tt ss ff sf fs        0.270 ns                         project row
+Model access error                 tt ss ff sf fs        5.6%       7.4%       11.4%      25% max
 =================================  ====================  =========  =========  =========  ============
 
 The limits apply at the corner that the specification names: access time and
@@ -125,15 +124,22 @@ of the word 0 to word 1 step comes from the transistor run inside the model
 bench. The project's own rows (pg trip, droop, overlap and the others in
 ``signoff/bidrom.toml``) hold 0.5 to 0.75, at least 0.71 and at least 0.1 ns.
 
-At 0.5 V, typical, 25 C (stretch) the pattern reads correctly (256 bits),
-the enable-to-valid time is 130 ns and the clamp takes 23.4 ns. That is past
-the 20 ns after en falls from which the clamp figure judges an output, so
-the read bench counts no output as clamped there. The clamp is not specified
-at that supply.
+The energy above is that of the stored code. A code in which every output
+toggles on every step (words alternating 5A5A and A5A5,
+``sweeps/code_toggling.hex``) draws 0.288 pJ in its worst access at tt,
+0.8 V, 25 C, against 0.189 pJ for the stored code, from ``make
+worst-energy``, which rebuilds, draws and extracts a
+copy of the tree from that code and reads it.
 
-The read at ss on the extracted array is shown in ``doc/plots/read_ss.png``
-and the slowest access in ``doc/plots/access_ss.png``, both from
-``make datasheet-plots``.
+At 0.5 V, typical, 25 C (stretch) the pattern reads correctly (256 bits),
+the enable-to-valid time is 164 ns and the clamp takes 20.9 ns. That is past
+the 20 ns after en falls from which the clamp figure judges an output, so
+the read bench counts no output as clamped there. @SUPPLY@
+
+The read at ss is shown in ``doc/plots/read_ss.png`` and the slowest access
+in ``doc/plots/access_ss.png``, both from ``make datasheet-plots``. These
+plots date from the run in which only the array was drawn and extracted,
+and were not redrawn on the whole macro's extraction.
 
 5. Model
 ========
@@ -274,14 +280,14 @@ justify them stand beside the devices.
 ============  ==============  =====================================================
 Block         File            Structure and main sizes
 ============  ==============  =====================================================
-header        header.sp       four 10 um by 0.3 um PMOS switches, gate pulled down
-                              by three minimum NMOS in series to keep the inrush
-                              below 1 mA
+header        header.sp       40 um by 0.3 um of PMOS switch (16 drawn fingers),
+                              gate pulled down by three minimum NMOS in series to
+                              keep the inrush below 1 mA
 decoder       decoder.sp      input inverters, two 2-to-4 predecoders with
                               break-before-make lines, 16 NAND2 with fast select
                               and slow deselect edges
-wl_driver     wl_driver.sp    16 chains of two inverters, second stage 1.5 um NMOS
-                              and 0.4 um PMOS
+wl_driver     wl_driver.sp    16 chains of two inverters, second stage 0.75 um NMOS
+                              and a 0.4 um by 0.22 um PMOS for the slow deselect
 array         array.sp        stack NMOS 0.7 um by 0.25 um, pull-up PMOS 0.6 um by
                               0.13 um, written by ``bidrom/arraygen.py``
 out_buffer    out_buffer.sp   power-good NAND2 skewed by a 2.5 um vddv PMOS against
@@ -295,28 +301,103 @@ were not run again on the current tree.
 8. Layout
 =========
 
-The array is drawn by ``layout/draw_array.py`` from the ROM code, 36.46 um by
-13.34 um (486.4 um2) with a cell pitch of 2.165 um by 0.630 um. Each column
-has one unbroken n-active stack strip and one unbroken p-active pull-up strip
-under the 16 word-line poly lines, and the code lives on Metal1 only. It
-passes the kit's KLayout DRC and signoff's layout versus schematic
-(``signoff run signoff/array.toml``), and its extraction holds 103 fF of
-wiring capacitance. The picture is ``doc/plots/array_layout.png``. The
-header, decoder, drivers and output buffer are not drawn, so the macro has no
-total area yet.
+8.1 Hard macro
+--------------
+
+The macro is one top cell, ``bidrom``, 75.425 um by 17.610 um (1328.2 um2),
+drawn by ``layout/draw_bidrom.py`` from the five leaf cells below. The leaves
+sit 1 um apart in the array's frame. The decoder and the word-line drivers
+are left of the array at its 0.63 um row pitch, the output buffer is above
+it at its column pitch, and the header is turned a quarter and placed to its
+right. Word lines, row selects, bit lines and the band's supply rails cross
+the gaps as straight boxes on their own layers. Metal3 carries vddv from the
+array's rail to the header and to the power-good detector, and Metal2
+carries en from its pin under the header to the output buffer. The picture
+is ``doc/plots/macro_layout.png``.
+
+The leaf cells are listed in the table below, each with its drawing script
+and its own configuration, which judges DRC, LVS and one row on the block's
+own bench.
+
+============  ==========================  ==================  =========  =======================================
+Leaf          Script                      Size (um)           Area um2   Row of its configuration
+============  ==========================  ==================  =========  =======================================
+header        layout/draw_header.py       12.280 x 6.990      85.8       header_droop, vddv within 50 mV
+decoder       layout/draw_decoder.py      20.060 x 13.335     267.5      decoder_select, at most 10 ns
+wl_driver     layout/draw_wl_driver.py    8.715 x 13.340      116.3      wordline_fall, wordline_skew
+array         layout/draw_array.py        36.460 x 13.340     486.4      stack_margin (locked)
+out_buffer    layout/draw_out_buffer.py   40.620 x 3.270      132.8      pg_trip, buffer_clamp
+============  ==========================  ==================  =========  =======================================
+
+The header switch is one p-active strip of 16 fingers of 2.5 um by 0.3 um,
+with a wide Metal2 vddv rail laid over the fingers. The decoder's row
+selects are interleaved over four columns, 2.52 um tall each. The drivers
+put every gate of a row on one horizontal poly line at the row pitch, with
+even and odd rows in alternate columns. The output slices mirror in pairs
+as the array's columns do, and the pg gate is one poly line through all 16
+slices, contacted at the detector. Its resistance is not extracted, because
+every configuration extracts capacitance only.
+
+8.2 Pins and abstract
+---------------------
+
+The LEF abstract is written from the top cell by ``layout/write_lef.py``.
+The pins are listed in the table below. Signal pins are Metal2 squares at the
+boundary, and vdd and vss are vertical Metal4 stripes over the whole height,
+joined by via stacks to every horizontal supply rail of their net, as the
+kit's own SRAM macros do. Metal1 is blocked over the whole macro, and every
+other shape on Metal2 to Metal4 is an obstruction.
+
+=========  =======  ===========  ==========================================
+Pin        Layer    Edge         Position (um, from the lower left corner)
+=========  =======  ===========  ==========================================
+a0 .. a3   Metal2   left         y 9.195, 10.355, 9.855, 11.395 (a0 a1 a2 a3)
+q0 .. q15  Metal2   top          x 32.27 to 64.68, at the bit-line pitch
+en         Metal2   bottom       x 73.725
+vdd        Metal4   stripes      3 stripes, 1.2 or 0.8 um wide
+vss        Metal4   stripes      4 stripes, 1.2 or 0.8 um wide
+=========  =======  ===========  ==========================================
+
+signoff's lef check holds the abstract to the layout (``signoff run
+signoff/macro.toml``). ``make views`` copies the GDS, the LEF and the
+extracted netlist of the top cell into ``build/views``.
+
+8.3 Extraction
+--------------
+
+Every macro bench simulates the flat extraction of the top cell, and every
+block bench the extraction of its own leaf. Magic writes most of the array's
+shared diffusions with an area of 0 on all but one device, and the kit's
+devices then take isolated-device junctions. ``make extract`` therefore
+checks every leaf's netlist per node against the drawn device diffusion
+(``layout/junctions.py``) and writes a copy of the top cell's netlist in
+which every device carries the source and drain areas of its own leaf's
+checked netlist. That copy matches the drawing's 117.38 um2 of n-diffusion
+and 126.94 um2 of p-diffusion, and it is the one that signoff simulates.
 
 9. What was not run
 ===================
 
 The following were not run or are not met:
 
-* The periphery (header, decoder, word-line drivers, output buffer) is not
-  drawn or extracted. Its figures come from schematics with estimated route
-  loads.
-* The block benches were run at the corner crossings once. The decoder and
-  column benches did not finish at ss, 0.9 V, 0 C, nor the decoder bench at
-  ss, 0.7 V, 0 C with bcs passives (``doc/crossings.rst``). Both stand in
+* The macro is 1328 um2, 41% larger than the 943 um2 of the standard-cell
+  build, so the aim of a smaller macro is not met.
+* The block benches were run at the corner crossings on the drawn blocks.
+  The decoder and column benches did not finish at ss, 0.9 V, 0 C, nor the
+  decoder bench at ss, 0.7 V, 0 C with bcs passives (``doc/crossings.rst``).
+  A start from a supply ramp finished both on the schematic periphery but
+  stopped nominal runs on the drawn macro (design note 23), so both stand in
   ``signoff/pending``.
+* Wire resistance is not extracted anywhere (every cell has parasitics
+  "c"), so the 35 um pg gate line of the output buffer and the straps are
+  simulated without resistance.
+* The model bench simulates each block's own extraction joined by the
+  top-level schematic, not the top cell's flat extraction, so the few top
+  wires between the blocks are missing from its node charges.
+* The datasheet plots, the model's stage table of section 5 and the sizing
+  tables date from the run with only the array drawn, and were not redrawn
+  on the drawn macro. Section 4 gives the model's error on the drawn macro.
+* The 64-word mode is not built.
 * The flow's own ``make lvs`` was not run, because it fails as installed.
   The standard-cell layout is judged by its routing and DRC counts only.
 * The column 0 edge has no dummy neighbour column.

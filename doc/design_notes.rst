@@ -245,3 +245,63 @@ power-grid step (PDN-0185), because the 51 um core could not hold the
 platform's top-metal straps. The flow now places at 20%. In the same flow,
 OpenSTA's fanout-violation count crashed when no check report had run
 before it, so ``flow/report.tcl`` runs ``report_check_types`` first.
+
+23. Crossing runs that never started
+====================================
+
+At ss, 0.9 V, 0 C the decoder and column benches stopped before their first
+step, because their operating point with en high failed and the transient
+fallback failed too. At ss, 0.7 V, 0 C with bcs passives the decoder bench
+stopped with "timestep too small" at 110 ns. Both benches were made to raise
+their supplies from 0 V as the read bench does, and the two crossings then
+finished (overlap 0.64 ns and stray 0.892 at ss, 0.9 V, 0 C; 1.30 ns and
+0.922 with bcs passives, both on the schematic periphery). Two measures had
+to start later, because the stray windows and the NAND2 trip caught the ramp
+itself. On the drawn blocks every variant then failed somewhere with
+"timestep too small" in the en buffer: en held high through the ramp (the
+decoder bench at ss and 13 of 80 column samples), en following the ramp, en
+rising 5 ns after a 20 ns ramp with a 1 ns or a 10 ns edge, and en rising at
+150 ns after a 50 ns ramp with a 5 ns edge (the decoder bench at tt and 15
+of 80 column samples). The decoder bench started from the operating point
+stopped the same way at fs, at an address step with en steady, so the en
+edge is not the cause. A largest step of 0.5 ns passed every failing run
+that was tried. The decoder bench now rises from 0 V in 50 ns, raises en
+from 150 ns and takes its first step at 300 ns, with a largest step of
+0.5 ns. The column bench, which runs 80 mismatch samples, would cost about
+30 more core-minutes a CI run at that step, so it still starts from the
+operating point, and its crossing at ss, 0.9 V, 0 C stays open in
+``signoff/pending``.
+
+24. Via-stack pads below the minimum metal area
+===============================================
+
+The first top cell dropped its Metal4 stripes onto the leaves' rails through
+via stacks with square pads 0.29 um wide. On Metal2 and Metal3 such a pad
+is 0.084 um2 against the 0.144 um2 of Mn.d, and the kit's deck found 35 of
+them where no wire joined the pad. Every pad of a stack is now 0.5 um long
+along the rail it sits on, and two stacks on one stripe abut, so their pads
+merge and their vias keep 0.31 um apart.
+
+25. Row select taller than a row
+================================
+
+The first drawing of the decoder put one row select in each 0.63 um row and
+did not fit: the 0.8 um series NMOS with its 0.21 um active spacing is
+taller than a row, two gates side by side at one x need 0.69 um of poly end
+cap and spacing, and a 0.15 um PMOS needs a wider active at its contacts.
+The selects are now interleaved over four columns, each cell 2.52 um tall,
+with one continuous poly line per high predecode line through the four
+columns. The decoder is 20.06 um wide, because its inputs and predecoders
+stand in two more columns beside the selects.
+
+26. Word-line overlap on the extracted macro
+============================================
+
+Drawn at the row pitch, the drivers' first-stage NMOS became 0.30u by 0.13u
+in place of 0.15u by 0.40u, and the slow deselect moved to the last pull-up,
+0.4u by 0.16u. The drivers' own bench (``benches/wl_driver_block.sp``) kept
+a skew of 0.356 ns at ff. On the flat extraction of the whole macro the
+decoder bench then gave an overlap of only 0.162 ns at ss, on the step from
+word 1 to word 14, against the 0.1 ns of wordline_overlap. The last pull-up
+is now 0.22u long, which gives 0.276 ns at ss and 0.50 ns at ff on the same
+bench and costs 0.8 ns of the worst access at ss (20.6 ns).

@@ -12,7 +12,9 @@ Bidrom design review table
 The plan was reviewed before any circuit was drawn, by reviewers who saw only
 the requirement and the plan and who worked each case through by hand. A
 second reading of the plan added case C1, and the review of the first cut
-added R10 to R20 (R18 belongs to the model). The table below gives each failing
+added R10 to R20 (R18 belongs to the model). The review of the plan for the
+hard macro, its views and the 64-word mode added R21 to R25, and the review of
+the signed-off 16-word macro added R26 to R31. The table below gives each failing
 case, its severity, the fix taken and the test or run that covers it. The
 state column says whether that test or run exists in the project now.
 
@@ -261,4 +263,105 @@ state column says whether that test or run exists in the project now.
      - ``tests/test_schedule.py``, ``tests/test_arraygen.py``,
        ``tests/test_layout.py`` and ``tests/test_readout.py`` on the
        committed code, seed 7's code and codes with an unused column.
+     - covered
+   * - R21
+     - A replica word line launched from clk leads the data word line, which
+       starts at the address register, by about 6.3 ns at ss, more than the
+       6 ns margin, and more at fs or 0.9 V.
+     - serious
+     - The replica path starts at a seventh flip-flop of the address
+       register and runs through loaded copies of the decoder stages.
+     - The 64-word replica margin rows at five corners and with 40 samples,
+       and a planted fault that launches the replica from clk.
+     - open: the 64-word mode is not built
+   * - R22
+     - A data column held at one row gathers about 50% more stack-node
+       charge than the replica, which discharges every cycle, and its
+       bit-line stage grows by about 3.5 ns.
+     - serious
+     - The replica's inner nodes are precharged to vddv during reset, and
+       the 64-word access bench starts from the settled operating point.
+     - The 64-word access bench from the settled row 0 at ss and sf, and a
+       planted fault without the precharge.
+     - open: the 64-word mode is not built
+   * - R23
+     - A narrower replica stack slows only the bit-line term, and its own
+       threshold spread eats the margin.
+     - serious
+     - Replica columns at data width with joined bit lines, the margin taken
+       from the precharged nodes.
+     - The 64-word margin row with 40 samples, replica and worst column
+       printed apart.
+     - open: the 64-word mode is not built
+   * - R24
+     - A flat 64-word read takes about 40 minutes a corner, and 40-sample
+       rows on the whole macro tens of CPU-hours.
+     - serious
+     - Larger largest steps in idle stretches, a reduced margin bench, and a
+       wall-time budget for every configuration.
+     - The CI log's time of every configuration.
+     - open: the 64-word mode is not built
+   * - R25
+     - A bench clock edge inside the wake-up reads at a low vddv, and the
+       wake-up figure depended on the clock's phase.
+     - serious
+     - The latches and the replica stay in reset until vddv is up, and
+       t_wake is given in the datasheet.
+     - The 64-word read bench at ss with edges inside the wake-up, just
+       before t_wake and at t_wake.
+     - open: the 64-word mode is not built
+   * - R26
+     - ``make read`` failed on a fresh clone, because nothing built the
+       layout and extraction that the configuration names. ``make model``
+       and ``make datasheet-plots`` had the same gap.
+     - serious
+     - Every target that simulates depends on ``extract``, which draws every
+       block and the top cell and extracts them.
+     - CI runs ``make read`` on its clean checkout before the test command.
+     - covered
+   * - R27
+     - The decoder and column benches never finished at ss, 0.9 V, 0 C
+       (failed operating point) and the decoder bench at ss with bcs
+       passives ("timestep too small"), so the overlap, stray and droop rows
+       were unknown there.
+     - serious
+     - The decoder bench rises from 0 V as the read bench does, with a
+       largest step of 0.5 ns (design note 23). The column bench still
+       starts from the operating point, because its 80 mismatch samples
+       would cost about 30 more core-minutes at that step.
+     - The decoder bench at both crossings, run by hand, and ``make
+       crossings`` with every run finished.
+     - open: the column bench's crossing at ss, 0.9 V, 0 C stays in
+       ``signoff/pending``
+   * - R28
+     - The model-moving fault was declared against a transistor row only.
+     - minor
+     - A second named entry of the pull-up width fault must fail
+       ``model_access_agreement``.
+     - The faults stage of CI.
+     - covered
+   * - R29
+     - ``make read`` said "figures from the schematic" while it simulated
+       the extracted array, and a size comment gave the array's pull-up as
+       0.3u.
+     - minor
+     - ``make read`` prints the view of every cell from the run folder's
+       netlist, and the comment gives 0.6u.
+     - ``tests/test_cells.py`` and the ``make read`` log in CI.
+     - covered
+   * - R30
+     - At tt, 0.5 V the read gave 256 bits but no output clamped within the
+       20 ns window, and nothing said so.
+     - minor
+     - The datasheet gives the lowest supply at which every figure of the
+       read holds, clamp included.
+     - ``make supply-sweep`` (``bidrom/supply.py``, tested by
+       ``tests/test_supply.py``), run outside CI.
+     - covered
+   * - R31
+     - The header's own bench ran in no row.
+     - minor
+     - The drawn header's configuration holds the row ``header_droop`` on
+       the header bench.
+     - ``signoff/header.toml`` in CI.
      - covered

@@ -29,7 +29,7 @@ from shapes import (  # noqa: E402
     ACTIV, ACTIV_SPACE, CONT, CONT_IN_ACTIV, CONT_IN_POLY, CONT_SIZE, CONT_TO_GATE, GATPOLY, METAL1,
     METAL1_END, METAL1_LABEL, METAL1_SPACE, METAL1_WIDTH, METAL2, METAL2_LABEL, METAL2_SPACE, NWELL,
     NWELL_NACTIV, NWELL_PACTIV, NWELL_TIE, POLY_CONT_SPACE, POLY_END, POLY_TO_ACTIV, PSD, PSD_GATE,
-    PSD_PACTIV, VIA1, VIA1_END, VIA1_SIDE, VIA1_SIZE, box, contact_on_activ, label, snap, square, via)
+    PSD_PACTIV, VIA1, VIA1_END, VIA1_SIDE, VIA1_SIZE, box, contact_on_activ, label, picture, snap, square, via)
 
 # -----------------------------------------------------------------------------
 # Array choices, um
@@ -315,36 +315,6 @@ def build(words):
     return library, geometry
 
 
-# -----------------------------------------------------------------------------
-# Picture
-# -----------------------------------------------------------------------------
-COLOURS = {NWELL: "#d8d8a0", PSD: "#f0c8c8", ACTIV: "#3c9a3c", GATPOLY: "#c83232",
-           CONT: "#000000", METAL1: "#3264c8", VIA1: "#ffffff", METAL2: "#b464b4"}
-
-
-def picture(cell, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-    from matplotlib.patches import Polygon
-
-    figure, axes = pyplot.subplots(figsize=(9, 4.2), dpi=120)
-    for layer, colour in COLOURS.items():
-        alpha = 0.55 if layer in (METAL1, METAL2) else 0.9
-        for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
-            axes.add_patch(Polygon(polygon.points, closed=True, facecolor=colour,
-                                   edgecolor="none", alpha=alpha))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    axes.set_xlim(x0 - 0.5, x1 + 0.5)
-    axes.set_ylim(y0 - 0.5, y1 + 0.5)
-    axes.set_aspect("equal")
-    axes.set_xlabel("x (um)")
-    axes.set_ylabel("y (um)")
-    axes.set_title("array, row 0 at the bottom, column 0 at the left")
-    figure.tight_layout()
-    figure.savefig(path)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the bit-cell array from the ROM code.")
     parser.add_argument("output", type=Path)
@@ -357,7 +327,7 @@ def main(argv=None):
     library.write_gds(arguments.output)
     if arguments.png:
         arguments.png.parent.mkdir(parents=True, exist_ok=True)
-        picture(library.cells[0], arguments.png)
+        picture(library.cells[0], arguments.png, "array, row 0 at the bottom, column 0 at the left")
     (x0, y0), (x1, y1) = library.cells[0].bounding_box()
     print(f"array {x1 - x0:.3f} x {y1 - y0:.3f} um, cell pitch {geometry.pitch_x:.3f} x {geometry.pitch_y:.3f} um")
 

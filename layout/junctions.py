@@ -11,6 +11,10 @@ libs.tech/ngspice/models/sg13g2_moslv_mod.lib, .subckt sg13_lv_nmos and
 .subckt sg13_lv_pmos, the `.if (as <= 1e-50)` branch). This script sums per
 node the area that ngspice will use and compares it with the drawn diffusion.
 
+For a cell other than the array (--any-cell) the reference per node is
+Magic's own area, once the totals of n and p device diffusion in Magic's
+netlist agree with those of the drawing.
+
 With --write it also writes a copy of the extracted netlist in which every
 source and drain gets an equal share of its node's drawn area and perimeter,
 so no device has as=0. Magic's capacitor cards are kept as they are.
@@ -130,10 +134,96 @@ def drawn(gds, words):
     return area, perimeter
 
 
+def device_diffusion(gds):
+    """Total source and drain diffusion of the drawn devices, n and p, in
+    um2: every Activ piece outside the gates that touches a gate. Taps and
+    dummies touch none. A p-piece lies under pSD, an n-piece outside it."""
+    library = gdstk.read_gds(gds)
+    cell = library.top_level()[0]
+
+    def layer(pair):
+        return cell.get_polygons(layer=pair[0], datatype=pair[1])
+
+    activ, poly, psd = layer(drawing.ACTIV), layer(drawing.GATPOLY), layer(drawing.PSD)
+    gates = gdstk.boolean(activ, poly, "and")
+    totals = {"n": 0.0, "p": 0.0}
+    for piece in gdstk.boolean(activ, poly, "not"):
+        grown = gdstk.offset(piece, 0.004)
+        if not gdstk.boolean(grown, gates, "and"):
+            continue
+        kind = "p" if gdstk.boolean(piece, psd, "and") else "n"
+        totals[kind] += piece.area()
+    return totals
+
+
+def magic_shares(found, gds, limit):
+    """Per node, Magic's own area is taken as drawn once its totals agree
+    with the drawing's device diffusion within limit percent."""
+    magic_area, magic_perimeter, _ = per_node(found, rule=False)
+    totals = device_diffusion(gds)
+    for kind in ("n", "p"):
+        extracted = sum(value for (net, k), value in magic_area.items() if k == kind)
+        reference = totals[kind]
+        if reference and abs(extracted - reference) > limit / 100 * reference:
+            raise ValueError(f"Magic's {kind}-diffusion {extracted:.3f} um2 differs from the drawn "
+                             f"{reference:.3f} um2 by more than {limit:g}%")
+        print(f"{kind}-diffusion: drawn {reference:.3f} um2, Magic {extracted:.3f} um2")
+    return magic_area, magic_perimeter
+
+
+# -----------------------------------------------------------------------------
+# Top cell from its leaves
+# -----------------------------------------------------------------------------
+def instances(schematic):
+    """Instance name by leaf subcircuit, from the top level's netlist."""
+    text = re.sub(r"\n\+", " ", Path(schematic).read_text())
+    return {line.split()[-1]: line.split()[0] for line in text.splitlines() if line.lower().startswith("x")}
+
+
+def leaf_shares(found, leaves, names):
+    """Each top device's (as, ad, ps, pd) from its own leaf's netlist, which
+    has already been held to the drawing. A net inside a leaf carries the
+    instance name as a prefix in the top netlist; a port keeps its name."""
+    pools = {}
+    for leaf, devices_of_leaf in leaves.items():
+        for device in devices_of_leaf:
+            key = device["model"], device["g"], device["b"], round(device["w"], 4), round(device["l"], 4)
+            pools.setdefault((leaf, key, frozenset((device["d"], device["s"]))), []).append(device)
+
+    shares = {}
+    for device in found:
+        owners = {leaf for leaf in leaves for net in (device["d"], device["g"], device["s"])
+                  if net.startswith(names[leaf] + "_")}
+        if len(owners) > 1:
+            raise ValueError(f"{device['name']} joins nets of {sorted(owners)}")
+        candidates = owners or set(leaves)
+        match = None
+        for leaf in sorted(candidates):
+            prefix = names[leaf] + "_"
+            local = {side: device[side][len(prefix):] if device[side].startswith(prefix) else device[side]
+                     for side in ("d", "g", "s", "b")}
+            key = device["model"], local["g"], local["b"], round(device["w"], 4), round(device["l"], 4)
+            pool = pools.get((leaf, key, frozenset((local["d"], local["s"]))))
+            if pool:
+                match = pool.pop()
+                swapped = match["d"] != local["d"]
+                break
+        if match is None:
+            raise ValueError(f"{device['name']} ({device['line'].split(' sg13')[0]}) is in no leaf's netlist")
+        source, drain = used(match)[0::2], used(match)[1::2]
+        if swapped:
+            source, drain = drain, source
+        shares[device["name"]] = {"as": source[0], "ps": source[1], "ad": drain[0], "pd": drain[1]}
+    left = sum(len(pool) for pool in pools.values())
+    if left:
+        raise ValueError(f"{left} leaf devices are missing from the top netlist")
+    return shares
+
+
 # -----------------------------------------------------------------------------
 # Netlist with drawn shares
 # -----------------------------------------------------------------------------
-def write_shares(extracted, found, drawn_area, drawn_perimeter, output):
+def write_shares(extracted, found, drawn_area, drawn_perimeter, output, shares=None):
     _, _, terminals = per_node(found, rule=False)
     cards = {}
     for device in found:
@@ -142,6 +232,8 @@ def write_shares(extracted, found, drawn_area, drawn_perimeter, output):
             key = net, device["kind"]
             values["a" + side] = drawn_area[key] / terminals[key]
             values["p" + side] = drawn_perimeter[key] / terminals[key]
+        if shares is not None:
+            values = shares[device["name"]]
         words = [word for word in device["line"].split() if word.split("=")[0] not in ("as", "ad", "ps", "pd")]
         words[6:6] = [f"ad={values['ad']:.6g}p", f"pd={values['pd']:.6g}u",
                       f"as={values['as']:.6g}p", f"ps={values['ps']:.6g}u"]
@@ -166,6 +258,12 @@ def main(argv=None):
     parser.add_argument("--limit", type=float, default=5.0, help="largest difference in percent")
     parser.add_argument("--write", type=Path, help="netlist with drawn shares")
     parser.add_argument("--all", action="store_true", help="print every node")
+    parser.add_argument("--top", type=Path,
+                        help="top level's schematic: take every device's areas from its leaf's netlist")
+    parser.add_argument("--leaf", action="append", default=[], metavar="CELL=NETLIST",
+                        help="a leaf's netlist that holds the drawn areas, with --top")
+    parser.add_argument("--any-cell", action="store_true",
+                        help="take Magic's per-node areas once their totals match the drawing, for cells other than the array")
     arguments = parser.parse_args(argv)
 
     for path in (arguments.extracted, arguments.gds):
@@ -177,8 +275,34 @@ def main(argv=None):
     if not found:
         print(f"FAIL  no devices in {arguments.extracted}")
         return 2
-    words = rom.load(arguments.code)
-    drawn_area, drawn_perimeter = drawn(arguments.gds, words)
+    shares = None
+    if arguments.top:
+        try:
+            names = instances(arguments.top)
+            leaves = {}
+            for pair in arguments.leaf:
+                leaf, path = pair.split("=", 1)
+                leaves[leaf] = devices(path)
+                if not leaves[leaf]:
+                    raise ValueError(f"no devices in {path}")
+            missing = set(names) - set(leaves)
+            if missing:
+                raise ValueError(f"no --leaf netlist for {', '.join(sorted(missing))}")
+            shares = leaf_shares(found, leaves, names)
+            for device in found:
+                device.update(shares[device["name"]])
+            drawn_area, drawn_perimeter = magic_shares(found, arguments.gds, arguments.limit)
+        except (OSError, ValueError) as error:
+            print(f"FAIL  {error}")
+            return 2
+    elif arguments.any_cell:
+        try:
+            drawn_area, drawn_perimeter = magic_shares(found, arguments.gds, arguments.limit)
+        except ValueError as error:
+            print(f"FAIL  {error}")
+            return 2
+    else:
+        drawn_area, drawn_perimeter = drawn(arguments.gds, rom.load(arguments.code))
     magic_area, _, _ = per_node(found, rule=False)
     spice_area, spice_perimeter, terminals = per_node(found, rule=True)
 
@@ -204,7 +328,7 @@ def main(argv=None):
           f"total drawn {total_drawn:.3f} um2, ngspice {total_spice:.3f} um2")
 
     if arguments.write:
-        write_shares(arguments.extracted, found, drawn_area, drawn_perimeter, arguments.write)
+        write_shares(arguments.extracted, found, drawn_area, drawn_perimeter, arguments.write, shares)
         print(f"wrote {arguments.write}")
     return 1 if over else 0
 

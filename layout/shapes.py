@@ -49,6 +49,7 @@ METAL1_SPACE    = 0.18   # M1.b
 METAL1_END      = 0.05   # M1.c1
 METAL_WIDTH     = 0.20   # Mn.a
 METAL2_SPACE    = 0.21   # Mn.b
+METAL_AREA      = 0.145  # Mn.d is 0.144 um2
 VIA_SIZE        = 0.19   # V1.a and Vn.a
 VIA_SPACE       = 0.22   # V1.b and Vn.b
 VIA1_SIZE       = VIA_SIZE
@@ -92,13 +93,69 @@ def via(cell, x, y):
         x + VIA1_SIZE / 2 + VIA1_SIDE, y + VIA1_SIZE / 2 + VIA1_END)
 
 
-def via_stack(cell, x, y, lower, upper):
-    """Vias from Metal lower to Metal upper at one point, each with 0.05 um
-    pads on the metals between."""
+def via_stack(cell, x, y, lower, upper, long="x"):
+    """Vias from Metal lower to Metal upper at one point. Each metal gets a
+    pad 0.05 um past the via across and long enough along `long` for the
+    0.144 um2 minimum area of Metal2 and above (Mn.d)."""
     vias = {1: VIA1, 2: VIA2, 3: VIA3}
     metals = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4}
-    pad = VIA_SIZE / 2 + 0.05
+    across = VIA_SIZE / 2 + 0.05
+    along = max(across, METAL_AREA / (4 * across))
+    half_x, half_y = (along, across) if long == "x" else (across, along)
     for level in range(lower, upper):
         square(cell, vias[level], x, y, VIA_SIZE)
     for level in range(lower, upper + 1):
-        box(cell, metals[level], x - pad, y - pad, x + pad, y + pad)
+        box(cell, metals[level], x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+# -----------------------------------------------------------------------------
+# Writing and pictures
+# -----------------------------------------------------------------------------
+COLOURS = {(31, 0): "#d8d8a0", PSD: "#f0c8c8", ACTIV: "#3c9a3c", GATPOLY: "#c83232", CONT: "#000000",
+           METAL1: "#3264c8", VIA1: "#ffffff", METAL2: "#b464b4", METAL3: "#e0a030", METAL4: "#40b0b0"}
+METALS = (METAL1, METAL2, METAL3, METAL4)
+
+
+def picture(cell, path, title, width=8.0):
+    """The cell's drawn layers, to scale, as a small PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    from matplotlib.patches import Polygon
+
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    height = min(max(width * (y1 - y0) / (x1 - x0) + 0.8, 2.5), 9.0)
+    figure, axes = pyplot.subplots(figsize=(width, height), dpi=90)
+    for layer, colour in COLOURS.items():
+        alpha = 0.45 if layer in METALS else 0.9
+        for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
+            axes.add_patch(Polygon(polygon.points, closed=True, facecolor=colour, edgecolor="none", alpha=alpha))
+    axes.set_xlim(x0 - 0.5, x1 + 0.5)
+    axes.set_ylim(y0 - 0.5, y1 + 0.5)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title(title)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+
+
+def write_leaf(draw, description, argv=None):
+    """Command line of a leaf script: OUT.gds [--png FILE]."""
+    import argparse
+    from pathlib import Path
+
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--png", type=Path)
+    arguments = parser.parse_args(argv)
+    cell = draw()
+    library = gdstk.Library("bidrom", unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    arguments.output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(arguments.output)
+    if arguments.png:
+        picture(cell, arguments.png, cell.name)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{cell.name} x {x0:.3f}..{x1:.3f}, y {y0:.3f}..{y1:.3f} um, {(x1 - x0) * (y1 - y0):.1f} um2")

@@ -58,17 +58,9 @@ xhigh1      a2_buf  a3_n    predecode_high1 vdd vddv vss decoder_predecode
 xhigh2      a2_n    a3_buf  predecode_high2 vdd vddv vss decoder_predecode
 xhigh3      a2_buf  a3_buf  predecode_high3 vdd vddv vss decoder_predecode
 
-* predecode wires, 25 um past the row selects
-xwire_low0  predecode_low0  vss  cparasitic c=5f
-xwire_low1  predecode_low1  vss  cparasitic c=5f
-xwire_low2  predecode_low2  vss  cparasitic c=5f
-xwire_low3  predecode_low3  vss  cparasitic c=5f
-xwire_high0 predecode_high0 vss  cparasitic c=5f
-xwire_high1 predecode_high1 vss  cparasitic c=5f
-xwire_high2 predecode_high2 vss  cparasitic c=5f
-xwire_high3 predecode_high3 vss  cparasitic c=5f
-
 * row selects
+* The predecode wires are drawn (layout/draw_decoder.py), so their load now
+* comes from the extracted layout rather than a 5 fF estimate a line.
 xselect0    predecode_low0  predecode_high0  sel_n0   vdd vddv vss decoder_select
 xselect1    predecode_low1  predecode_high0  sel_n1   vdd vddv vss decoder_select
 xselect2    predecode_low2  predecode_high0  sel_n2   vdd vddv vss decoder_select

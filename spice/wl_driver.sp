@@ -3,21 +3,25 @@
 * -----------------------------------------------------------------------------
 
 * Each line carries the gates of 16 stack NMOS (0.7u/0.25u) and 16 pull-up
-* PMOS (0.3u/0.13u), one of each in every column, plus its poly and route.
+* PMOS (0.6u/0.13u), one of each in every column, plus its poly and route.
 * The wl fall is the select edge and is kept faster than the rise, so the new
 * line falls before the old one rises. Every PMOS has its n-well on vdd.
 
 * ---- Driver row --------------------------------------------------------------
 * The row was 0.2u/1.5u and 3.5u/2.5u for 100 fF of wire a line. On the real
 * load both stages are about three times smaller, and the weaker last pull-up
-* keeps the skew. The slow first-stage NMOS is lengthened to 0.4u because it
-* is already at minimum width. The overlap is smallest on the step from word 8
-* to word 7.
+* keeps the skew. The drawn row puts every gate on one horizontal poly line
+* at the 0.63 um row pitch, and a 1.14 um tall 0.15u/0.40u device blocked the
+* next rows' lines, so the first-stage NMOS became 0.30u/0.13u and the last
+* pull-up took the slow deselect instead. xn_second is halved, because the
+* select edge had six times its budget to spare. On the whole macro's
+* extraction the overlap fell to 0.16 ns at ss on the step from word 1 to
+* word 14 with the last pull-up at 0.16u, so it is 0.22u long.
 .subckt wl_driver_row sel_n wl vdd vddv vss
-xn_first   select  sel_n   vss   vss  sg13_lv_nmos  w=0.15u  l=0.40u  ; long, slow deselect, overlap_ns 0.41 at ff, benches/decoder.sp
-xp_first   select  sel_n   vddv  vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ; select_ns 5.21 at ss, benches/decoder.sp
-xn_second  wl      select  vss   vss  sg13_lv_nmos  w=1.50u  l=0.13u  ; select_ns 5.21 at ss, benches/decoder.sp
-xp_second  wl      select  vddv  vdd  sg13_lv_pmos  w=0.40u  l=0.13u  ; overlap_ns 0.41 at ff and deselect_ns 8.56 at ss, benches/decoder.sp
+xn_first   select  sel_n   vss   vss  sg13_lv_nmos  w=0.30u  l=0.13u  ; no dogbone, skew_ns 0.356 at ff, benches/wl_driver_block.sp
+xp_first   select  sel_n   vddv  vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ; fall_ns 1.50 at ss, benches/wl_driver_block.sp
+xn_second  wl      select  vss   vss  sg13_lv_nmos  w=0.75u  l=0.13u  ; fall_ns 1.50 at ss, benches/wl_driver_block.sp
+xp_second  wl      select  vddv  vdd  sg13_lv_pmos  w=0.40u  l=0.22u  ; long, slow rise, overlap_ns 0.276 at ss, benches/decoder.sp
 .ends wl_driver_row
 
 * ---- Word-line drivers -------------------------------------------------------

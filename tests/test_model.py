@@ -218,3 +218,32 @@ def test_paths_follow_the_code():
     column = model_bench.rise_column(words)
     assert not (words[0] >> column) & 1 and (words[1] >> column) & 1
     assert model_bench.fall_path(rom.ONE_SHORTED_COLUMN)[-1].node == "q14"
+
+
+# Drawn blocks are flat in the netlist that signoff gives
+HIERARCHICAL = """.subckt decoder a y vdd vss
+xinput0 a y vdd vss decoder_input
+.ends
+.subckt decoder_input a y vdd vss
+xn_invert y a vss vss sg13_lv_nmos w=0.30u l=0.13u
+.ends
+.subckt wl_driver s w vdd vss
+X0 w s vss vss sg13_lv_nmos w=0.75u l=0.13u
+.ends
+"""
+
+
+def test_flat_blocks_tell_extracted_from_schematic(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(HIERARCHICAL)
+    flat = model_bench.flat_blocks(path)
+    assert flat == {"wl_driver"}
+    assert model_bench.fall_path(14, flat)[1].node == "xdut.xdecoder.xlow0.y_n"
+    assert model_bench.fall_path(14, flat)[4].node == "xdut.xdriver.xrow0_select"
+
+
+def test_flat_blocks_need_both_blocks(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(HIERARCHICAL.split(".subckt wl_driver")[0])
+    with pytest.raises(model_bench.BenchError, match="wl_driver"):
+        model_bench.flat_blocks(path)

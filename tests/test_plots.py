@@ -84,7 +84,7 @@ def test_missing_run_fails(tmp_path):
 def test_schematic_array_fails(tmp_path):
     (tmp_path / "cells.spice").write_text("* The cells of bench model\n* array\n.subckt array a b\n.ends\n")
     with pytest.raises(PlotError, match="extracted cells are none"):
-        plots.check_extracted(tmp_path)
+        plots.check_extracted(tmp_path, plots.MACRO_EXTRACTED)
 
 
 # Supply sweep
@@ -92,7 +92,8 @@ def sweep(folder, failed_at=()):
     for vdd in plots.SUPPLY_POINTS:
         run = Path(folder) / "spec" / "model" / f"ss_temp_0.0_vdd_{vdd}"
         run.mkdir(parents=True)
-        (run / "cells.spice").write_text("* The cells of bench model\n* array, extracted by the project\n")
+        (run / "cells.spice").write_text("* The cells of bench model\n" + "".join(
+            f"* {cell}, extracted by the project\n" for cell in sorted(plots.LEAVES_EXTRACTED)))
         log = "plots_command_failed.log" if vdd in failed_at else "plots_command.log"
         (run / "command.log").write_text((CASES / log).read_text())
 

@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# draw_bidrom.py  Places the leaf blocks into the macro's top cell
+# -----------------------------------------------------------------------------
+"""The leaves sit 1 um apart in the array's frame: the decoder and the
+word-line drivers left of the array, the output buffer above it and the
+header, turned a quarter, to its right. Straight boxes bridge the gaps on
+each pin's own layer. Metal3 carries vddv from the array to the header and
+to the output buffer, and Metal2 carries en from the header's pin to the
+output buffer. vdd and vss are vertical Metal4 stripes with via stacks onto
+every horizontal supply rail of their net. The finished cell is moved so
+that its lower left corner is the origin."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "layout"))
+
+from bidrom import rom  # noqa: E402
+import draw_array  # noqa: E402
+import draw_decoder  # noqa: E402
+import draw_header  # noqa: E402
+import draw_out_buffer  # noqa: E402
+import draw_wl_driver  # noqa: E402
+from shapes import (  # noqa: E402
+    METAL1, METAL2, METAL2_LABEL, METAL3, METAL4, VIA1, VIA_SIZE, box, picture, snap, square, via_stack)
+
+# -----------------------------------------------------------------------------
+# Floorplan, um, in the array's frame
+# -----------------------------------------------------------------------------
+GAP          = 1.0
+ROW_PITCH    = 0.63
+WORD_LINE    = 0.26
+SELECT_LINE  = 0.20
+BIT_LINE     = 0.16
+ARRAY_LEFT   = -0.52
+ARRAY_TOP    = 11.045
+BAND_BOTTOM  = -2.295
+VSS_RAIL     = (-2.265, -1.965)
+VDDV_RAIL    = (9.985, 10.385)
+VDD_RAIL     = (10.595, 10.995)
+EN_TRACK     = 11.545   # Metal2 between the array and the output buffer
+STRIPE       = 1.2
+HEADER_STRIPE = 0.8
+PIN_DEPTH    = 0.26
+PIN_PURPOSE  = 2
+
+BIT_LINE_X = (0.975, 3.075, 5.305, 7.405, 9.635, 11.735, 13.965, 16.065,
+              18.295, 20.395, 22.625, 24.725, 26.955, 29.055, 31.285, 33.385)
+
+
+class TopError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Leaf geometry in the top frame
+# -----------------------------------------------------------------------------
+def merged(reference, layer):
+    return gdstk.boolean(reference.get_polygons(layer=layer[0], datatype=layer[1]), [], "or")
+
+
+def net_shape(reference, layer, label_layer, name):
+    """The merged shape of a leaf's metal that carries the label name."""
+    texts = [text for text in reference.get_labels(layer=label_layer[0], texttype=label_layer[1])
+             if text.text == name]
+    if not texts:
+        raise TopError(f"{reference.cell.name} has no label {name}")
+    for shape in merged(reference, layer):
+        if gdstk.inside([texts[0].origin], shape)[0]:
+            return shape
+    raise TopError(f"label {name} of {reference.cell.name} lies on no shape of its layer")
+
+
+def edge_part(shape, edge, bounds):
+    """The part of a shape within PIN_DEPTH of one edge of bounds."""
+    (x0, y0), (x1, y1) = bounds
+    strip = {"left": (x0, y0, x0 + PIN_DEPTH, y1), "right": (x1 - PIN_DEPTH, y0, x1, y1),
+             "bottom": (x0, y0, x1, y0 + PIN_DEPTH), "top": (x0, y1 - PIN_DEPTH, x1, y1)}[edge]
+    part = gdstk.boolean(shape, gdstk.rectangle(strip[:2], strip[2:]), "and")
+    if len(part) != 1:
+        raise TopError(f"a pin reaches the {edge} edge in {len(part)} pieces")
+    return part[0].bounding_box()
+
+
+# -----------------------------------------------------------------------------
+# Drawing helpers
+# -----------------------------------------------------------------------------
+def pin(cell, layer, name, bounds):
+    (x0, y0), (x1, y1) = bounds
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=PIN_PURPOSE))
+    cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer[0], texttype=PIN_PURPOSE))
+
+
+def wire(cell, layer, x0, y0, x1, y1, width):
+    """A straight horizontal or vertical wire between two centre points."""
+    half = width / 2
+    if abs(y0 - y1) < 1e-9:
+        box(cell, layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+    elif abs(x0 - x1) < 1e-9:
+        box(cell, layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+    else:
+        raise TopError(f"wire from ({x0}, {y0}) to ({x1}, {y1}) is not straight")
+
+
+# -----------------------------------------------------------------------------
+# Macro
+# -----------------------------------------------------------------------------
+def build(words):
+    library = gdstk.Library("bidrom", unit=1e-6, precision=1e-9)
+    leaves = {
+        "array": draw_array.build(words)[0].cells[0],
+        "decoder": draw_decoder.draw(),
+        "wl_driver": draw_wl_driver.draw(),
+        "out_buffer": draw_out_buffer.draw(),
+        "header": draw_header.draw(),
+    }
+    for leaf in leaves.values():
+        for cell in [leaf, *leaf.dependencies(True)]:
+            if cell.name not in [known.name for known in library.cells]:
+                library.add(cell)
+    top = library.new_cell("bidrom")
+
+    # Placement
+    refs = {name: gdstk.Reference(leaves[name]) for name in ("array", "wl_driver", "out_buffer")}
+    (wl_left, _), (wl_right, _) = refs["wl_driver"].bounding_box()
+    (_, _), (decoder_right, _) = leaves["decoder"].bounding_box()
+    refs["decoder"] = gdstk.Reference(leaves["decoder"], (snap(wl_left - GAP - decoder_right), 0))
+    (decoder_left, _), (decoder_right, _) = refs["decoder"].bounding_box()
+    (_, _), (array_right, _) = refs["array"].bounding_box()
+    turned = gdstk.Reference(leaves["header"], rotation=math.pi / 2)
+    (x0, y0), _ = turned.bounding_box()
+    refs["header"] = gdstk.Reference(leaves["header"], (snap(array_right + GAP - x0), snap(BAND_BOTTOM - y0)),
+                                     rotation=math.pi / 2)
+    for reference in refs.values():
+        top.add(reference)
+    if abs(wl_right - (ARRAY_LEFT - GAP)) > 1e-6:
+        raise TopError(f"the word-line drivers end at x = {wl_right}, not {ARRAY_LEFT - GAP}")
+
+    # Word lines, row selects and bit lines across the gaps
+    for row in range(rom.WORDS):
+        y = row * ROW_PITCH
+        box(top, METAL1, wl_right, y - WORD_LINE / 2, ARRAY_LEFT, y + WORD_LINE / 2)
+        box(top, METAL2, decoder_right, y - SELECT_LINE / 2, wl_left, y + SELECT_LINE / 2)
+    (_, buffer_bottom), _ = refs["out_buffer"].bounding_box()
+    for x in BIT_LINE_X:
+        box(top, METAL1, x - BIT_LINE / 2, ARRAY_TOP, x + BIT_LINE / 2, buffer_bottom)
+
+    # Band rails across the gaps; the array's vss rail is Metal1
+    for low, high in (VDDV_RAIL, VDD_RAIL, VSS_RAIL):
+        box(top, METAL2, decoder_right, low, wl_left, high)
+    for low, high in (VDDV_RAIL, VDD_RAIL):
+        box(top, METAL2, wl_right, low, ARRAY_LEFT, high)
+    box(top, METAL2, wl_right, VSS_RAIL[0], ARRAY_LEFT + 0.30, VSS_RAIL[1])
+    square(top, VIA1, ARRAY_LEFT + 0.17, sum(VSS_RAIL) / 2, VIA_SIZE)
+
+    routes = draw_routes(top, refs, decoder_left, decoder_right, wl_left, wl_right)
+    stripes = draw_stripes(top, refs, routes, decoder_left, decoder_right, wl_left, wl_right)
+    draw_pins(top, refs, stripes)
+
+    # Lower left corner to the origin
+    (left, bottom), _ = top.bounding_box()
+    for polygon in top.polygons:
+        polygon.translate(-left, -bottom)
+    for text in top.labels:
+        text.origin = (snap(text.origin[0] - left), snap(text.origin[1] - bottom))
+    for reference in top.references:
+        reference.origin = (snap(reference.origin[0] - left), snap(reference.origin[1] - bottom))
+    return library, top
+
+
+def draw_routes(top, refs, decoder_left, decoder_right, wl_left, wl_right):
+    """vddv on Metal3 and en on Metal2; returns the x of every Metal3 column
+    that the stripes' via stacks must keep clear of."""
+    header, buffer = refs["header"], refs["out_buffer"]
+    (buffer_left, _), _ = buffer.bounding_box()
+    clear = []
+
+    # vddv from the array's rail to the header's
+    header_vddv = net_shape(header, METAL2, METAL2_LABEL, "vddv")
+    (hx0, hy0), (hx1, hy1) = header_vddv.bounding_box()
+    header_x = snap((hx0 + hx1) / 2)
+    rail_y = snap(sum(VDDV_RAIL) / 2)
+    (_, _), (array_right, _) = refs["array"].bounding_box()
+    array_x = snap(array_right - 1.4)
+    for x in (array_x, array_x - 0.6):
+        via_stack(top, x, rail_y, 2, 3)
+    for y in (hy1 - 0.4, hy1 - 1.0, hy1 - 1.6):
+        via_stack(top, header_x, snap(y), 2, 3)
+    wire(top, METAL3, array_x - 0.6, rail_y, header_x, rail_y, 0.4)
+    wire(top, METAL3, header_x, rail_y, header_x, snap(hy1 - 1.6), 0.4)
+    clear.append((array_x - 1.0, header_x + 0.4, VDDV_RAIL[0] - 0.3, VDDV_RAIL[1] + 0.3))
+    clear.append((header_x - 0.4, header_x + 0.4, hy1 - 2.0, VDDV_RAIL[1] + 0.3))
+
+    # vddv from the drivers' rail up to the output buffer
+    buffer_vddv = net_shape(buffer, METAL2, METAL2_LABEL, "vddv")
+    (_, vy0), (_, vy1) = edge_part(buffer_vddv, "left", buffer.bounding_box())
+    pin_y = snap((vy0 + vy1) / 2)
+    column_x = snap(buffer_left - 1.6)
+    if not (wl_left + 0.5 < column_x < wl_right - 0.5):
+        column_x = snap(min(column_x, decoder_right - 0.6))
+    if not (decoder_left + 0.5 < column_x < decoder_right - 0.5 or wl_left + 0.5 < column_x < wl_right - 0.5):
+        raise TopError(f"the vddv column at x = {column_x} lands on no rail")
+    via_stack(top, column_x, rail_y, 2, 3)
+    via_stack(top, snap(buffer_left - 0.35), pin_y, 2, 3)
+    wire(top, METAL3, column_x, rail_y, column_x, pin_y, 0.4)
+    wire(top, METAL3, column_x, pin_y, snap(buffer_left - 0.35), pin_y, 0.4)
+    box(top, METAL2, buffer_left - 0.5, vy0, buffer_left, vy1)
+    clear.append((column_x - 0.4, column_x + 0.4, VDDV_RAIL[0] - 0.3, pin_y + 0.4))
+
+    # en from the header's pin over the header, then along the gap
+    header_en = net_shape(header, METAL2, METAL2_LABEL, "en")
+    (ex0, ey0), (ex1, ey1) = edge_part(header_en, "bottom", header.bounding_box())
+    en_x = snap((ex0 + ex1) / 2)
+    start_y = snap(ey0 + 0.45)
+    via_stack(top, en_x, start_y, 2, 3)
+    via_stack(top, en_x, EN_TRACK, 2, 3)
+    wire(top, METAL3, en_x, start_y, en_x, EN_TRACK, 0.3)
+    clear.append((en_x - 0.4, en_x + 0.4, start_y - 0.4, EN_TRACK + 0.4))
+    buffer_en = net_shape(buffer, METAL2, METAL2_LABEL, "en")
+    (_, ny0), (_, ny1) = edge_part(buffer_en, "left", buffer.bounding_box())
+    en_pin_y = snap((ny0 + ny1) / 2)
+    turn_x = snap(buffer_left - 0.6)
+    wire(top, METAL2, en_x, EN_TRACK, turn_x, EN_TRACK, 0.2)
+    wire(top, METAL2, turn_x, EN_TRACK, turn_x, en_pin_y, 0.2)
+    box(top, METAL2, turn_x, ny0, buffer_left, ny1)
+    return clear
+
+
+def rails(reference, name, horizontal=True):
+    """Centre lines of a leaf's wide Metal2 rails of one net."""
+    found = []
+    texts = {text.text for text in reference.get_labels(layer=METAL2_LABEL[0], texttype=METAL2_LABEL[1])}
+    if name not in texts:
+        return found
+    shape = net_shape(reference, METAL2, METAL2_LABEL, name)
+    (x0, y0), (x1, y1) = shape.bounding_box()
+    found.append(((x0, x1), snap((y0 + y1) / 2)) if horizontal else ((y0, y1), snap((x0 + x1) / 2)))
+    return found
+
+
+def draw_stripes(top, refs, clear, decoder_left, decoder_right, wl_left, wl_right):
+    """Metal4 stripes over the whole height, each with via stacks onto the
+    horizontal rails of its net that it crosses."""
+    (_, bottom), (_, top_y) = refs["out_buffer"].bounding_box()
+    bottom = BAND_BOTTOM
+    header = refs["header"]
+    (_, _), (array_right, _) = refs["array"].bounding_box()
+
+    # Horizontal rails of each net: (x span, y, lowest metal)
+    buffer = refs["out_buffer"]
+    horizontal = {"vdd": [((decoder_left, array_right), sum(VDD_RAIL) / 2, 2)],
+                  "vss": [((decoder_left, ARRAY_LEFT + 0.3), sum(VSS_RAIL) / 2, 2),
+                          ((ARRAY_LEFT + 0.5, array_right - 1.2), sum(VSS_RAIL) / 2, 1)]}
+    for net in ("vdd", "vss"):
+        for span, y in rails(buffer, net):
+            horizontal[net].append((span, y, 2))
+
+    middle_decoder = snap((decoder_left + decoder_right) / 2)
+    middle_driver = snap((wl_left + wl_right) / 2)
+    stripes = [("vss", middle_decoder, STRIPE), ("vdd", middle_driver, STRIPE),
+               ("vss", 8.5, STRIPE), ("vdd", 17.2, STRIPE), ("vss", 25.9, STRIPE)]
+    # The header's stripes reach the rest of their nets through the output
+    # buffer's rails, drawn on to them above the header.
+    for net in ("vdd", "vss"):
+        (y0, y1), x = rails(header, net, horizontal=False)[0]
+        stripes.append((net, x, HEADER_STRIPE))
+        for index in range(int((y1 - y0 - 1.0) // 1.6) + 1):
+            y = snap(y0 + 0.5 + 1.6 * index)
+            if not blocked(x, y, clear):
+                via_stack(top, x, y, 2, 4, long="y")
+        (_, x1), y = rails(buffer, net)[0]
+        shape = net_shape(buffer, METAL2, METAL2_LABEL, net)
+        (_, rail_bottom), (_, rail_top) = edge_part(shape, "right", buffer.bounding_box())
+        box(top, METAL2, x1, rail_bottom, x + HEADER_STRIPE / 2, rail_top)
+        via_stack(top, x, y, 2, 4, long="y")
+
+    for net, x, width in stripes:
+        box(top, METAL4, x - width / 2, bottom, x + width / 2, top_y)
+        for (x0, x1), y, lowest in horizontal[net]:
+            if x0 + 0.3 < x < x1 - 0.3:
+                for offset in (-0.25, 0.25) if width > 1.0 else (0.0,):
+                    if not blocked(x + offset, y, clear):
+                        via_stack(top, snap(x + offset), snap(y), lowest, 4)
+    return stripes
+
+
+def blocked(x, y, clear):
+    return any(x0 - 0.3 < x < x1 + 0.3 and y0 - 0.3 < y < y1 + 0.3 for x0, x1, y0, y1 in clear)
+
+
+def draw_pins(top, refs, stripes):
+    decoder, buffer, header = refs["decoder"], refs["out_buffer"], refs["header"]
+    for index in range(4):
+        shape = net_shape(decoder, METAL2, METAL2_LABEL, f"a{index}")
+        pin(top, METAL2, f"a{index}", edge_part(shape, "left", decoder.bounding_box()))
+    for index in range(rom.BITS):
+        shape = net_shape(buffer, METAL2, METAL2_LABEL, f"q{index}")
+        pin(top, METAL2, f"q{index}", edge_part(shape, "top", buffer.bounding_box()))
+    shape = net_shape(header, METAL2, METAL2_LABEL, "en")
+    pin(top, METAL2, "en", edge_part(shape, "bottom", header.bounding_box()))
+    (_, bottom), (_, top_y) = top.bounding_box()
+    for net, x, width in stripes:
+        pin(top, METAL4, net, ((x - width / 2, bottom), (x + width / 2, top_y)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the macro's top cell from its leaves.")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--code", type=Path, default=rom.DEFAULT_PATH)
+    parser.add_argument("--png", type=Path)
+    arguments = parser.parse_args(argv)
+    try:
+        library, top = build(rom.load(arguments.code))
+    except TopError as error:
+        sys.exit(f"draw_bidrom: {error}")
+    arguments.output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(arguments.output)
+    if arguments.png:
+        arguments.png.parent.mkdir(parents=True, exist_ok=True)
+        (x0, y0), (x1, y1) = top.bounding_box()
+        picture(top, arguments.png, f"bidrom, {x1 - x0:.2f} x {y1 - y0:.2f} um", width=10.0)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"bidrom {x1 - x0:.3f} x {y1 - y0:.3f} um, {(x1 - x0) * (y1 - y0):.1f} um2")
+
+
+if __name__ == "__main__":
+    main()

@@ -22,59 +22,72 @@ far are in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/bidrom.toml` on
-this tree, which ended SIGNOFF PASS, and from `signoff run
-signoff/array.toml`. The array is the drawn one, simulated from its extracted
-netlist with the drawn junction shares (`make extract`). The header, decoder,
-word-line drivers and output buffer are schematics with estimated route
-loads. The limits are the specification's.
+The macro is one hard block, 75.4 um by 17.6 um (1328 um2), with its LEF
+abstract. Every block is drawn, each by its own short script, and every
+figure of the macro below comes from the flat extraction of the whole top
+cell, with the junction areas of each device taken from its own checked leaf
+netlist (`make extract`). The figures come from one run of `make signoff`,
+which runs every configuration in `signoff/` side by side, on this tree. The
+limits are the specification's.
 
 | Row                         | Corner                    | Figure         | Limit        | Source                         |
 |-----------------------------|---------------------------|----------------|--------------|--------------------------------|
-| Pattern read, 256 bits      | tt, ss, ff, sf, fs        | 256            | 256          | transistors, array extracted   |
-| Outputs clamped in sleep    | tt, ss, ff, sf, fs        | 16             | 16           | transistors, array extracted   |
-| Access time, worst          | ss, 0.7 V, 0 C            | 19.8 ns        | at most 60   | transistors, array extracted   |
-| Enable to all outputs valid | ss, 0.7 V, 0 C            | 40.0 ns        | at most 500  | transistors, array extracted   |
-| Read energy per access      | tt, 0.8 V, 25 C           | 0.186 pJ       | at most 2    | transistors, array extracted   |
-| Standby current, header off | ff, 0.9 V, 85 C           | 24.0 nA        | at most 100  | transistors, array extracted   |
+| Pattern read, 256 bits      | tt, ss, ff, sf, fs        | 256            | 256          | transistors, whole macro extracted |
+| Outputs clamped in sleep    | tt, ss, ff, sf, fs        | 16             | 16           | transistors, whole macro extracted |
+| Access time, worst          | ss, 0.7 V, 0 C            | 20.6 ns        | at most 60   | transistors, whole macro extracted |
+| Enable to all outputs valid | ss, 0.7 V, 0 C            | 31.6 ns        | at most 500  | transistors, whole macro extracted |
+| Read energy per access      | tt, 0.8 V, 25 C           | 0.189 pJ       | at most 2    | transistors, whole macro extracted |
+| Read energy, toggling code  | tt, 0.8 V, 25 C           | 0.288 pJ       | at most 2    | transistors, `make worst-energy`, outside CI |
+| Standby current, header off | ff, 0.9 V, 85 C           | 26.2 nA        | at most 100  | transistors, whole macro extracted |
 | Column margin, worst of 40  | ss and ff, 0.7 V, 85 C    | 131 (ff)       | at least 30  | transistors, array extracted   |
-| Model access error          | tt, ss, ff, sf, fs        | 15.4% (sf)     | at most 25%  | model against transistors      |
+| Model access error          | tt, ss, ff, sf, fs        | 11.4% (sf)     | at most 25%  | model against transistors, every block extracted |
 | Logic bench failures        | Icarus                    | 0              | 0            | SystemVerilog view             |
 | Setup and hold slack        | slow and fast Liberty     | 7.84 / 0.17 ns | at least 0   | standard-cell build            |
 | Routing and DRC violations  | routed view               | 0              | 0            | standard-cell build            |
-| Pattern read at 0.5 V       | tt, 25 C (stretch)        | 256            | 256          | transistors, array extracted   |
+| Pattern read at 0.5 V       | tt, 25 C (stretch)        | 256            | 256          | transistors, whole macro extracted |
 | Bit failure probability     | ss, 0.6 V, 85 C (stretch) | 4.3e-275       | at most 1e-6 | model                          |
+| Read of 256 bits, top cell  | tt, ss, ff (macro.toml)   | 256            | 256          | transistors, whole macro extracted |
 
 The project's own rows guard what the specification's rows would see late.
-Their figures come from the same run.
+Their figures come from the same run. The rows of the leaf blocks come from
+each block's own bench on its own extraction.
 
 | Row               | What it holds                                         | Corner               | Figure          | Limit          |
 |-------------------|-------------------------------------------------------|----------------------|-----------------|----------------|
 | read_ss_hot       | pattern read from a power-up                          | ss, 0.7 V, 85 C      | 256             | 256            |
-| wordline_overlap  | new word line falls before the old one rises          | all five             | 0.41 ns (ff)    | at least 0.1   |
-| wordline_stray    | lowest level of an uninvolved word line, over vdd     | all five             | 0.857 (ff)      | at least 0.8   |
-| bitline_droop     | steady-high bit line on its worst step, over vdd, 40 samples | sf and fs     | 0.898           | at least 0.71  |
-| pg_trip_mismatch  | vddv at which pg rises, over vdd, 40 samples          | sf and fs            | 0.547 to 0.726  | 0.5 to 0.75    |
+| wordline_overlap  | new word line falls before the old one rises          | all five             | 0.270 ns (ss)   | at least 0.1   |
+| wordline_stray    | lowest level of an uninvolved word line, over vdd     | all five             | 0.841 (ff)      | at least 0.8   |
+| bitline_droop     | steady-high bit line on its worst step, over vdd, 40 samples | sf and fs     | @DROOP@         | at least 0.71  |
+| pg_trip_mismatch  | vddv at which pg rises, over vdd, 40 samples          | sf and fs            | 0.547 to 0.717  | 0.5 to 0.75    |
 | output_clamp      | outputs of the buffer held low with en low            | ss                   | 16              | 16             |
+| header_droop      | vddv below vdd in the worst access (header bench)     | tt, ss, ff           | 11.1 mV (ff)    | at most 50     |
+| decoder_select    | address to the new sel_n (decoder bench)              | tt, ss, ff           | 5.15 ns (ss)    | at most 10     |
+| wordline_fall     | sel_n to its word line falling (driver bench)         | tt, ss, ff           | 1.52 ns (ss)    | at most 8      |
+| wordline_skew     | deselect less select in the drivers (driver bench)    | tt, ss, ff           | 0.479 ns (ff)   | at least 0     |
+| pg_trip           | vddv at which pg rises, over vdd (buffer bench)       | tt, ss, ff           | 0.599 to 0.699  | 0.5 to 0.75    |
+| buffer_clamp      | outputs held low with en low (buffer bench)           | tt, ss, ff           | 16              | 16             |
 
 The same code built in sg13g2 standard cells by the kit's stock OpenROAD flow
 is compared with the macro below. The standard cells are characterised at
-1.08 V and above only, so the two are not at one supply.
+1.08 V and above only, so the two are not at one supply. The macro is 41%
+larger than the standard-cell build, so the aim of a smaller macro is not
+met. The decoder (267.5 um2, its inputs and predecoders in two columns
+beside the row selects) and the header's column at the right are the parts
+that a second drawing would fold into the free corner above the drivers.
 
 | Figure               | Macro                                      | Standard-cell build                  |
 |----------------------|--------------------------------------------|--------------------------------------|
-| Area                 | 486.4 um2 (array alone, periphery not drawn) | 943 um2 of cells (103 cells)       |
-| Worst a-to-q         | 19.8 ns at ss, 0.7 V, 0 C                  | 2.16 ns at slow Liberty, 1.08 V, 125 C |
+| Area                 | 1328 um2 drawn (array alone 486 um2)       | 943 um2 of cells (103 cells)         |
+| Worst a-to-q         | 20.6 ns at ss, 0.7 V, 0 C                 | 2.16 ns at slow Liberty, 1.08 V, 125 C |
 | Supply               | 0.7 to 0.9 V, power-gated                  | 1.08 to 1.32 V in its Liberty        |
 
-The drawn array has a cell pitch of 2.165 um by 0.630 um and passes the kit's
-KLayout DRC and signoff's layout versus schematic. Its picture is
-`doc/plots/array_layout.png`. The block benches were also run once at the
-corner crossings (`make crossings`), and `doc/crossings.rst` holds every run,
-including three that did not finish and stand in `signoff/pending`. The
-datasheet gives the model's agreement stage by stage, and the routed view's
-15 global density violations, which chip-level fill meets and which are not
-counted.
+Each leaf passes the kit's KLayout DRC and signoff's layout versus schematic
+in its own configuration (`signoff/header.toml`, `decoder.toml`,
+`wl_driver.toml`, `out_buffer.toml`, `array.toml`), and the top cell does
+in `signoff/macro.toml`, which also holds its LEF to the layout and reads all
+256 bits at tt, ss and ff on its extraction. The picture is
+`doc/plots/macro_layout.png`. The block benches were run once at the corner
+crossings (`make crossings`), and `doc/crossings.rst` holds every run.
 
 ## Tools
 
@@ -92,28 +105,37 @@ Makefile creates.
 ## Commands
 
 `make read` simulates the whole macro reading its sixteen words at typical
-(`CORNER=ss` and the other corner names select another corner). It prints each
-word read, the figures and the run folder they came from.
+(`CORNER=ss` and the other corner names select another corner). It draws
+and extracts every block and the top cell first, and prints each word read,
+the figures, the run folder they came from and the view of every cell that
+the run simulated.
 
 `make check` is the test command. It runs the pytest tests, draws and
-extracts the array (`make layout`, `make extract`), then runs the whole
-sign-off of both configurations, `signoff run signoff/array.toml` and
-`signoff run signoff/bidrom.toml`, and prints the time of each stage.
+extracts every block (`make layout`, `make extract`), then runs `signoff
+run` on every configuration in `signoff/` side by side and prints each
+configuration's log with its time.
 
-`make model` runs the model bench at one corner (`CORNER=ss`) and prints its
-stage table. `make logic` runs the Icarus benches of the SystemVerilog view,
-`make flow` builds the view with the stock OpenROAD flow, and
-`make flow-slow-path` builds a copy with a long inverter chain on q[0],
+`make views` writes the macro's GDS, LEF and extracted netlist into
+`build/views`. `make model` runs the model bench at one corner (`CORNER=ss`)
+and prints its stage table. `make logic` runs the Icarus benches of the
+SystemVerilog view, `make flow` builds the view with the stock OpenROAD flow,
+and `make flow-slow-path` builds a copy with a long inverter chain on q[0],
 which must show negative setup slack. `make datasheet-plots` runs the read,
 access and model benches it needs and redraws the datasheet's plots in
 `doc/plots`.
 
-Other targets: `make layout` writes the array's GDS into `build/layout`,
-`make layout-plot` redraws its picture, `make extract` writes the extracted
-netlists into `build/extracted`, `make crossings` runs the block benches at
-the corner crossings and rewrites `doc/crossings.rst`, `make tables` rebuilds
-the sizing tables in `doc/tables` and their plot, and `make sources`
-regenerates `spice/array.sp`, the bench stimulus files and
+Runs outside CI: `make crossings` runs the block benches at the corner
+crossings and rewrites `doc/crossings.rst`, `make supply-sweep` reads the
+macro at supplies from 0.45 to 0.7 V at tt and ss and prints the lowest
+supply at which every read figure holds, and `make worst-energy` rebuilds a
+copy of the tree from a code in which every output toggles on every step and
+reads it at tt.
+
+Other targets: `make layout` writes the GDS of every block, the top cell and
+its LEF into `build/layout`, `make layout-plot` redraws the layout pictures,
+`make extract` writes the extracted netlists into `build/extracted`,
+`make tables` rebuilds the sizing tables in `doc/tables` and their plot, and
+`make sources` regenerates `spice/array.sp`, the bench stimulus files and
 `rtl/bidrom_code.sv` from their scripts. The array, the layout, the benches
 and the logic view all read the ROM code in `rom/code.hex`.
 
@@ -122,13 +144,13 @@ and the logic view all read the ROM code in `rom/code.hex`.
 | Folder     | Contents                                                     |
 |------------|--------------------------------------------------------------|
 | spice/     | one SPICE file a block, and the top level                    |
-| layout/    | the gdstk script of the array and its junction check         |
-| sweeps/    | the corner-crossing configuration, outside CI                |
+| layout/    | one gdstk script a block, the top cell, its LEF writer and the junction check |
+| sweeps/    | the corner-crossing configuration and the worst-energy code, outside CI |
 | rom/       | the ROM code                                                 |
 | benches/   | ngspice decks of the macro and of each block, stimulus files, post script |
 | bidrom/    | Python: ROM code, schedules, measurements, sizing tables, model, logic and flow runners |
 | rtl/, tb/  | the SystemVerilog view and its Icarus benches                |
 | flow/      | the ORFS configuration of the standard-cell build            |
-| signoff/   | sign-off configuration, the locked limits copy, pending list |
+| signoff/   | sign-off configurations, the locked limits copies, pending list |
 | tests/     | pytest tests, cases/, fixtures/, faults/                     |
 | doc/       | datasheet, design review, design notes, tables and plots     |
