@@ -127,11 +127,14 @@ crossings: extract
 	$(PYTHON) -m bidrom.crossings run
 	$(PYTHON) -m bidrom.crossings table
 
-# Lowest supply at which every figure of the read holds, outside CI
-supply-sweep: extract
+# Lowest supply at which every figure of the read holds, outside CI. The
+# --at temp settings keep the rows' own conditions from adding runs.
+SUPPLIES := 0.45,0.5,0.55,0.6,0.65,0.7
+supply-sweep: $(VENV)/done extract
 	rm -rf build/supply
-	-$(SIM) read --corner tt,ss --at vdd=0.45,0.5,0.55,0.6,0.65,0.7 -j 6 --out build/supply
-	$(PYTHON) -m bidrom.supply build/supply | tee build/supply/summary.txt
+	-$(SIM) read --corner tt --at vdd=$(SUPPLIES) --at temp=25 -j 6 --out build/supply/tt
+	-$(SIM) read --corner ss --at vdd=$(SUPPLIES) --at temp=0 -j 6 --out build/supply/ss
+	$(VPY) -m bidrom.supply build/supply/tt build/supply/ss | tee build/supply/summary.txt
 
 # Tests and sign-off
 test: $(VENV)/done

@@ -1,8 +1,8 @@
 # -----------------------------------------------------------------------------
 # supply.py  Lowest supply at which every read figure holds
 # -----------------------------------------------------------------------------
-"""`python3 -m bidrom.supply FOLDER` reads the read-bench runs that
-`make supply-sweep` leaves in FOLDER, judges each supply against the read
+"""`python3 -m bidrom.supply FOLDER ...` reads the read-bench runs that
+`make supply-sweep` leaves in each FOLDER, judges each supply against the read
 bench's limits, and prints the lowest supply from which every point up to
 the top of the sweep holds. A run with no figures counts as a miss."""
 
@@ -69,10 +69,12 @@ def lowest(found):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        sys.exit("usage: python3 -m bidrom.supply FOLDER")
+    if not argv:
+        sys.exit("usage: python3 -m bidrom.supply FOLDER ...")
     try:
-        found = points(argv[0], corner_conditions())
+        corners = corner_conditions()
+        found = sorted({point[:3]: point for folder in argv for point in points(folder, corners)}.values(),
+                       key=lambda point: (point[0], point[2], point[1]))
     except PlotError as error:
         sys.exit(f"supply: {error}")
     print(f"{'corner':<7} {'vdd V':>6} {'temp C':>6} {'bits':>5} {'clamped':>7} {'clamp ns':>8} "

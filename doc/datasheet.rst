@@ -113,7 +113,7 @@ Standby current, en low            ff, 0.9 V, 85 C                             2
 Column margin, worst of 40         ss and ff, 0.7 V,     131 (ff)              4865 (ss)  30 min
                                    85 C
 pg trip over vdd, worst of 40      sf and fs             0.547                 0.717      project row
-Bit line droop over vdd, 40        sf and fs             @DROOP@                          project row
+Bit line droop over vdd, 40        sf and fs             0.914                            project row
 Word-line overlap                  tt ss ff sf fs        0.270 ns                         project row
 Model access error                 tt ss ff sf fs        5.6%       7.4%       11.4%      25% max
 =================================  ====================  =========  =========  =========  ============
@@ -134,7 +134,25 @@ copy of the tree from that code and reads it.
 At 0.5 V, typical, 25 C (stretch) the pattern reads correctly (256 bits),
 the enable-to-valid time is 164 ns and the clamp takes 20.9 ns. That is past
 the 20 ns after en falls from which the clamp figure judges an output, so
-the read bench counts no output as clamped there. @SUPPLY@
+the read bench counts no output as clamped there.
+
+The lowest supply at which every figure of the read bench holds (256 bits,
+16 outputs clamped, enable to valid within 500 ns and at most 2 pJ), each
+supply above it holding too, is given in the table below, from ``make
+supply-sweep`` on the whole macro's extraction. Below it the bits still read
+correctly down to 0.5 V, and it is the clamp that is lost first. At ss,
+0.45 V and 0.5 V, 0 C the read bench's post script stopped, because no
+output was high at any en fall.
+
+=====================  =====================
+Conditions             Lowest supply
+=====================  =====================
+tt, 25 C               0.6 V
+tt, 85 C               0.5 V
+ss, 0 C                0.7 V
+ss, 25 C               0.7 V
+ss, 85 C               0.65 V
+=====================  =====================
 
 The read at ss is shown in ``doc/plots/read_ss.png`` and the slowest access
 in ``doc/plots/access_ss.png``, both from ``make datasheet-plots``. These
@@ -382,12 +400,12 @@ The following were not run or are not met:
 
 * The macro is 1328 um2, 41% larger than the 943 um2 of the standard-cell
   build, so the aim of a smaller macro is not met.
-* The block benches were run at the corner crossings on the drawn blocks.
-  The decoder and column benches did not finish at ss, 0.9 V, 0 C, nor the
-  decoder bench at ss, 0.7 V, 0 C with bcs passives (``doc/crossings.rst``).
-  A start from a supply ramp finished both on the schematic periphery but
-  stopped nominal runs on the drawn macro (design note 23), so both stand in
-  ``signoff/pending``.
+* ``doc/crossings.rst`` holds the crossing runs on the schematic periphery
+  and was not written again on the drawn blocks. On the drawn blocks the
+  decoder bench was run at two crossings by hand: with bcs passives it
+  finished with an overlap of 0.170 ns, close to the 0.1 ns of
+  wordline_overlap, and at ss, 0.9 V, 0 C it stopped, as the column bench
+  does there (design note 23, ``signoff/pending``).
 * Wire resistance is not extracted anywhere (every cell has parasitics
   "c"), so the 35 um pg gate line of the output buffer and the straps are
   simulated without resistance.

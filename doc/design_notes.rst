@@ -270,7 +270,13 @@ from 150 ns and takes its first step at 300 ns, with a largest step of
 0.5 ns. The column bench, which runs 80 mismatch samples, would cost about
 30 more core-minutes a CI run at that step, so it still starts from the
 operating point, and its crossing at ss, 0.9 V, 0 C stays open in
-``signoff/pending``.
+``signoff/pending``. Run by hand on the drawn macro (``python3 -m
+bidrom.crossings run decoder ss_high ss_bcs``), the decoder bench finished
+at ss, 0.7 V, 0 C with bcs passives, with an overlap of 0.170 ns against the
+0.1 ns of wordline_overlap and a stray ratio of 0.916, and still stopped at
+ss, 0.9 V, 0 C with "timestep too small" at 153.5 ns, while en rises.
+``doc/crossings.rst`` was not written again, because the other crossing runs
+on the drawn macro were not finished.
 
 24. Via-stack pads below the minimum metal area
 ===============================================

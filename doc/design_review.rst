@@ -331,8 +331,8 @@ state column says whether that test or run exists in the project now.
        would cost about 30 more core-minutes at that step.
      - The decoder bench at both crossings, run by hand, and ``make
        crossings`` with every run finished.
-     - open: the column bench's crossing at ss, 0.9 V, 0 C stays in
-       ``signoff/pending``
+     - open: the crossing at ss, 0.9 V, 0 C stays in ``signoff/pending``;
+       the crossing with bcs passives now finishes (overlap 0.170 ns)
    * - R28
      - The model-moving fault was declared against a transistor row only.
      - minor

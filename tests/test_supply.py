@@ -61,3 +61,14 @@ def test_garbled_log_counts_as_a_failed_run(tmp_path):
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(PlotError):
         supply.points(tmp_path, CORNERS)
+
+
+def test_main_reads_every_folder(tmp_path, capsys):
+    run(tmp_path / "tt", "tt_vdd_0.5", outputs_clamped=0)
+    run(tmp_path / "tt", "tt_vdd_0.6")
+    run(tmp_path / "ss", "ss_temp_0.0_vdd_0.6")
+    supply.main([str(tmp_path / "tt"), str(tmp_path / "ss")])
+    text = capsys.readouterr().out
+    assert "tt, 25 C: 0.6 V" in text and "ss, 0 C: 0.6 V" in text
+    with pytest.raises(SystemExit):
+        supply.main([str(tmp_path / "tt"), str(tmp_path / "none")])

@@ -26,8 +26,9 @@ The macro is one hard block, 75.4 um by 17.6 um (1328 um2), with its LEF
 abstract. Every block is drawn, each by its own short script, and every
 figure of the macro below comes from the flat extraction of the whole top
 cell, with the junction areas of each device taken from its own checked leaf
-netlist (`make extract`). The figures come from one run of `make signoff`,
-which runs every configuration in `signoff/` side by side, on this tree. The
+netlist (`make extract`). The figures come from the CI run (`.ci/run` on a
+clean clone with an empty HOME), whose `make signoff` runs every
+configuration in `signoff/` side by side, each ending SIGNOFF PASS. The
 limits are the specification's.
 
 | Row                         | Corner                    | Figure         | Limit        | Source                         |
@@ -57,7 +58,7 @@ each block's own bench on its own extraction.
 | read_ss_hot       | pattern read from a power-up                          | ss, 0.7 V, 85 C      | 256             | 256            |
 | wordline_overlap  | new word line falls before the old one rises          | all five             | 0.270 ns (ss)   | at least 0.1   |
 | wordline_stray    | lowest level of an uninvolved word line, over vdd     | all five             | 0.841 (ff)      | at least 0.8   |
-| bitline_droop     | steady-high bit line on its worst step, over vdd, 40 samples | sf and fs     | @DROOP@         | at least 0.71  |
+| bitline_droop     | steady-high bit line on its worst step, over vdd, 40 samples | sf and fs     | 0.914           | at least 0.71  |
 | pg_trip_mismatch  | vddv at which pg rises, over vdd, 40 samples          | sf and fs            | 0.547 to 0.717  | 0.5 to 0.75    |
 | output_clamp      | outputs of the buffer held low with en low            | ss                   | 16              | 16             |
 | header_droop      | vddv below vdd in the worst access (header bench)     | tt, ss, ff           | 11.1 mV (ff)    | at most 50     |
@@ -86,8 +87,11 @@ in its own configuration (`signoff/header.toml`, `decoder.toml`,
 `wl_driver.toml`, `out_buffer.toml`, `array.toml`), and the top cell does
 in `signoff/macro.toml`, which also holds its LEF to the layout and reads all
 256 bits at tt, ss and ff on its extraction. The picture is
-`doc/plots/macro_layout.png`. The block benches were run once at the corner
-crossings (`make crossings`), and `doc/crossings.rst` holds every run.
+`doc/plots/macro_layout.png`. The block benches were run at the corner
+crossings (`make crossings`) on the schematic periphery, and
+`doc/crossings.rst` holds those runs. On the drawn blocks only the decoder
+bench was run there, at two crossings (design note 23), and the crossing at
+ss, 0.9 V, 0 C stays in `signoff/pending`.
 
 ## Tools
 
