@@ -210,7 +210,8 @@ def leaf_shares(found, leaves, names):
                 break
         if match is None:
             raise ValueError(f"{device['name']} ({device['line'].split(' sg13')[0]}) is in no leaf's netlist")
-        source, drain = used(match)[0::2], used(match)[1::2]
+        areas = used(match)
+        source, drain = areas[0::2], areas[1::2]
         if swapped:
             source, drain = drain, source
         shares[device["name"]] = {"as": source[0], "ps": source[1], "ad": drain[0], "pd": drain[1]}
@@ -227,13 +228,14 @@ def write_shares(extracted, found, drawn_area, drawn_perimeter, output, shares=N
     _, _, terminals = per_node(found, rule=False)
     cards = {}
     for device in found:
-        values = {}
-        for side, net in (("s", device["s"]), ("d", device["d"])):
-            key = net, device["kind"]
-            values["a" + side] = drawn_area[key] / terminals[key]
-            values["p" + side] = drawn_perimeter[key] / terminals[key]
         if shares is not None:
             values = shares[device["name"]]
+        else:
+            values = {}
+            for side, net in (("s", device["s"]), ("d", device["d"])):
+                key = net, device["kind"]
+                values["a" + side] = drawn_area[key] / terminals[key]
+                values["p" + side] = drawn_perimeter[key] / terminals[key]
         words = [word for word in device["line"].split() if word.split("=")[0] not in ("as", "ad", "ps", "pd")]
         words[6:6] = [f"ad={values['ad']:.6g}p", f"pd={values['pd']:.6g}u",
                       f"as={values['as']:.6g}p", f"ps={values['ps']:.6g}u"]
