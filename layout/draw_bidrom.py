@@ -248,7 +248,7 @@ def rails(reference, name, horizontal=True):
 def draw_stripes(top, refs, clear, decoder_left, decoder_right, wl_left, wl_right):
     """Metal4 stripes over the whole height, each with via stacks onto the
     horizontal rails of its net that it crosses."""
-    (_, bottom), (_, top_y) = refs["out_buffer"].bounding_box()
+    (_, _), (_, top_y) = refs["out_buffer"].bounding_box()
     bottom = BAND_BOTTOM
     header = refs["header"]
     (_, _), (array_right, _) = refs["array"].bounding_box()
