@@ -10,7 +10,6 @@ SIM     := signoff sim $(CONFIG)
 CORNER  ?= tt
 
 LEAVES  := header decoder wl_driver out_buffer
-CONFIGS := array header decoder wl_driver out_buffer macro bidrom
 
 .PHONY: all check test signoff read model logic flow flow-slow-path tables datasheet-plots sources stimuli array rtl layout-array layout layout-plot extract extract-array views crossings supply-sweep worst-energy clean
 
@@ -153,19 +152,38 @@ worst-energy: $(VENV)/done
 	-cd build/worst/tree && signoff sim signoff/bidrom.toml read --corner tt --out ../read
 	cat build/worst/read/spec/read/tt/post.log
 
-# The configurations run side by side, each into its own log, and every
-# log is printed in turn with the time of its configuration.
+# Configurations in two lanes, so that no more ngspice runs start than the
+# machine has cores: the macro's configuration with most of the cores, and
+# the others one after another on the rest. Below four cores every
+# configuration runs alone on all of them, the macro's first because it
+# holds the long poles. Each log ends with its wall time and the user and
+# system time of everything its run started.
+MAIN_CONFIG := bidrom
+SIDE_CONFIGS := macro array header decoder wl_driver out_buffer
+
 signoff: extract
 	@mkdir -p build/logs; \
-	for config in $(CONFIGS); do \
-	    cores=2; [ $$config = bidrom ] && cores=6; \
-	    ( start=$$SECONDS; signoff run signoff/$$config.toml -j $$cores > build/logs/$$config.log 2>&1; \
-	      status=$$?; \
-	      echo "stage signoff/$$config.toml: $$((SECONDS - start)) s, exit $$status" >> build/logs/$$config.log; \
-	      exit $$status ) & \
-	done; \
-	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
-	for config in $(CONFIGS); do cat build/logs/$$config.log; done; exit $$status
+	cores=$$(nproc); \
+	if [ $$cores -ge 4 ]; then side=$$((cores / 4)); main=$$((cores - side)); else side=$$cores; main=$$cores; fi; \
+	run() { \
+	    ( start=$$SECONDS; signoff run signoff/$$1.toml -j $$2 > build/logs/$$1.log 2>&1; status=$$?; \
+	      ticks=$$(awk '{print $$16 + $$17}' /proc/$$BASHPID/stat); \
+	      core=$$(awk -v t=$$ticks -v hz=$$(getconf CLK_TCK) 'BEGIN {printf "%.1f", t / hz / 60}'); \
+	      echo "stage signoff/$$1.toml: $$((SECONDS - start)) s wall, $$core core-minutes, $$2 jobs, exit $$status" \
+	          >> build/logs/$$1.log; \
+	      exit $$status ); \
+	}; \
+	side_lane() { status=0; for config in $(SIDE_CONFIGS); do run $$config $$side || status=1; done; return $$status; }; \
+	status=0; \
+	if [ $$cores -ge 4 ]; then \
+	    run $(MAIN_CONFIG) $$main & main_job=$$!; \
+	    side_lane || status=1; \
+	    wait $$main_job || status=1; \
+	else \
+	    run $(MAIN_CONFIG) $$main || status=1; \
+	    side_lane || status=1; \
+	fi; \
+	for config in $(MAIN_CONFIG) $(SIDE_CONFIGS); do cat build/logs/$$config.log; done; exit $$status
 
 check: test signoff
 

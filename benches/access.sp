@@ -56,7 +56,9 @@ xwire14 q14 0 cparasitic c=10f
 xload15 load15 q15 vdd_bench 0 sg13g2_inv_1
 xwire15 q15 0 cparasitic c=10f
 
-.tran 2n {stop_time}
+* The largest step is 20 ns, so each idle microsecond takes few steps while
+* the truncation-error control still resolves every edge (design note 28).
+.tran 2n {stop_time} 0 20n
 
 .control
 set num_threads=1

@@ -16,14 +16,15 @@
 * Supplies
 * Both supplies rise from 0 V in the first 50 ns with en low, as in the read
 * bench, because the operating point with en high fails at ss, 0.9 V, 0 C.
-* en rises from 150 ns with a 5 ns source edge, and the first address step
-* is at 300 ns.
+* en rises from 150 ns and the first address step is at 300 ns. The en
+* source takes 20 ns, because with a 5 ns edge the drawn blocks stopped
+* with 'timestep too small' inside the en buffer at ss, 0.9 V, 0 C.
 .param power_up=50n
 vsupply vdd        0   pwl(0 0 {power_up} {vdd})
 vbench  vdd_bench  0   pwl(0 0 {power_up} {vdd})
 
 * Pin drivers on the bench supply
-vsource_en source_en 0 pwl(0 0 150n 0 155n {vdd})
+vsource_en source_en 0 pwl(0 0 150n 0 170n {vdd})
 xdrive_en en source_en vdd_bench 0 sg13g2_buf_1
 xdrive_a0 a0 source_a0 vdd_bench 0 sg13g2_buf_1
 xdrive_a1 a1 source_a1 vdd_bench 0 sg13g2_buf_1

@@ -105,7 +105,10 @@ xsink sink load_gate 0 0 sg13_lv_nmos w=3u   l=0.13u
 * full supply across the switch.
 xheader_off en_off vdd_off 0 0 header
 
-.tran 2n 5.8u
+* The largest step is 1 ns: with 2 ns the drawn blocks stopped with
+* 'timestep too small' 28 ns after en rose, while vddv woke, at ss, 0.7 V,
+* 0 C with bcs passives.
+.tran 2n 5.8u 0 1n
 
 .control
 set num_threads=1

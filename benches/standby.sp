@@ -67,7 +67,10 @@ xwire14 q14 0 cparasitic c=10f
 xload15 load15 q15 vdd_bench 0 sg13g2_inv_1
 xwire15 q15 0 cparasitic c=10f
 
-.tran 100n 40u
+* The largest step is 20 ns: with 100 ns the drawn macro stopped with
+* 'timestep too small' in the en buffer halfway up the supply ramp, at
+* ss, 0.9 V, 0 C and at sf, 0.7 V, 0 C.
+.tran 100n 40u 0 20n
 
 * Settled current
 * vddv charges through the header's leakage after power-up. The current is

@@ -2,7 +2,7 @@
 # column.py  Worst charge-sharing step and the column bench stimulus
 # -----------------------------------------------------------------------------
 """Run `python3 -m bidrom.column` from the project root to rewrite
-benches/column_stimulus.sp.
+benches/column_stimulus.sp and benches/droop_stimulus.sp.
 
 A bit line that stays high across a step from word `old` to word `new` below
 it picks up every stack node between the two rows. Those nodes were held at
@@ -22,16 +22,24 @@ from pathlib import Path
 
 from bidrom import arraygen, rom
 
-OUTPUT_PATH = Path(__file__).resolve().parent.parent / "benches" / "column_stimulus.sp"
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+OUTPUT_PATH = BENCHES / "column_stimulus.sp"
+DROOP_PATH = BENCHES / "droop_stimulus.sp"
 RULE = "* " + "-" * 77
 
 # Column bench timing
 US = 1e-6
 NS = 1e-9
 EDGE = 1 * NS
-FIRST_EDGE = 0.1 * US
+FIRST_EDGE = 0.3 * US
 PERIOD = 0.3 * US
 FALL_COLUMN = rom.ONE_SHORTED_COLUMN
+
+# Droop bench timing
+# The address of the old word rises with the supplies, en at DROOP_WAKE.
+POWER_UP = 50 * NS
+DROOP_WAKE = 150 * NS
+DROOP_EDGE = 0.45 * US
 FALL_WORD = rom.SHORTED_ROW
 
 
@@ -170,6 +178,19 @@ def nest(function, names):
     return expression
 
 
+def droop_measures(step, start, stop):
+    droop_bit = first_bit(step.old, step.new)
+    lines = ["", f"* Columns {', '.join(map(str, step.columns))} stay high from word {step.old} to word {step.new}"]
+    for high in step.columns:
+        lines.append(f".meas tran droop_low{high} min v(bl{high}) from={start:.4e} to={stop:.4e}")
+    return lines + [
+        f".meas tran droop_select trig v(a{droop_bit}) val={{vdd/2}} cross=1 td={start:.4e}"
+        f" targ v(wl{step.new}) val={{vdd/2}} fall=1 td={start:.4e}",
+        f".meas tran droop_overlap trig v(wl{step.new}) val={{vdd/2}} fall=1 td={start:.4e}"
+        f" targ v(wl{step.old}) val={{vdd/2}} rise=1 td={start:.4e}",
+    ]
+
+
 def stimulus(words):
     step = worst_step(words)
     edges = sequence(step)
@@ -205,8 +226,8 @@ def stimulus(words):
     saved += ["v(trip_bit_line)"] + [f"v(xtrip.nand{high})" for high in trip_columns]
     lines += [
         "",
-        "* Trip input ramps from vdd to 0 V over the run",
-        f"vtrip trip_bit_line 0 pwl(0 {{vdd}} {stop:.4e} 0)",
+        "* Trip input ramps from vdd to 0 V after the power-up",
+        f"vtrip trip_bit_line 0 pwl(0 {{vdd}} {FIRST_EDGE:.4e} {{vdd}} {stop:.4e} 0)",
         "",
         f"* Column {FALL_COLUMN} falls on word {FALL_WORD} and rises on word 0",
         f".meas tran fall_bit_line trig v(wl{FALL_WORD}) val={{vdd/2}} fall=1 td={fall_start:.4e}"
@@ -220,21 +241,12 @@ def stimulus(words):
     ]
     overlaps = ["fall_overlap", "rise_overlap"]
     if step is not None:
-        droop_start = edges[3][0]
-        droop_bit = first_bit(step.old, step.new)
-        lines += ["", f"* Columns {', '.join(map(str, step.columns))} stay high from word {step.old} to word {step.new}"]
-        for high in step.columns:
-            lines.append(f".meas tran droop_low{high} min v(bl{high}) from={droop_start:.4e} to={stop:.4e}")
-        lines += [
-            f".meas tran droop_select trig v(a{droop_bit}) val={{vdd/2}} cross=1 td={droop_start:.4e}"
-            f" targ v(wl{step.new}) val={{vdd/2}} fall=1 td={droop_start:.4e}",
-            f".meas tran droop_overlap trig v(wl{step.new}) val={{vdd/2}} fall=1 td={droop_start:.4e}"
-            f" targ v(wl{step.old}) val={{vdd/2}} rise=1 td={droop_start:.4e}",
-        ]
+        lines += droop_measures(step, edges[3][0], stop)
         overlaps.append("droop_overlap")
     lines += ["", "* Output NAND2 trip of the same columns, with pg high"]
     for high in trip_columns:
-        lines.append(f".meas tran trip{high} find v(trip_bit_line) when v(xtrip.nand{high})={{vdd/2}} rise=1")
+        lines.append(f".meas tran trip{high} find v(trip_bit_line) when v(xtrip.nand{high})={{vdd/2}} rise=1"
+                     f" td={FIRST_EDGE:.4e}")
     lines += [
         "",
         "* Figures",
@@ -252,9 +264,66 @@ def stimulus(words):
     return "\n".join(lines) + "\n"
 
 
-def main(path=OUTPUT_PATH, code=rom.DEFAULT_PATH):
-    Path(path).write_text(stimulus(rom.load(code)))
+def droop_stimulus(words):
+    """Sources and measures of the droop bench: the old word of the worst step
+    from power-up, then the step alone."""
+    step = worst_step(words)
+    stop = DROOP_EDGE + PERIOD
+    lines = [
+        RULE,
+        "* droop_stimulus.sp  Generated droop bench address sources and measures",
+        RULE,
+        "* Written by `python3 -m bidrom.column` from bidrom/column.py. Do not edit.",
+    ]
+    if step is None:
+        return "\n".join(lines + [
+            "* No step keeps a bit line high across a stack node, so this code has no",
+            "* charge-sharing droop and droop_ratio is not measured.",
+            f".param stop_time={stop:.4e}",
+            "",
+            *(f"vsource_a{bit} source_a{bit} 0 0" for bit in range(4)),
+            "",
+            ".save v(a0)",
+        ]) + "\n"
+
+    lines += [
+        f"* Droop step: word {step.old} to word {step.new}, estimated worst on column {step.column}"
+        f" with {step.nodes} stack nodes joined.",
+        f".param stop_time={stop:.4e}",
+        "",
+    ]
+    for bit in range(4):
+        before, after = (step.old >> bit) & 1, (step.new >> bit) & 1
+        points = ["0 0"]
+        if before:
+            points.append(f"{POWER_UP:.4e} {{vdd}}")
+        if before != after:
+            points.append(f"{DROOP_EDGE:.4e} {'{vdd}' if before else '0'}")
+            points.append(f"{DROOP_EDGE + EDGE:.4e} {'{vdd}' if after else '0'}")
+        lines.append(f"vsource_a{bit} source_a{bit} 0 pwl(")
+        lines += [f"+ {point}" for point in points]
+        lines.append("+ )")
+
+    lines += droop_measures(step, DROOP_EDGE, stop)
+    lines += [
+        "",
+        "* Figures",
+        f".meas tran droop_ratio param='{nest('min', [f'droop_low{high}' for high in step.columns])}/vdd'",
+        ".meas tran overlap_ns param='1e9*droop_overlap'",
+        "",
+        ".save " + " ".join([f"v(a{bit})" for bit in range(4)] + [f"v(wl{step.new})", f"v(wl{step.old})"]
+                            + [f"v(bl{high})" for high in step.columns]),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main(path=OUTPUT_PATH, droop_path=DROOP_PATH, code=rom.DEFAULT_PATH):
+    words = rom.load(code)
+    Path(path).write_text(stimulus(words))
+    Path(droop_path).write_text(droop_stimulus(words))
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else OUTPUT_PATH)
+    if len(sys.argv) not in (1, 3):
+        sys.exit("usage: python3 -m bidrom.column [COLUMN_STIMULUS DROOP_STIMULUS]")
+    main(*sys.argv[1:])

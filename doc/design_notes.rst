@@ -311,3 +311,62 @@ decoder bench then gave an overlap of only 0.162 ns at ss, on the step from
 word 1 to word 14, against the 0.1 ns of wordline_overlap. The last pull-up
 is now 0.22u long, which gives 0.276 ns at ss and 0.50 ns at ff on the same
 bench and costs 0.8 ns of the worst access at ss (20.6 ns).
+
+27. Crossing runs on the drawn macro
+====================================
+
+Run on the drawn blocks, four benches stopped at some crossing with
+"timestep too small", and every stop named the inner node of the bench's en
+buffer (an sg13g2_buf_1). The decoder bench stopped at ss, 0.9 V, 0 C while
+en rose with a 5 ns source edge. The column bench, which started from an
+operating point that fails there, was given the decoder bench's start (both
+supplies from 0 V in 50 ns with en low), and then stopped at ss, 0.9 V, 0 C
+with a 20 ns en edge and, with a 1 ns edge, at ss, 0.7 V, 0 C with bcs
+passives, 22 ns after en rose, while vddv woke. The header bench stopped at
+that crossing 28 ns after en rose, and the standby bench halfway up its
+1 us supply ramp at ss, 0.9 V, 0 C and at sf, 0.7 V, 0 C. On the header
+bench neither method=trap, abstol=1e-10 nor gmin=1e-11 in place of the
+configuration's options let the run through. A smaller largest step did, on
+every bench, so the decoder bench takes a 20 ns en edge with its 0.5 ns
+step, the column bench a 1 ns en edge and a 0.5 ns step, the header bench
+a 1 ns step and the standby bench a 20 ns step.
+
+At ss, 0.9 V, 0 C the column bench gives a droop ratio of 0.9402 with its
+0.5 ns step against 0.9403 with 1 ns, and a fall of 4.194 ns against
+4.199 ns. A run of the column bench now takes about 47 s of one core in
+place of 30 s. Its fall on column 14 is now timed after 150 ns at word 0,
+not from the settled operating point of note 2, so it is no longer the
+slowest fall. The access bench keeps the settled start, and access_time
+judges it there.
+
+28. Largest step of the access bench
+====================================
+
+The access bench spends most of each 1 us step idle, and with a largest
+step of 2 ns it took 425 s of one core at ss on the flat extraction. With a
+largest step of 20 ns the same run took 157 s and gave the same worst
+access, 20.627 ns from word 0 to word 1 on q14, and its 300 output edges
+agreed with the 2 ns run within 46 ps (``signoff sim signoff/bidrom.toml
+access --corner ss``). The read bench was tried the same way and keeps its
+2 ns step. With 20 ns it stopped with "timestep too small" at tt during its
+50 ns supply ramp, and with 10 ns it read at ss as with 2 ns (256 bits,
+0.1328 pJ, enable to valid 31.65 ns) but stopped in the en buffer at tt
+and fs during the ramp and at ss and sf at 0.5 V.
+
+29. Droop bench
+===============
+
+With its 0.5 ns step (note 27) the column bench took 60 s of one core for
+one mismatch sample at fs, and bitline_droop runs it 80 times. The row now
+runs the droop bench (``benches/droop.sp``), which shares the column
+bench's netlist but holds only the worst step and took 27 s for the same
+sample. Its address pins rise with the supplies at the old
+word, en rises at 150 ns and the step comes at 450 ns, so the old word is
+read for 300 ns as before. While the old word is read every stack node is
+driven from the bit line or from vss, so the earlier steps of the column
+bench left nothing behind that the droop depends on. Over the 40 samples
+at sf and fs the droop bench gives 0.9142 to 0.9579 of vdd, worst at fs
+sample 30, and the column bench 0.9140 to 0.9579, worst at the same sample
+(``signoff sim signoff/bidrom.toml droop --corner sf,fs --samples 40``, and
+the same for ``column``). The column bench keeps the bit-line edges and the
+NAND2 trip for the crossings.

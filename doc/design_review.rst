@@ -13,8 +13,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only
 the requirement and the plan and who worked each case through by hand. A
 second reading of the plan added case C1, and the review of the first cut
 added R10 to R20 (R18 belongs to the model). The review of the plan for the
-hard macro, its views and the 64-word mode added R21 to R25, and the review of
-the signed-off 16-word macro added R26 to R31. The table below gives each failing
+hard macro, its views and the 64-word mode added R21 to R25, the review of
+the signed-off 16-word macro added R26 to R31, and the review of the drawn
+macro added R32 to R38. The table below gives each failing
 case, its severity, the fix taken and the test or run that covers it. The
 state column says whether that test or run exists in the project now.
 
@@ -144,10 +145,10 @@ state column says whether that test or run exists in the project now.
        fell to 0.359 V at fs, and with the drawn column's small wire load two
        steady-high outputs glitched at sf.
      - serious
-     - The pull-up went from 0.15u to 0.6u. The column bench takes the worst
+     - The pull-up went from 0.15u to 0.6u. The droop bench takes the worst
        step from the ROM code and measures every column that stays high on
        it, fed by the real decoder and drivers and loaded by the output
-       buffer and a 3 fF route estimate.
+       buffer and a 2 fF route estimate.
      - Project row ``bitline_droop``, at least 0.71 of vdd (the highest
        NAND2 trip of 0.606 plus 0.1), 40 samples at sf and fs on the
        extracted array: worst 0.898. Project rows ``wordline_overlap`` and
@@ -325,14 +326,12 @@ state column says whether that test or run exists in the project now.
        passives ("timestep too small"), so the overlap, stray and droop rows
        were unknown there.
      - serious
-     - The decoder bench rises from 0 V as the read bench does, with a
-       largest step of 0.5 ns (design note 23). The column bench still
-       starts from the operating point, because its 80 mismatch samples
-       would cost about 30 more core-minutes at that step.
-     - The decoder bench at both crossings, run by hand, and ``make
-       crossings`` with every run finished.
-     - open: the crossing at ss, 0.9 V, 0 C stays in ``signoff/pending``;
-       the crossing with bcs passives now finishes (overlap 0.170 ns)
+     - The decoder and column benches rise from 0 V with en low, raise en
+       with an edge that the pin buffer passes at every corner, and take a
+       largest step of 0.5 ns (design notes 23 and 27).
+     - ``make crossings`` with every run finished, in
+       ``doc/crossings.rst``.
+     - covered
    * - R28
      - The model-moving fault was declared against a transistor row only.
      - minor
@@ -364,4 +363,66 @@ state column says whether that test or run exists in the project now.
      - The drawn header's configuration holds the row ``header_droop`` on
        the header bench.
      - ``signoff/header.toml`` in CI.
+     - covered
+   * - R32
+     - Every en rise of the read bench found vddv well above its settled
+       sleep level, so the enable-to-valid figure never held a wake from a
+       settled sleep.
+     - serious
+     - The read bench's first wake starts from the settled sleep level, and
+       the figure is the worst of every wake.
+     - The enable_to_valid row at ss with that wake in the run.
+     - open: the read bench is unchanged
+   * - R33
+     - The LEF blocked Metal2 and Metal3 shape by shape only, so a chip's
+       wires could cross the bit lines.
+     - serious
+     - The LEF blocks Metal1 to Metal3 over the whole macro.
+     - The lef check in ``signoff/macro.toml`` and the integration run.
+     - open: the LEF is unchanged
+   * - R34
+     - The address pins sat on Metal2 at the left edge, against the
+       flow's vertical Metal2, and no input carried its gate area.
+     - minor
+     - Every signal pin on the bottom or top edge on Metal2, each input
+       with its ANTENNAGATEAREA.
+     - The integration run with no routing or antenna violation.
+     - open: the pins are unchanged
+   * - R35
+     - A code with every output high in one word only, or with no 1 at all,
+       stopped the read's post script, so no figure came out.
+     - minor
+     - The schedule ends a settling time after its last judged instant, and
+       the post script names each figure that a code cannot give.
+     - The project's code tests with both codes read at tt.
+     - open: not built
+   * - R36
+     - The CI run took 143 core-minutes, and the 64-word mode's 80 would
+       take it past 200.
+     - serious
+     - Sampled rows on benches that hold only the step they judge, a large
+       step where the access and read benches are idle, a core-minute
+       budget for each configuration, and each configuration's core time
+       in the log.
+     - The CI log's core-minutes of every configuration.
+     - open: the log prints each configuration's core-minutes, and the
+       benches are unchanged
+   * - R37
+     - signoff's check of a Liberty view on the flat extraction takes
+       core-hours, so it cannot run in CI.
+     - serious
+     - Characterisation and check are make targets outside CI, and the
+       committed Liberty carries the checksum of its layout and netlist,
+       which CI compares with its own build.
+     - The recorded ``make liberty-check`` run and the checksum in CI.
+     - open: the Liberty view is not built
+   * - R38
+     - Pinned to 2 cores, CI started 16 ngspice runs at once, and the
+       access bench at ss passed signoff's 30-minute limit.
+     - serious
+     - ``make signoff`` runs the macro's configuration on most of the
+       cores and the others one after another on the rest, from the core
+       count of the machine, and below four cores runs each configuration
+       alone on all of them, the macro's first.
+     - The whole CI run pinned to 2 cores.
      - covered

@@ -99,13 +99,13 @@ def test_bad_word_list_raises(words):
 
 def test_garbled_code_file_fails(tmp_path):
     with pytest.raises(rom.RomCodeError):
-        column.main(tmp_path / "column_stimulus.sp", CASES / "column_garbled.hex")
+        column.main(tmp_path / "column_stimulus.sp", tmp_path / "droop_stimulus.sp", CASES / "column_garbled.hex")
     assert not (tmp_path / "column_stimulus.sp").exists()
 
 
 def test_missing_code_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        column.main(tmp_path / "column_stimulus.sp", tmp_path / "absent.hex")
+        column.main(tmp_path / "column_stimulus.sp", tmp_path / "droop_stimulus.sp", tmp_path / "absent.hex")
 
 
 # Stimulus
@@ -138,3 +138,47 @@ def test_stimulus_address_follows_sequence():
 def test_committed_stimulus_matches_generator():
     committed = (Path(column.OUTPUT_PATH)).read_text()
     assert committed == column.stimulus(rom.load())
+
+
+# Droop stimulus
+def pwl_points(text, bit):
+    body = text.split(f"vsource_a{bit} source_a{bit} 0 pwl(")[1].split("+ )")[0]
+    return [line[2:].strip() for line in body.strip().splitlines()]
+
+
+def test_droop_stimulus_holds_old_word_then_steps_once():
+    # Column 2 is present in rows 3 to 9 only, so the step is word 9 to word 3:
+    # a0 stays high, a1 rises, a2 stays low and a3 falls
+    words = code_with({2: range(3, 10)})
+    step = column.worst_step(words)
+    assert (step.old, step.new) == (9, 3)
+    text = column.droop_stimulus(words)
+    edge, after = f"{column.DROOP_EDGE:.4e}", f"{column.DROOP_EDGE + column.EDGE:.4e}"
+    for bit in range(4):
+        before, new = (step.old >> bit) & 1, (step.new >> bit) & 1
+        points = pwl_points(text, bit)
+        assert points[0] == "0 0"
+        assert (f"{column.POWER_UP:.4e} {{vdd}}" in points) == bool(before)
+        if before != new:
+            assert points[-2:] == [f"{edge} {'{vdd}' if before else '0'}", f"{after} {'{vdd}' if new else '0'}"]
+        else:
+            assert edge not in " ".join(points)
+
+
+def test_droop_stimulus_rises_on_set_bits_and_falls_on_cleared_ones():
+    # word 15 to word 0: every bit rises with the supply and falls at the step
+    text = column.droop_stimulus(code_with({0: ALL_ROWS}))
+    for bit in range(4):
+        assert pwl_points(text, bit)[1:] == [f"{column.POWER_UP:.4e} {{vdd}}", f"{column.DROOP_EDGE:.4e} {{vdd}}",
+                                             f"{column.DROOP_EDGE + column.EDGE:.4e} 0"]
+    assert f"min v(bl0) from={column.DROOP_EDGE:.4e} to={column.DROOP_EDGE + column.PERIOD:.4e}" in text
+    assert ".meas tran droop_ratio param='droop_low0/vdd'" in text
+
+
+def test_droop_stimulus_without_a_step_measures_nothing():
+    text = column.droop_stimulus(code_with({3: [4]}))
+    assert "droop_ratio is not measured" in text and ".meas" not in text
+
+
+def test_committed_droop_stimulus_matches_generator():
+    assert Path(column.DROOP_PATH).read_text() == column.droop_stimulus(rom.load())

@@ -28,8 +28,8 @@ figure of the macro below comes from the flat extraction of the whole top
 cell, with the junction areas of each device taken from its own checked leaf
 netlist (`make extract`). The figures come from the CI run (`.ci/run` on a
 clean clone with an empty HOME), whose `make signoff` runs every
-configuration in `signoff/` side by side, each ending SIGNOFF PASS. The
-limits are the specification's.
+configuration in `signoff/`, each ending SIGNOFF PASS. The limits are the
+specification's.
 
 | Row                         | Corner                    | Figure         | Limit        | Source                         |
 |-----------------------------|---------------------------|----------------|--------------|--------------------------------|
@@ -88,10 +88,11 @@ in its own configuration (`signoff/header.toml`, `decoder.toml`,
 in `signoff/macro.toml`, which also holds its LEF to the layout and reads all
 256 bits at tt, ss and ff on its extraction. The picture is
 `doc/plots/macro_layout.png`. The block benches were run at the corner
-crossings (`make crossings`) on the schematic periphery, and
-`doc/crossings.rst` holds those runs. On the drawn blocks only the decoder
-bench was run there, at two crossings (design note 23), and the crossing at
-ss, 0.9 V, 0 C stays in `signoff/pending`.
+crossings on the drawn blocks (`make crossings`), and `doc/crossings.rst`
+holds those runs, every one of them finished. The closest case is the
+word-line overlap at ss, 0.7 V, 0 C with bcs passives, 0.170 ns against
+the 0.1 ns of wordline_overlap. The passive corner cannot be set for one
+row, so it has no row of its own.
 
 ## Tools
 
@@ -116,8 +117,12 @@ the run simulated.
 
 `make check` is the test command. It runs the pytest tests, draws and
 extracts every block (`make layout`, `make extract`), then runs `signoff
-run` on every configuration in `signoff/` side by side and prints each
-configuration's log with its time.
+run` on every configuration in `signoff/` and prints each configuration's
+log with its wall time and core-minutes. No more ngspice runs start than
+the machine has cores: from four cores up, `signoff/bidrom.toml` takes
+three quarters of them while the other configurations run one after
+another on the rest, and below four cores every configuration runs alone
+on all of them.
 
 `make views` writes the macro's GDS, LEF and extracted netlist into
 `build/views`. `make model` runs the model bench at one corner (`CORNER=ss`)
