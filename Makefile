@@ -166,8 +166,9 @@ signoff: extract
 	cores=$$(nproc); \
 	if [ $$cores -ge 4 ]; then side=$$((cores / 4)); main=$$((cores - side)); else side=$$cores; main=$$cores; fi; \
 	run() { \
-	    ( start=$$SECONDS; signoff run signoff/$$1.toml -j $$2 > build/logs/$$1.log 2>&1; status=$$?; \
-	      ticks=$$(awk '{print $$16 + $$17}' /proc/$$BASHPID/stat); \
+	    ( start=$$SECONDS; lane=$$BASHPID; \
+	      signoff run signoff/$$1.toml -j $$2 > build/logs/$$1.log 2>&1; status=$$?; \
+	      ticks=$$(awk '{print $$16 + $$17}' /proc/$$lane/stat); \
 	      core=$$(awk -v t=$$ticks -v hz=$$(getconf CLK_TCK) 'BEGIN {printf "%.1f", t / hz / 60}'); \
 	      echo "stage signoff/$$1.toml: $$((SECONDS - start)) s wall, $$core core-minutes, $$2 jobs, exit $$status" \
 	          >> build/logs/$$1.log; \
