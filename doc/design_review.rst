@@ -405,8 +405,10 @@ state column says whether that test or run exists in the project now.
        budget for each configuration, and each configuration's core time
        in the log.
      - The CI log's core-minutes of every configuration.
-     - open: the log prints each configuration's core-minutes, and the
-       benches are unchanged
+     - open: the droop row runs on a bench that holds its step alone
+       (design note 29), the access bench takes a 20 ns step where it is
+       idle (design note 28) and the log prints each configuration's
+       core-minutes, but the pg trip samples and the reads are unchanged
    * - R37
      - signoff's check of a Liberty view on the flat extraction takes
        core-hours, so it cannot run in CI.
