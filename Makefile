@@ -174,7 +174,7 @@ signoff: extract
 	          >> build/logs/$$1.log; \
 	      exit $$status ); \
 	}; \
-	side_lane() { status=0; for config in $(SIDE_CONFIGS); do run $$config $$side || status=1; done; return $$status; }; \
+	side_lane() { local failed=0; for config in $(SIDE_CONFIGS); do run $$config $$side || failed=1; done; return $$failed; }; \
 	status=0; \
 	if [ $$cores -ge 4 ]; then \
 	    run $(MAIN_CONFIG) $$main & main_job=$$!; \
