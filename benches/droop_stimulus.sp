@@ -7,25 +7,25 @@
 
 vsource_a0 source_a0 0 pwl(
 + 0 0
-+ 5.0000e-08 {vdd}
++ {power_up} {vdd}
 + 4.5000e-07 {vdd}
 + 4.5100e-07 0
 + )
 vsource_a1 source_a1 0 pwl(
 + 0 0
-+ 5.0000e-08 {vdd}
++ {power_up} {vdd}
 + 4.5000e-07 {vdd}
 + 4.5100e-07 0
 + )
 vsource_a2 source_a2 0 pwl(
 + 0 0
-+ 5.0000e-08 {vdd}
++ {power_up} {vdd}
 + 4.5000e-07 {vdd}
 + 4.5100e-07 0
 + )
 vsource_a3 source_a3 0 pwl(
 + 0 0
-+ 5.0000e-08 {vdd}
++ {power_up} {vdd}
 + 4.5000e-07 {vdd}
 + 4.5100e-07 0
 + )

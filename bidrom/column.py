@@ -34,13 +34,12 @@ EDGE = 1 * NS
 FIRST_EDGE = 0.3 * US
 PERIOD = 0.3 * US
 FALL_COLUMN = rom.ONE_SHORTED_COLUMN
+FALL_WORD = rom.SHORTED_ROW
 
 # Droop bench timing
-# The address of the old word rises with the supplies, en at DROOP_WAKE.
-POWER_UP = 50 * NS
-DROOP_WAKE = 150 * NS
+# The address of the old word rises with the supplies, over the power_up time
+# of benches/column_macro.sp, and en rises at 150 ns there.
 DROOP_EDGE = 0.45 * US
-FALL_WORD = rom.SHORTED_ROW
 
 
 class ColumnError(ValueError):
@@ -296,7 +295,7 @@ def droop_stimulus(words):
         before, after = (step.old >> bit) & 1, (step.new >> bit) & 1
         points = ["0 0"]
         if before:
-            points.append(f"{POWER_UP:.4e} {{vdd}}")
+            points.append("{power_up} {vdd}")
         if before != after:
             points.append(f"{DROOP_EDGE:.4e} {'{vdd}' if before else '0'}")
             points.append(f"{DROOP_EDGE + EDGE:.4e} {'{vdd}' if after else '0'}")

@@ -158,7 +158,7 @@ def test_droop_stimulus_holds_old_word_then_steps_once():
         before, new = (step.old >> bit) & 1, (step.new >> bit) & 1
         points = pwl_points(text, bit)
         assert points[0] == "0 0"
-        assert (f"{column.POWER_UP:.4e} {{vdd}}" in points) == bool(before)
+        assert ("{power_up} {vdd}" in points) == bool(before)
         if before != new:
             assert points[-2:] == [f"{edge} {'{vdd}' if before else '0'}", f"{after} {'{vdd}' if new else '0'}"]
         else:
@@ -169,7 +169,7 @@ def test_droop_stimulus_rises_on_set_bits_and_falls_on_cleared_ones():
     # word 15 to word 0: every bit rises with the supply and falls at the step
     text = column.droop_stimulus(code_with({0: ALL_ROWS}))
     for bit in range(4):
-        assert pwl_points(text, bit)[1:] == [f"{column.POWER_UP:.4e} {{vdd}}", f"{column.DROOP_EDGE:.4e} {{vdd}}",
+        assert pwl_points(text, bit)[1:] == ["{power_up} {vdd}", f"{column.DROOP_EDGE:.4e} {{vdd}}",
                                              f"{column.DROOP_EDGE + column.EDGE:.4e} 0"]
     assert f"min v(bl0) from={column.DROOP_EDGE:.4e} to={column.DROOP_EDGE + column.PERIOD:.4e}" in text
     assert ".meas tran droop_ratio param='droop_low0/vdd'" in text
