@@ -8,10 +8,13 @@ header, turned a quarter, to its right. Straight boxes bridge the gaps on
 each pin's own layer. Metal3 carries vddv from the array to the header and
 to the output buffer, and Metal2 carries en from the header's pin to the
 output buffer. vdd and vss are vertical Metal4 stripes with via stacks onto
-every horizontal supply rail of their net. The finished cell is moved so
-that its lower left corner is the origin."""
+every horizontal supply rail of their net. The signal pins sit on the
+flow's routing tracks: q and en on Metal2 at the top and bottom edges, a on
+Metal3 at the left edge. The finished cell is moved so that its lower left
+corner is the origin."""
 
 import argparse
+import itertools
 import math
 import sys
 from pathlib import Path
@@ -29,7 +32,7 @@ import draw_header  # noqa: E402
 import draw_out_buffer  # noqa: E402
 import draw_wl_driver  # noqa: E402
 from shapes import (  # noqa: E402
-    METAL1, METAL2, METAL2_LABEL, METAL3, METAL4, VIA1, VIA_SIZE, box, picture, snap, square, via_stack)
+    METAL1, METAL2, METAL2_LABEL, METAL3, METAL4, VIA1, VIA2, VIA_SIZE, box, picture, snap, square, via_stack)
 
 # -----------------------------------------------------------------------------
 # Floorplan, um, in the array's frame
@@ -46,10 +49,20 @@ VSS_RAIL     = (-2.265, -1.965)
 VDDV_RAIL    = (9.985, 10.385)
 VDD_RAIL     = (10.595, 10.995)
 EN_TRACK     = 11.545   # Metal2 between the array and the output buffer
+EN_RISER     = 0.45     # en via stack above the header's edge
 STRIPE       = 1.2
 HEADER_STRIPE = 0.8
 PIN_DEPTH    = 0.26
+PIN_WIDTH    = 0.26
 PIN_PURPOSE  = 2
+
+# Routing tracks of the platform's make_tracks.tcl, offset 0 from the origin
+METAL2_PITCH = 0.42     # vertical
+METAL3_PITCH = 0.48     # horizontal
+METAL3_SPACE = 0.21     # Mn.b
+ADDRESS_PIN  = 0.60     # Metal3 pin length, long enough for Mn.d and a via3
+VIA_PAD      = 0.10     # half a via plus Vn.c
+VIA_END      = 0.145    # half a via plus Vn.c1
 
 BIT_LINE_X = (0.975, 3.075, 5.305, 7.405, 9.635, 11.735, 13.965, 16.065,
               18.295, 20.395, 22.625, 24.725, 26.955, 29.055, 31.285, 33.385)
@@ -218,7 +231,7 @@ def draw_routes(top, refs, decoder_left, decoder_right, wl_left, wl_right):
     header_en = net_shape(header, METAL2, METAL2_LABEL, "en")
     (ex0, ey0), (ex1, ey1) = edge_part(header_en, "bottom", header.bounding_box())
     en_x = snap((ex0 + ex1) / 2)
-    start_y = snap(ey0 + 0.45)
+    start_y = snap(ey0 + EN_RISER)
     via_stack(top, en_x, start_y, 2, 3)
     via_stack(top, en_x, EN_TRACK, 2, 3)
     wire(top, METAL3, en_x, start_y, en_x, EN_TRACK, 0.3)
@@ -297,17 +310,78 @@ def blocked(x, y, clear):
 
 def draw_pins(top, refs, stripes):
     decoder, buffer, header = refs["decoder"], refs["out_buffer"], refs["header"]
+    (left, bottom), (_, top_y) = top.bounding_box()
+    stubs = []
     for index in range(4):
         shape = net_shape(decoder, METAL2, METAL2_LABEL, f"a{index}")
-        pin(top, METAL2, f"a{index}", edge_part(shape, "left", decoder.bounding_box()))
+        stubs.append((f"a{index}", shape, edge_part(shape, "left", decoder.bounding_box())))
+    address_pins(top, stubs, bottom)
     for index in range(rom.BITS):
         shape = net_shape(buffer, METAL2, METAL2_LABEL, f"q{index}")
-        pin(top, METAL2, f"q{index}", edge_part(shape, "top", buffer.bounding_box()))
+        edge_pin(top, f"q{index}", edge_part(shape, "top", buffer.bounding_box()), "top", left, PIN_DEPTH)
     shape = net_shape(header, METAL2, METAL2_LABEL, "en")
-    pin(top, METAL2, "en", edge_part(shape, "bottom", header.bounding_box()))
-    (_, bottom), (_, top_y) = top.bounding_box()
+    edge_pin(top, "en", edge_part(shape, "bottom", header.bounding_box()), "bottom", left, EN_RISER + VIA_END)
     for net, x, width in stripes:
         pin(top, METAL4, net, ((x - width / 2, bottom), (x + width / 2, top_y)))
+
+
+def track(value, origin, pitch):
+    return snap(origin + round((value - origin) / pitch) * pitch)
+
+
+def edge_pin(top, name, stub, edge, left, reach):
+    """A Metal2 pin centred on the vertical track nearest the stub. The metal
+    under it spans both the stub and the pin out to `reach` from the edge,
+    so that it leaves no notch against a via pad of the net near the edge."""
+    (x0, y0), (x1, y1) = stub
+    x = track((x0 + x1) / 2, left, METAL2_PITCH)
+    if edge == "top":
+        low, high = y1 - PIN_DEPTH, y1
+        box(top, METAL2, min(x0, x - PIN_WIDTH / 2), y1 - reach, max(x1, x + PIN_WIDTH / 2), y1)
+    else:
+        low, high = y0, y0 + PIN_DEPTH
+        box(top, METAL2, min(x0, x - PIN_WIDTH / 2), y0, max(x1, x + PIN_WIDTH / 2), y0 + reach)
+    pin(top, METAL2, name, ((x - PIN_WIDTH / 2, low), (x + PIN_WIDTH / 2, high)))
+
+
+def address_pins(top, stubs, bottom):
+    """Metal3 pins at the left edge, each on a horizontal track and joined
+    by one via2 to the left end of its Metal2 stub. The stubs are closer
+    than the tracks, so the pins take the set of tracks nearest their stubs
+    that keeps Metal3 space between every pair. A via stays inside its stub,
+    off the track where it must, and a short Metal3 pad joins it to the pin."""
+    options = []
+    for name, shape, ((x0, y0), (x1, y1)) in stubs:
+        centre = (y0 + y1) / 2
+        nearest = track(centre, bottom, METAL3_PITCH)
+        found = []
+        for step in (-1, 0, 1):
+            y = snap(nearest + step * METAL3_PITCH)
+            via_y = snap(min(max(y, y0 + VIA_PAD), y1 - VIA_PAD))
+            if abs(via_y - y) < PIN_WIDTH / 2 + VIA_PAD:
+                found.append((y, via_y))
+        options.append(found)
+
+    def apart(choice):
+        spans = sorted((min(y - PIN_WIDTH / 2, via_y - VIA_PAD), max(y + PIN_WIDTH / 2, via_y + VIA_PAD))
+                       for y, via_y in choice)
+        return all(upper[0] - lower[1] >= METAL3_SPACE - 1e-6 for lower, upper in zip(spans, spans[1:]))
+
+    def offset(choice):
+        return sum(abs(y - (y0 + y1) / 2) for (y, _), (_, _, ((_, y0), (_, y1))) in zip(choice, stubs))
+
+    choices = [choice for choice in itertools.product(*options) if apart(choice)]
+    if not choices:
+        raise TopError("the address pins find no set of Metal3 tracks")
+    for (name, shape, ((x0, _), _)), (y, via_y) in zip(stubs, min(choices, key=offset)):
+        via_x = snap(x0 + VIA_END)
+        landing = gdstk.rectangle((x0, via_y - VIA_PAD), (x0 + 2 * VIA_END, via_y + VIA_PAD))
+        if gdstk.boolean(landing, shape, "not"):
+            raise TopError(f"the Metal2 stub of pin {name} is too short for a via2")
+        square(top, VIA2, via_x, via_y, VIA_SIZE)
+        box(top, METAL3, x0, via_y - VIA_PAD, via_x + VIA_END, via_y + VIA_PAD)
+        box(top, METAL3, x0, y - PIN_WIDTH / 2, x0 + ADDRESS_PIN, y + PIN_WIDTH / 2)
+        pin(top, METAL3, name, ((x0, y - PIN_WIDTH / 2), (x0 + ADDRESS_PIN, y + PIN_WIDTH / 2)))
 
 
 def main(argv=None):

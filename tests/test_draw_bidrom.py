@@ -1,9 +1,15 @@
 # -----------------------------------------------------------------------------
 # test_draw_bidrom.py  Drawn header and top cell against the floorplan
 # -----------------------------------------------------------------------------
+import gdstk
 import pytest
 
 from drawn import ROOT, label_boxes, load_script, schematic_ports
+
+# Routing tracks of the platform's make_tracks.tcl, offset 0
+METAL2_PITCH = 0.42
+METAL3_PITCH = 0.48
+SIGNALS = [f"a{bit}" for bit in range(4)] + [f"q{bit}" for bit in range(16)] + ["en"]
 
 
 @pytest.fixture(scope="module")
@@ -37,11 +43,39 @@ def test_top_sits_at_the_origin(top):
 
 def test_every_macro_pin_is_drawn_once_on_its_layer(top):
     pins = pin_shapes(top)
-    signals = [f"a{bit}" for bit in range(4)] + [f"q{bit}" for bit in range(16)] + ["en"]
-    assert sorted(pins) == sorted(signals + ["vdd", "vss"])
-    for name in signals:
-        assert [layer for layer, _ in pins[name]] == [10], name
+    assert sorted(pins) == sorted(SIGNALS + ["vdd", "vss"])
+    for name in SIGNALS:
+        assert [layer for layer, _ in pins[name]] == [30 if name.startswith("a") else 10], name
     assert {layer for layer, _ in pins["vdd"] + pins["vss"]} == {50}
+
+
+def on_track(value, pitch):
+    return abs(value / pitch - round(value / pitch)) < 1e-6
+
+
+def test_signal_pins_sit_on_tracks_at_an_edge(top):
+    pins = pin_shapes(top)
+    (_, _), (right, height) = top.bounding_box()
+    for name in SIGNALS:
+        [(layer, ((x0, y0), (x1, y1)))] = pins[name]
+        if layer == 10:
+            assert y0 == pytest.approx(0.0) or y1 == pytest.approx(height), name
+            assert on_track((x0 + x1) / 2, METAL2_PITCH), name
+            assert x1 - x0 >= 0.2 - 1e-6, name
+        else:
+            assert layer == 30, name
+            assert x0 == pytest.approx(0.0) or x1 == pytest.approx(right), name
+            assert on_track((y0 + y1) / 2, METAL3_PITCH), name
+            # Room for a via with its 0.05 um end enclosure along the track
+            assert y1 - y0 >= 0.2 - 1e-6 and x1 - x0 >= 0.29 - 1e-6, name
+
+
+def test_pin_metal_lies_under_each_pin(top):
+    flat = top.copy("flat").flatten()
+    for name, shapes in pin_shapes(top).items():
+        for layer, ((x0, y0), (x1, y1)) in shapes:
+            drawn = flat.get_polygons(layer=layer, datatype=0)
+            assert not gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), drawn, "not"), name
 
 
 def test_pins_reach_their_edges(top):
