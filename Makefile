@@ -11,7 +11,7 @@ CORNER  ?= tt
 
 LEAVES  := header decoder wl_driver out_buffer
 
-.PHONY: all check test signoff read model logic flow flow-slow-path tables datasheet-plots sources stimuli array rtl layout-array layout layout-plot extract extract-array views crossings supply-sweep worst-energy clean
+.PHONY: all check test signoff read model logic flow flow-slow-path integration code-reads tables datasheet-plots sources stimuli array rtl layout-array layout layout-plot extract extract-array views crossings supply-sweep worst-energy clean
 
 all: sources
 
@@ -75,12 +75,38 @@ extract: layout extract-array
 	    status=$$?; [ $$status -le 1 ] || exit $$status
 	$(VPY) layout/junctions.py --any-cell --extracted build/extracted/bidrom_drawn.spice --gds build/layout/bidrom.gds
 
-# GDS, LEF and extracted netlist of the macro for a chip team
-views: extract
+# Views of the macro for a chip team. The Liberty files are committed, and
+# the target fails when they were characterised from another layout or
+# netlist than the one just built.
+LIBERTY_FILES := views/bidrom_tt.lib views/bidrom_ss.lib views/bidrom_ff.lib
+
+views: extract $(VENV)/done
+	$(VPY) -m bidrom.views check
+	rm -rf build/views
 	mkdir -p build/views
 	cp build/layout/bidrom.gds build/layout/bidrom.lef build/views/
 	cp build/extracted/bidrom_drawn.spice build/views/bidrom.spice
-	@ls -l build/views
+	cp $(LIBERTY_FILES) views/bidrom.v rtl/bidrom.sv rtl/bidrom_code.sv build/views/
+	$(VPY) -m bidrom.views manifest build/views
+	@cat build/views/manifest.txt
+
+# Liberty at tt, ss and ff, outside CI. Each corner is one command bench
+# that runs LIBERTY_JOBS ngspice processes, so the three corners side by
+# side take 3 x LIBERTY_JOBS cores.
+LIBERTY_JOBS ?= 2
+
+liberty: extract $(VENV)/done
+	@start=$$SECONDS; \
+	    BIDROM_LIBERTY_JOBS=$(LIBERTY_JOBS) signoff sim views/characterise.toml liberty --corner tt,ss,ff -j 3 \
+	        --out build/liberty; status=$$?; \
+	    echo "stage liberty: $$((SECONDS - start)) s wall, exit $$status"; exit $$status
+
+# The committed Liberty against the transistors, outside CI
+liberty-check: extract $(VENV)/done
+	@mkdir -p build/logs; start=$$SECONDS; \
+	    signoff run views/liberty.toml -j $$(nproc) > build/logs/liberty.log 2>&1; status=$$?; \
+	    echo "stage views/liberty.toml: $$((SECONDS - start)) s wall, exit $$status" >> build/logs/liberty.log; \
+	    tail -n 40 build/logs/liberty.log; exit $$status
 
 # Main job: the sixteen words read at typical
 read: extract
@@ -104,6 +130,12 @@ flow:
 # The view with a long inverter chain on q[0] must show negative setup slack
 flow-slow-path:
 	$(PYTHON) -m bidrom.flow --slow-path
+
+# The hard macro placed, powered, routed and timed in a registered wrapper by
+# the stock flow, outside CI. INTEGRATION_LIBERTY names another folder for
+# the macro's Liberty than views/.
+integration: layout
+	$(PYTHON) -m bidrom.integration $(if $(INTEGRATION_LIBERTY),--liberty $(INTEGRATION_LIBERTY))
 
 # Sizing tables at typical, slow and fast
 tables: $(VENV)/done
@@ -151,6 +183,30 @@ worst-energy: $(VENV)/done
 	$(MAKE) -C build/worst/tree sources extract
 	-cd build/worst/tree && signoff sim signoff/bidrom.toml read --corner tt --out ../read
 	cat build/worst/read/spec/read/tt/post.log
+
+# Reads of the codes at the ends of what the read handles, outside CI: every
+# output high in one word only (a sleep at every word) and no 1 at all. Each
+# is read at typical on a copy of the tree rebuilt from that code.
+EDGE_CODES := one_word_each blank
+code-reads: $(VENV)/done
+	rm -rf build/codes
+	@for code in $(EDGE_CODES); do \
+	    mkdir -p build/codes/$$code/tree; \
+	    rsync -a --exclude /build --exclude /.git --exclude /.venv ./ build/codes/$$code/tree/; \
+	    cp sweeps/code_$$code.hex build/codes/$$code/tree/rom/code.hex; \
+	    ln -s $(CURDIR)/$(VENV) build/codes/$$code/tree/$(VENV); \
+	    $(MAKE) -C build/codes/$$code/tree sources extract || exit 1; \
+	done
+	@status=0; \
+	for code in $(EDGE_CODES); do \
+	    ( cd build/codes/$$code/tree && signoff sim signoff/bidrom.toml read --corner tt --samples 0 \
+	        --out ../read > ../sim.log 2>&1 ) & \
+	done; \
+	wait; \
+	for code in $(EDGE_CODES); do \
+	    echo "== code_$$code.hex, read at tt"; \
+	    cat build/codes/$$code/read/spec/read/tt/post.log || status=1; \
+	done; exit $$status
 
 # Configurations in two lanes, so that no more ngspice runs start than the
 # machine has cores: the macro's configuration with most of the cores, and

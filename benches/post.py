@@ -19,6 +19,9 @@ def read(waves):
     figures, read_words = readout.read_figures(waves, steps, stop, words)
     for address, word in read_words:
         print(f"word {address:2d} read {word:04X}")
+    vdd = measure.supply_level(waves)
+    for rise, vddv in readout.wakes(waves):
+        print(f"wake at {rise * 1e6:.3f} us from vddv {vddv:.3f} V ({vddv / vdd:.3f} of vdd)")
     return figures
 
 
@@ -41,7 +44,10 @@ def main(bench):
     measure.check_operating_point(folder / "run.log")
     figures = analyse(measure.load(folder / f"{bench}.txt", required))
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if isinstance(value, measure.Unmeasured):
+            print(f"{name} not measured: {value.reason}")
+        else:
+            print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -7,11 +7,11 @@
 .include read_stimulus.sp
 
 * Supplies
-* Both supplies rise from 0 V with en low. The whole macro's sleep operating
-* point does not converge at every corner, and a failed one would silently
-* become a transient one, while the all-zero start always converges.
-vsupply vdd        0   pwl(0 0 {power_up} {vdd})
-vbench  vdd_bench  0   pwl(0 0 {power_up} {vdd})
+* The run starts from the sleep operating point with en low, so vddv starts
+* at its settled sleep level. The post script fails the run when ngspice fell
+* back to a transient operating point.
+vsupply vdd        0   {vdd}
+vbench  vdd_bench  0   {vdd}
 vmacro  vdd        vdd_macro 0
 
 * Pin drivers on the bench supply
@@ -59,7 +59,11 @@ xwire14 q14 0 cparasitic c=10f
 xload15 load15 q15 vdd_bench 0 sg13g2_inv_1
 xwire15 q15 0 cparasitic c=10f
 
-.tran 2n {stop_time}
+* Largest step
+* 20 ns over the supply range. Below it, at ss and 0.5 V, steps of 10 and
+* 20 ns stopped with 'timestep too small' in the en buffer and 5 ns did not.
+.param largest_step={vdd < 0.7 ? 5e-9 : 2e-8}
+.tran 2n {stop_time} 0 {largest_step}
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@
 * -----------------------------------------------------------------------------
 * Written by `python3 -m bidrom.schedule` from bidrom/schedule.py and
 * rom/code.hex. Do not edit.
-.param stop_time=2.2600e-05 power_up=5.0000e-08
+.param stop_time=2.2700e-05
 
 vsource_en source_en 0 pwl(
 + 0 0

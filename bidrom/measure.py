@@ -18,6 +18,17 @@ class MeasureError(ValueError):
     pass
 
 
+class Unmeasured:
+    """A figure that the input cannot give, with the reason. The post scripts
+    name it instead of printing a value, so any row that judges it fails."""
+
+    def __init__(self, reason):
+        self.reason = reason
+
+    def __repr__(self):
+        return f"Unmeasured({self.reason!r})"
+
+
 # Waveform files
 def load(path, required=()):
     path = Path(path)

@@ -9,7 +9,7 @@ half the supply, and the clamp at a tenth of it.
 """
 
 from . import measure
-from .measure import MeasureError
+from .measure import MeasureError, Unmeasured
 
 BITS = 16
 CLAMP_GRACE = 20e-9
@@ -77,7 +77,8 @@ def clamp_check(time, en, vddv, outputs, vdd, stop, constant=(), powered=0.0):
     half the supply. An output high at no en fall is not tested, which is an
     error, unless its bit is in constant: the code holds it at 0 in every
     word, so it counts when it stays low and gives no clamp delay. An output
-    that never clamps in a sleep is given the whole sleep as its delay.
+    that never clamps in a sleep is given the whole sleep as its delay. The
+    delay is None when no output is high at any en fall.
     """
     half = vdd / 2
     rises = measure.crossings(time, en, half, direction="rise")
@@ -104,6 +105,8 @@ def clamp_check(time, en, vddv, outputs, vdd, stop, constant=(), powered=0.0):
             below = measure.last_wrong_side_or_stop(time, q, clamp_level, False, fall, later)
             delays.append((below - fall, fall))
         clamped += int(held)
+    if not delays:
+        return clamped, None
     return clamped, measure.worst(delays)[0]
 
 
@@ -164,9 +167,24 @@ def read_figures(waves, steps, stop, words, sample_before=50e-9):
     clamped, delay = clamp_check(time, en, vddv, [waves[name] for name in output_names()], vdd, stop, constant,
                                  powered)
     figures["outputs_clamped"] = clamped
-    figures["clamp_delay_ns"] = delay * 1e9
+    if delay is None:
+        figures["clamp_delay_ns"] = Unmeasured("no output is high at any en fall, because the code holds every "
+                                               "output at 0")
+    else:
+        figures["clamp_delay_ns"] = delay * 1e9
     figures["constant_outputs"] = len(constant)
+    figures["first_wake_vddv_ratio"] = wakes(waves)[0][1] / vdd
     return figures, read_words
+
+
+def wakes(waves):
+    """Each en rise with the vddv level that its wake starts from."""
+    time = waves["time"]
+    half = measure.supply_level(waves) / 2
+    rises = measure.crossings(time, waves["v(en)"], half, direction="rise")
+    if not rises:
+        raise MeasureError("en never rises")
+    return [(rise, measure.value_at(time, waves["v(xdut.vddv)"], rise)) for rise in rises]
 
 
 # Access bench
@@ -174,6 +192,7 @@ def access_figures(waves, steps, stop, words):
     time = waves["time"]
     half = measure.supply_level(waves) / 2
     delays = []
+    changes = []
     glitches = 0
     for index in range(1, len(steps)):
         start, address, _ = steps[index]
@@ -185,6 +204,10 @@ def access_figures(waves, steps, stop, words):
             delays.append((at - edge, (previous, address, bit)))
             if expected(words, previous, bit) == expected(words, address, bit) and at > edge:
                 glitches += 1
+            moved = measure.crossings(time, waves[f"v(q{bit})"], half, edge, end)
+            if moved:
+                changes.append((edge - moved[0], (previous, address, bit)))
     delay, (previous, address, bit) = measure.worst(delays)
-    figures = {"worst_ns": delay * 1e9, "glitches": glitches}
+    earliest, _ = measure.worst(changes)
+    figures = {"worst_ns": delay * 1e9, "glitches": glitches, "earliest_ns": -earliest * 1e9}
     return figures, (previous, address, bit)

@@ -18,17 +18,20 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 RULE = "* " + "-" * 77
 
 # Read bench
-# vdd rises from 0 V with en low, because the sleep operating point of the
-# whole macro does not converge at every corner. en then rises, the sixteen
-# words are read in order at 1 MHz, and en falls at words whose OR holds every
-# output that the code ever sets, with the address changed in every sleep.
-POWER_UP = 50e-9
+# The run starts from the settled sleep with en low, so the first wake starts
+# from vddv at its lowest level. en then rises, the sixteen words are read in
+# order at 1 MHz, and en falls at words whose OR holds every output that the
+# code ever sets, with the address changed in every sleep.
 READ_WAKE = 0.2 * US
 READ_FIRST_EDGE = 1.2 * US
 READ_PERIOD = 1.0 * US
 SLEEP_ADDRESS_DELAY = 0.3 * US
 SLEEP = 0.8 * US
 SAMPLE_BEFORE_EDGE = 50e-9
+
+# Each run goes on past the end of its last window, so that no judged instant
+# falls on the run's own last time point.
+RUN_TAIL = 0.1 * US
 
 
 def clamp_words(words):
@@ -117,7 +120,7 @@ def stimulus(name, steps, stop):
     lines = [RULE, f"* {name}_stimulus.sp  Generated {name} bench address and enable sources", RULE,
              "* Written by `python3 -m bidrom.schedule` from bidrom/schedule.py and",
              "* rom/code.hex. Do not edit.",
-             f".param stop_time={stop:.4e} power_up={POWER_UP:.4e}", ""]
+             f".param stop_time={stop + RUN_TAIL:.4e}", ""]
     sources = [("en", lambda step: "{vdd}" if step[2] else "0")]
     for bit in range(4):
         sources.append((f"a{bit}", lambda step, bit=bit: "{vdd}" if (step[1] >> bit) & 1 else "0"))

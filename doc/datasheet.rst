@@ -360,21 +360,44 @@ every configuration extracts capacitance only.
 ---------------------
 
 The LEF abstract is written from the top cell by ``layout/write_lef.py``.
-The pins are listed in the table below. Signal pins are Metal2 squares at the
-boundary, and vdd and vss are vertical Metal4 stripes over the whole height,
-joined by via stacks to every horizontal supply rail of their net, as the
-kit's own SRAM macros do. Metal1 is blocked over the whole macro, and every
-other shape on Metal2 to Metal4 is an obstruction.
+Every signal pin sits on a routing track of the kit's ORFS platform, on the
+layer that runs along its edge's normal: the address pins are Metal3 at
+the left edge on the 0.48 um horizontal tracks, and en and the outputs are
+0.26 um Metal2 squares on the bottom and top edges on the 0.42 um vertical
+tracks. vdd and vss are vertical Metal4 stripes over the whole height,
+joined by via stacks to every horizontal supply rail of their net, as on
+the kit's own SRAM macros. The pins are listed in the table below.
 
-=========  =======  ===========  ==========================================
+=========  =======  ===========  ==============================================
 Pin        Layer    Edge         Position (um, from the lower left corner)
-=========  =======  ===========  ==========================================
-a0 .. a3   Metal2   left         y 9.195, 10.355, 9.855, 11.395 (a0 a1 a2 a3)
-q0 .. q15  Metal2   top          x 32.27 to 64.68, at the bit-line pitch
-en         Metal2   bottom       x 73.725
+=========  =======  ===========  ==============================================
+a0 .. a3   Metal3   left         y 9.12, 10.56, 9.60, 11.52 (a0 a1 a2 a3)
+q0 .. q15  Metal2   top          x 32.34 to 64.68, each on a 0.42 um track
+en         Metal2   bottom       x 73.92
 vdd        Metal4   stripes      3 stripes, 1.2 or 0.8 um wide
 vss        Metal4   stripes      4 stripes, 1.2 or 0.8 um wide
-=========  =======  ===========  ==========================================
+=========  =======  ===========  ==============================================
+
+Metal1, Metal2 and Metal3 are blocked over the whole macro, cut back by one
+track pitch around each pin on that layer, with the drawn metal inside a
+cut-back still blocked shape by shape. A chip therefore routes across the
+macro on Metal4 between the straps and above, and no chip wire runs over the
+bit lines, whose steady-high level is held by one pull-up. The tracks line
+up only with the macro placed unflipped (R0), because the outline is not a
+whole number of pitches.
+
+Each input carries its gate area for the chip's antenna check, and each
+output its drain area. Both are summed by the LEF writer from the schematic
+netlists, with the kit's default drain of w x 0.34 um where a device gives
+none, which is smaller than the drawn drain (0.2145 um2 on q0).
+
+=========  ====================  =========  ========================================
+Pin        LEF figure            um2        Devices
+=========  ====================  =========  ========================================
+a0 .. a3   ANTENNAGATEAREA       0.1040     input inverter, 0.30/0.13 and 0.50/0.13
+en         ANTENNAGATEAREA       0.1625     header gate driver and power-good NAND2
+q0 .. q15  ANTENNADIFFAREA       0.1530     output inverter
+=========  ====================  =========  ========================================
 
 signoff's lef check holds the abstract to the layout (``signoff run
 signoff/macro.toml``). ``make views`` copies the GDS, the LEF and the

@@ -370,3 +370,31 @@ sample 30, and the column bench 0.9140 to 0.9579, worst at the same sample
 (``signoff sim signoff/bidrom.toml droop --corner sf,fs --samples 40``, and
 the same for ``column``). The column bench keeps the bit-line edges and the
 NAND2 trip for the crossings.
+
+30. Wake from a settled sleep
+=============================
+
+The read bench raised both supplies from 0 V in 50 ns with en low, and the
+ramp coupled vddv up to 0.44 V at ss before the first wake. The later sleeps
+last 0.8 us and leave vddv at 0.51 to 0.56 V, so no wake of the read started
+from the level that a long sleep settles to, and the enable-to-valid figure
+(31.6 ns at ss) was short of what a chip sees after a long sleep.
+
+The read bench now starts from the operating point with en low, where vddv
+sits at its settled sleep level, and the ramp is gone. With the project's
+vntol of 1 mV that operating point converges at the five corners, at ss,
+85 C and at 0.5 V, and the post script still fails any run that fell back to
+a transient operating point. The first wake at ss starts from vddv at
+0.244 V (0.35 of vdd) and gives 35.07 ns to every output valid, the worst
+of the four wakes. The post script prints the vddv level of every wake.
+
+Without the ramp the read also runs with a 20 ns largest step, as the
+access bench does (note 28). At ss the read took 98 s of one core against
+234 s, and against a 2 ns run of the same deck it gave enable to valid
+35.073 ns against 35.090 ns and 0.13311 pJ against 0.13325 pJ a read, with
+the same clamp delay (6.523 ns). The five corners, ss at 85 C and tt at
+0.5 V all read their 256 bits at 20 ns. At 0.5 V, ss, sf and fs stopped with
+"timestep too small" in the en buffer at 10 and 20 ns, so below 0.7 V the
+largest step is 5 ns, which at ss, 0.5 V gave 692.6 ns to valid against
+692.1 ns with 2 ns (``signoff sim signoff/bidrom.toml read`` at each
+corner, and the run folders rerun by hand with the other steps).

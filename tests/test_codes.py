@@ -23,6 +23,7 @@ CODES = {
     "stored": rom.load(),
     "one_present_row_each": rom.load(CASES / "code_one_present.hex"),
     "all_shorted": [0x0000] * 16,
+    "one_word_each": [1 << word for word in range(16)],
     "all_present": [0xFFFF] * 16,
     "toggling": [0x5A5A if word % 2 == 0 else 0xA5A5 for word in range(16)],
 }
@@ -54,6 +55,14 @@ def test_read_schedule_follows_code(words):
     for word in words:
         wanted |= word
     assert covered == wanted and sleep_words and stop > steps[-1][0]
+
+
+def test_read_runs_past_its_last_window(words, tmp_path):
+    schedule.write_stimuli(tmp_path, words)
+    _, stop = schedule.read_steps(words)
+    text = (tmp_path / "read_stimulus.sp").read_text()
+    run_stop = float(text.split("stop_time=")[1].split()[0])
+    assert run_stop >= stop + 0.05e-6
 
 
 def test_column_stimulus_follows_code(words):

@@ -61,6 +61,27 @@ def test_access_figures_time_a_dip_and_count_it():
     assert slowest == (0, 1, 0)
 
 
+def test_instant_at_the_last_sample_is_inside_the_run():
+    time, value = [0.0, 1e-9, 2e-9], [0.0, 0.7, 0.7]
+    assert measure.value_at(time, value, 2e-9) == 0.7
+    assert measure.last_wrong_side_or_stop(time, value, 0.35, True, 0.0, 2e-9) == pytest.approx(0.5e-9)
+    with pytest.raises(MeasureError):
+        measure.value_at(time, value, 2e-9 * (1 + 1e-9))
+
+
+def test_access_figures_give_the_earliest_output_change_in_either_order():
+    waves = case("edge.txt")
+    for bit in range(2, 16):
+        waves[f"v(q{bit})"] = [0.0] * len(waves["time"])
+    steps = [(0.0, 0, 1), (90 * NS, 1, 1)]
+    figures, _ = readout.access_figures(waves, steps, waves["time"][-1], [0b10, 0b01])
+    assert figures["earliest_ns"] == pytest.approx(30, abs=0.1)
+    assert figures["worst_ns"] == pytest.approx(45, abs=0.1)
+    waves["v(q0)"], waves["v(q1)"] = waves["v(q1)"], waves["v(q0)"]
+    figures, _ = readout.access_figures(waves, steps, waves["time"][-1], [0b01, 0b10])
+    assert figures["earliest_ns"] == pytest.approx(30, abs=0.1)
+
+
 # Worst of several
 def test_worst_picks_largest_in_either_order():
     assert measure.worst([(3.0, "a"), (5.0, "b")]) == (5.0, "b")

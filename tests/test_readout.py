@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 import pytest
 
-from bidrom import readout, rom, schedule
+from bidrom import measure, readout, rom, schedule
 
 VDD = 0.7
 DELAY = 5e-9
@@ -126,3 +126,33 @@ def test_supply_up_time_of_a_ramp():
     time = [0.0, 50e-9, 100e-9]
     assert readout.supply_up(time, [0.0, VDD, VDD], VDD) == pytest.approx(47.5e-9)
     assert readout.supply_up(time, [VDD, VDD, VDD], VDD) == 0.0
+
+
+# Codes at the ends of what the read must handle
+def test_code_with_no_one_reads_every_bit_and_names_the_clamp_delay():
+    words = [0] * 16
+    waves, steps, stop = ideal_read(words)
+    figures, _ = readout.read_figures(waves, steps, stop, words)
+    assert figures["bits_correct"] == 256
+    assert figures["outputs_clamped"] == 16 and figures["constant_outputs"] == 16
+    assert isinstance(figures["clamp_delay_ns"], measure.Unmeasured)
+    assert figures["enable_valid_ns"] == 0.0
+
+
+def test_code_with_each_output_high_in_one_word_reads_to_its_last_sample():
+    words = [1 << word for word in range(16)]
+    waves, steps, stop = ideal_read(words)
+    assert waves["time"][-1] == stop
+    figures, read_words = readout.read_figures(waves, steps, stop, words)
+    assert figures["bits_correct"] == 256
+    assert figures["enable_valid_ns"] == pytest.approx(DELAY * 1e9, abs=0.01)
+    assert figures["clamp_delay_ns"] == pytest.approx(DELAY * 1e9, abs=1.0)
+
+
+def test_first_wake_starts_from_the_sleep_level():
+    # vddv ramps from 0.2 V with en, so it is half way up when en crosses vdd/2
+    words = rom.load()
+    waves, steps, stop = ideal_read(words)
+    figures, _ = readout.read_figures(waves, steps, stop, words)
+    assert figures["first_wake_vddv_ratio"] == pytest.approx((0.2 + VDD) / 2 / VDD, rel=1e-6)
+    assert [round(rise * 1e9) for rise, _ in readout.wakes(waves)][0] == round((schedule.READ_WAKE + RAMP / 2) * 1e9)

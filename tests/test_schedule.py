@@ -77,6 +77,7 @@ def test_stimulus_edges_follow_steps(tmp_path):
     schedule.write_stimuli(tmp_path)
     text = (tmp_path / "read_stimulus.sp").read_text()
     assert "vsource_en source_en 0 pwl(" in text
-    assert f"power_up={schedule.POWER_UP:.4e}" in text
+    _, stop = schedule.read_steps(rom.load())
+    assert f"stop_time={stop + schedule.RUN_TAIL:.4e}" in text
     assert f"{schedule.READ_WAKE:.4e} 0" in text
     assert f"{schedule.READ_WAKE + schedule.EDGE:.4e} {{vdd}}" in text
