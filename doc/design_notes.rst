@@ -398,3 +398,9 @@ the same clamp delay (6.523 ns). The five corners, ss at 85 C and tt at
 largest step is 5 ns, which at ss, 0.5 V gave 692.6 ns to valid against
 692.1 ns with 2 ns (``signoff sim signoff/bidrom.toml read`` at each
 corner, and the run folders rerun by hand with the other steps).
+
+Every "timestep too small" stop of notes 27 and 28 named the inner node of
+the en buffer. With the en driver moved below the four address drivers in
+the deck, the stop at sf, 0.5 V came at the same instant and named the
+inner node of the a0 driver, so ngspice names the first inner node of the
+netlist, not the node in trouble, and the place of the stops is not known.

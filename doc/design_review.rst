@@ -371,31 +371,42 @@ state column says whether that test or run exists in the project now.
      - serious
      - The read bench's first wake starts from the settled sleep level, and
        the figure is the worst of every wake.
-     - The enable_to_valid row at ss with that wake in the run.
-     - open: the read bench is unchanged
+     - The enable_to_valid row at ss with that wake in the run, in
+       ``signoff/bidrom.toml`` in CI. The read starts from the sleep
+       operating point, so its first wake starts from vddv at 0.244 V at ss,
+       and the row's figure is 35.07 ns (design note 30).
+     - covered
    * - R33
      - The LEF blocked Metal2 and Metal3 shape by shape only, so a chip's
        wires could cross the bit lines.
      - serious
      - The LEF blocks Metal1 to Metal3 over the whole macro.
      - The lef check in ``signoff/macro.toml`` and the integration run.
-     - open: the LEF is unchanged
+     - covered by the lef check in CI; the integration run is in
+       section 10 of the datasheet
    * - R34
      - The address pins sat on Metal2 at the left edge, against the
        flow's vertical Metal2, and no input carried its gate area.
      - minor
      - Every signal pin on the bottom or top edge on Metal2, each input
        with its ANTENNAGATEAREA.
-     - The integration run with no routing or antenna violation.
-     - open: the pins are unchanged
+     - The integration run with no routing or antenna violation, and
+       ``tests/test_draw_bidrom.py`` and ``tests/test_write_lef.py``
+       (every signal pin on a track of its edge's layer, antenna areas of a
+       known netlist).
+     - covered by the tests; the integration run is in section 10 of the
+       datasheet
    * - R35
      - A code with every output high in one word only, or with no 1 at all,
        stopped the read's post script, so no figure came out.
      - minor
      - The schedule ends a settling time after its last judged instant, and
        the post script names each figure that a code cannot give.
-     - The project's code tests with both codes read at tt.
-     - open: not built
+     - ``tests/test_codes.py``, ``tests/test_readout.py`` and
+       ``tests/test_measure.py`` with both codes, and ``make code-reads``,
+       which read both codes at tt: 256 bits each, every figure printed,
+       and for the code with no 1 the clamp delay named as not measured.
+     - covered
    * - R36
      - The CI run took 143 core-minutes, and the 64-word mode's 80 would
        take it past 200.
