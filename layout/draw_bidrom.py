@@ -349,7 +349,8 @@ def address_pins(top, stubs, bottom):
     by one via2 to the left end of its Metal2 stub. The stubs are closer
     than the tracks, so the pins take the set of tracks nearest their stubs
     that keeps Metal3 space between every pair. A via stays inside its stub,
-    off the track where it must, and a short Metal3 pad joins it to the pin."""
+    off the track where it must, and the pin grows to cover its pad, so that
+    the abstract shows no same-net obstruction beside the pin."""
     options = []
     for name, shape, ((x0, y0), (x1, y1)) in stubs:
         centre = (y0 + y1) / 2
@@ -379,9 +380,10 @@ def address_pins(top, stubs, bottom):
         if gdstk.boolean(landing, shape, "not"):
             raise TopError(f"the Metal2 stub of pin {name} is too short for a via2")
         square(top, VIA2, via_x, via_y, VIA_SIZE)
-        box(top, METAL3, x0, via_y - VIA_PAD, via_x + VIA_END, via_y + VIA_PAD)
-        box(top, METAL3, x0, y - PIN_WIDTH / 2, x0 + ADDRESS_PIN, y + PIN_WIDTH / 2)
-        pin(top, METAL3, name, ((x0, y - PIN_WIDTH / 2), (x0 + ADDRESS_PIN, y + PIN_WIDTH / 2)))
+        low = min(y - PIN_WIDTH / 2, via_y - VIA_PAD)
+        high = max(y + PIN_WIDTH / 2, via_y + VIA_PAD)
+        box(top, METAL3, x0, low, x0 + ADDRESS_PIN, high)
+        pin(top, METAL3, name, ((x0, low), (x0 + ADDRESS_PIN, high)))
 
 
 def main(argv=None):

@@ -65,9 +65,10 @@ def test_signal_pins_sit_on_tracks_at_an_edge(top):
         else:
             assert layer == 30, name
             assert x0 == pytest.approx(0.0) or x1 == pytest.approx(right), name
-            assert on_track((y0 + y1) / 2, METAL3_PITCH), name
-            # Room for a via with its 0.05 um end enclosure along the track
-            assert y1 - y0 >= 0.2 - 1e-6 and x1 - x0 >= 0.29 - 1e-6, name
+            # A track inside the pin with room for a via's 0.1 um half pad
+            tracks = [index * METAL3_PITCH for index in range(int(y0 / METAL3_PITCH), int(y1 / METAL3_PITCH) + 2)]
+            assert any(y0 + 0.1 - 1e-6 <= track <= y1 - 0.1 + 1e-6 for track in tracks), name
+            assert x1 - x0 >= 0.29 - 1e-6, name
 
 
 def test_pin_metal_lies_under_each_pin(top):
