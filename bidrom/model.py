@@ -69,6 +69,21 @@ def log10_upper_tail(z):
     return (-z * z / 2 - math.log(z * math.sqrt(2 * math.pi)) + math.log1p(-1 / z ** 2)) / math.log(10)
 
 
+def tail_sigma(log10_probability):
+    """The z at which a standard normal's upper tail is 10**log10_probability,
+    that is the margin to failure in standard deviations of ln I."""
+    if not -1e6 < log10_probability < math.log10(0.5) + 1e-12:
+        raise ModelError(f"log10 probability {log10_probability} is not that of a tail beyond the mean")
+    low, high = 0.0, 2000.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if log10_upper_tail(middle) > log10_probability:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def log10_loss_probability(mu_good, sigma_good, mu_bad, sigma_bad):
     """log10 of P(I_bad > I_good) for lognormal currents."""
     spread = math.hypot(sigma_good, sigma_bad)

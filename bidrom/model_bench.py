@@ -711,6 +711,7 @@ def main():
         raise BenchError(f"the supply {vdd} V is not one of the read-error points")
     print(f"bit_fail_probability = {10 ** here['log10_fail']:.4g}")
     print(f"bit_fail_log10 = {here['log10_fail']:.4g}")
+    print(f"bit_fail_sigma = {model.tail_sigma(here['log10_fail']):.4g}")
     print(f"zero_fail_log10 = {here['log10_zero_fail']:.4g}")
     print(f"one_fail_log10 = {here['log10_one_fail']:.4g}")
     print(f"trip_v = {here['trip_v']:.4g}")

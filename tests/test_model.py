@@ -247,3 +247,15 @@ def test_flat_blocks_need_both_blocks(tmp_path):
     path.write_text(HIERARCHICAL.split(".subckt wl_driver")[0])
     with pytest.raises(model_bench.BenchError, match="wl_driver"):
         model_bench.flat_blocks(path)
+
+
+def test_tail_sigma_inverts_the_tail():
+    assert model.tail_sigma(math.log10(0.5)) == pytest.approx(0.0, abs=1e-6)
+    assert model.tail_sigma(math.log10(1.3498980316e-3)) == pytest.approx(3.0, abs=1e-6)
+    assert model.tail_sigma(model.log10_upper_tail(35.4)) == pytest.approx(35.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("value", [0.0, float("nan"), -1e7])
+def test_tail_sigma_refuses_what_is_no_tail(value):
+    with pytest.raises(model.ModelError):
+        model.tail_sigma(value)
