@@ -184,18 +184,23 @@ series devices are sums of lognormals, which the model reduces to one
 lognormal each (Fenton and Wilkinson).
 
 The table below gives the model's figures from the same run. Below 1e-308 the
-probability itself prints as 0, and its log10 is the figure to read.
+probability itself prints as 0, and its log10 is the figure to read. The
+sigma column gives the same figure as the distance to failure in standard
+deviations of ln I, the z at which a normal tail holds that probability
+(``bit_fail_sigma``, ``signoff sim signoff/bidrom.toml model`` at each
+corner on this tree). A failure of one bit in a million would sit at
+4.75 sigma.
 
-==========================  =========  ==========  ==================  ===================
-Corner                      Trip (V)   log10 fail  Margin, transistors Margin, model
-==========================  =========  ==========  ==================  ===================
-tt, 0.8 V, 25 C             0.390      -334        13 850              16 660
-ss, 0.7 V, 0 C              0.337      -370        201 600             549 000
-ff, 0.9 V, 85 C             0.441      -268        254                 260
-sf, 0.7 V, 85 C             0.391      -332        230                 230
-fs, 0.7 V, 0 C              0.293      -264        51 000              214 500
-ss, 0.6 V, 85 C (stretch)   0.288      -274        2 795               2 827
-==========================  =========  ==========  ==================  ===================
+==========================  =========  ==========  =======  ==================  ===================
+Corner                      Trip (V)   log10 fail  Sigma    Margin, transistors Margin, model
+==========================  =========  ==========  =======  ==================  ===================
+tt, 0.8 V, 25 C             0.390      -334        39.1     13 850              16 660
+ss, 0.7 V, 0 C              0.337      -370        41.2     201 600             549 000
+ff, 0.9 V, 85 C             0.441      -268        35.0     254                 260
+sf, 0.7 V, 85 C             0.391      -332        39.0     230                 230
+fs, 0.7 V, 0 C              0.293      -264        34.7     51 000              214 500
+ss, 0.6 V, 85 C (stretch)   0.288      -274        35.4     2 795               2 827
+==========================  =========  ==========  =======  ==================  ===================
 
 The margin is the stack's on-current over the summed pull-up leakage, both at
 full drain voltage. The model's leakage is fifteen times one pull-up's
