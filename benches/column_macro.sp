@@ -13,12 +13,15 @@
 * operating point with en high fails at ss, 0.9 V, 0 C. en rises at 150 ns
 * with a 1 ns source edge, as in the read bench. A 5 or 20 ns edge stopped
 * the run there with 'timestep too small' inside the en buffer.
+* The droop stimulus sets awake=1 after this file, so that the droop bench
+* starts from the operating point with both supplies and en already high.
 .param power_up=50n
-vsupply vdd        0   pwl(0 0 {power_up} {vdd})
-vbench  vdd_bench  0   pwl(0 0 {power_up} {vdd})
+.param awake=0
+vsupply vdd        0   pwl(0 {awake*vdd} {power_up} {vdd})
+vbench  vdd_bench  0   pwl(0 {awake*vdd} {power_up} {vdd})
 
 * Pin drivers on the bench supply
-vsource_en source_en 0 pwl(0 0 150n 0 151n {vdd})
+vsource_en source_en 0 pwl(0 {awake*vdd} 150n {awake*vdd} 151n {vdd})
 xdrive_en en source_en vdd_bench 0 sg13g2_buf_1
 xdrive_a0 a0 source_a0 vdd_bench 0 sg13g2_buf_1
 xdrive_a1 a1 source_a1 vdd_bench 0 sg13g2_buf_1

@@ -37,9 +37,12 @@ FALL_COLUMN = rom.ONE_SHORTED_COLUMN
 FALL_WORD = rom.SHORTED_ROW
 
 # Droop bench timing
-# The address of the old word rises with the supplies, over the power_up time
-# of benches/column_macro.sp, and en rises at 150 ns there.
-DROOP_EDGE = 0.45 * US
+# The bench starts from the operating point with the old word on the address
+# pins, vdd up and en high (awake=1 in benches/column_macro.sp). Every mismatch
+# sample at sf and fs reached its lowest bit-line level within 8 ns of the
+# step, so the window ends 25 ns after it.
+DROOP_EDGE = 5 * NS
+DROOP_WINDOW = 25 * NS
 
 
 class ColumnError(ValueError):
@@ -265,9 +268,9 @@ def stimulus(words):
 
 def droop_stimulus(words):
     """Sources and measures of the droop bench: the old word of the worst step
-    from power-up, then the step alone."""
+    held from the operating point, then the step alone."""
     step = worst_step(words)
-    stop = DROOP_EDGE + PERIOD
+    stop = DROOP_EDGE + DROOP_WINDOW
     lines = [
         RULE,
         "* droop_stimulus.sp  Generated droop bench address sources and measures",
@@ -278,6 +281,7 @@ def droop_stimulus(words):
         return "\n".join(lines + [
             "* No step keeps a bit line high across a stack node, so this code has no",
             "* charge-sharing droop and droop_ratio is not measured.",
+            ".param awake=1",
             f".param stop_time={stop:.4e}",
             "",
             *(f"vsource_a{bit} source_a{bit} 0 0" for bit in range(4)),
@@ -288,14 +292,14 @@ def droop_stimulus(words):
     lines += [
         f"* Droop step: word {step.old} to word {step.new}, estimated worst on column {step.column}"
         f" with {step.nodes} stack nodes joined.",
+        "* Supplies and en are high from the operating point on, which holds the old word.",
+        ".param awake=1",
         f".param stop_time={stop:.4e}",
         "",
     ]
     for bit in range(4):
         before, after = (step.old >> bit) & 1, (step.new >> bit) & 1
-        points = ["0 0"]
-        if before:
-            points.append("{power_up} {vdd}")
+        points = [f"0 {'{vdd}' if before else '0'}"]
         if before != after:
             points.append(f"{DROOP_EDGE:.4e} {'{vdd}' if before else '0'}")
             points.append(f"{DROOP_EDGE + EDGE:.4e} {'{vdd}' if after else '0'}")

@@ -404,3 +404,36 @@ the en buffer. With the en driver moved below the four address drivers in
 the deck, the stop at sf, 0.5 V came at the same instant and named the
 inner node of the a0 driver, so ngspice names the first inner node of the
 netlist, not the node in trouble, and the place of the stops is not known.
+
+31. Sampled benches of the droop and power-good rows
+====================================================
+
+The two sampled rows took most of the core time of the macro's
+configuration. The droop bench powered up from 0 V, read the old word for
+300 ns and only then took the step, all at the 0.5 ns largest step of note
+27, which cost 22 s of one core a sample. The power-good trip was read from
+the output buffer bench, which runs for 7.5 us at a 2 ns step because it
+also times the clamp and the bl-to-q delays, and cost 11 s a sample. At 80
+samples a row the two came to about 44 core-minutes.
+
+The droop bench now starts from the operating point, with both supplies and
+en high and the old word on the address pins. The droop stimulus sets
+awake=1 after the shared netlist, while the column bench keeps awake=0 and
+its figures (all 22 of its measures at sf unchanged). The bench steps at
+5 ns and stops 25 ns later, still at 0.5 ns, and takes 6.4 s a sample. Over
+the same 40 samples at sf and fs each droop ratio lies within 0.0008 of the
+300 ns read, and the worst is lower at both corners (0.9486 against 0.9487
+at sf, 0.9137 against 0.9142 at fs). At a 0.1 ns step the two starts agree
+within 0.0002 on three samples, so the scatter comes from where the 0.5 ns
+step samples the trough, which it reads up to 0.002 high with either start.
+In all 160 runs the trough comes at most 8 ns after the step.
+
+The power-good row now runs ``benches/pg_trip.sp``, the first 4.5 us of the
+output buffer bench with the same drivers, loads, instance order and vddv
+ramp (``tests/test_benches.py``), at a 10 ns largest step, in 2.2 s a
+sample. Its 80 samples lie within 0.0003 of the buffer bench's (worst 0.7165
+against 0.7167 at sf, 0.5472 against 0.5474 at fs). At sf that is 0.0002
+further from the 0.75 ceiling, which a 2 ns step removes at 5 s a sample. A
+start from the operating point read the trip at fs 0.0015 higher on average,
+so the power-up is kept. The runs are ``signoff sim`` of the old and new
+benches with 40 samples at sf and fs on the same seeds.

@@ -15,7 +15,7 @@
 * With en low the en NMOS is off and the en PMOS holds good_n at vdd, so a
 * floating vddv draws no current.
 xgood_pen    good_n       en      vdd          vdd  sg13_lv_pmos  w=0.15u  l=0.13u   ; minimum, pg_ns 39.2 at ss, header bench
-xgood_pvddv  good_n       vddv    vdd          vdd  sg13_lv_pmos  w=2.5u   l=0.13u   ; pg_trip_ratio 0.726 at sf, 0.547 at fs, worst of 40, out_buffer bench
+xgood_pvddv  good_n       vddv    vdd          vdd  sg13_lv_pmos  w=2.5u   l=0.13u   ; pg_trip_ratio 0.717 at sf, 0.547 at fs, worst of 40, extracted, pg_trip bench
 xgood_nvddv1 good_n       vddv    good_stack1  vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; pg_trip_ratio 0.573 at fs, out_buffer bench
 xgood_nvddv2 good_stack1  vddv    good_stack2  vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; pg_trip_ratio sigma 0.014 at fs over 40 samples, out_buffer bench
 xgood_nen    good_stack2  en      vss          vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; standby_na 10.5 at ff, out_buffer bench

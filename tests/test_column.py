@@ -157,22 +157,40 @@ def test_droop_stimulus_holds_old_word_then_steps_once():
     for bit in range(4):
         before, new = (step.old >> bit) & 1, (step.new >> bit) & 1
         points = pwl_points(text, bit)
-        assert points[0] == "0 0"
-        assert ("{power_up} {vdd}" in points) == bool(before)
+        assert points[0] == ("0 {vdd}" if before else "0 0")
         if before != new:
-            assert points[-2:] == [f"{edge} {'{vdd}' if before else '0'}", f"{after} {'{vdd}' if new else '0'}"]
+            assert points[1:] == [f"{edge} {'{vdd}' if before else '0'}", f"{after} {'{vdd}' if new else '0'}"]
         else:
-            assert edge not in " ".join(points)
+            assert points == points[:1]
 
 
-def test_droop_stimulus_rises_on_set_bits_and_falls_on_cleared_ones():
-    # word 15 to word 0: every bit rises with the supply and falls at the step
+def test_droop_stimulus_starts_high_on_set_bits_and_falls_at_the_step():
+    # word 15 to word 0: every bit is high at the operating point
     text = column.droop_stimulus(code_with({0: ALL_ROWS}))
     for bit in range(4):
-        assert pwl_points(text, bit)[1:] == ["{power_up} {vdd}", f"{column.DROOP_EDGE:.4e} {{vdd}}",
-                                             f"{column.DROOP_EDGE + column.EDGE:.4e} 0"]
-    assert f"min v(bl0) from={column.DROOP_EDGE:.4e} to={column.DROOP_EDGE + column.PERIOD:.4e}" in text
+        assert pwl_points(text, bit) == ["0 {vdd}", f"{column.DROOP_EDGE:.4e} {{vdd}}",
+                                         f"{column.DROOP_EDGE + column.EDGE:.4e} 0"]
+    stop = column.DROOP_EDGE + column.DROOP_WINDOW
+    assert f".param stop_time={stop:.4e}" in text
+    assert f"min v(bl0) from={column.DROOP_EDGE:.4e} to={stop:.4e}" in text
     assert ".meas tran droop_ratio param='droop_low0/vdd'" in text
+
+
+@pytest.mark.parametrize("words", [code_with({0: ALL_ROWS}), code_with({3: [4]})], ids=["step", "no_step"])
+def test_droop_stimulus_starts_awake(words):
+    assert ".param awake=1" in column.droop_stimulus(words)
+    assert "awake" not in column.stimulus(words)
+
+
+def test_droop_bench_sets_awake_after_the_shared_netlist():
+    # ngspice takes the last .param of a name, so the droop stimulus must
+    # follow column_macro.sp, whose own awake=0 keeps the column bench's
+    # power-up
+    macro = (column.BENCHES / "column_macro.sp").read_text()
+    assert ".param awake=0" in macro
+    includes = [line.split()[1] for line in (column.BENCHES / "droop.sp").read_text().splitlines()
+                if line.startswith(".include")]
+    assert includes == ["column_macro.sp", "droop_stimulus.sp"]
 
 
 def test_droop_stimulus_without_a_step_measures_nothing():
