@@ -74,8 +74,27 @@ the stack before the bit line can fall.
 With en low the header gate driver holds the header gate at vdd and vddv
 decays to the level at which the header leakage equals that of the blocks
 behind it. When en rises the header charges vddv, the power-good signal pg
-rises once vddv passes its trip point (0.55 to 0.73 of vdd over 40
+rises once vddv passes its trip point (0.547 to 0.717 of vdd over 40
 mismatch samples at sf and fs), and the outputs follow the addressed word.
+
+The read bench starts from that settled sleep, so its first wake is the
+slowest. The table below gives the vddv level that each wake of the read
+started from and the time from en to every output valid, from the read
+runs of ``signoff run signoff/bidrom.toml`` on this tree (whole macro
+extracted). The later wakes follow sleeps of 0.8 us, from which vddv has
+not yet decayed.
+
+===========================  ==================  ==================  ===============
+Corner                       First wake, vddv    Later wakes, vddv   Enable to valid
+===========================  ==================  ==================  ===============
+tt, 0.8 V, 25 C              0.133 V (0.17 vdd)  0.54 to 0.63 V      10.1 ns
+ss, 0.7 V, 0 C               0.244 V (0.35 vdd)  0.51 to 0.56 V      35.1 ns
+ff, 0.9 V, 85 C              0.143 V (0.16 vdd)  0.49 to 0.59 V      4.90 ns
+sf, 0.7 V, 85 C              0.332 V (0.47 vdd)  0.46 to 0.52 V      14.7 ns
+fs, 0.7 V, 0 C               0.071 V (0.10 vdd)  0.48 to 0.55 V      14.6 ns
+ss, 0.7 V, 85 C              0.441 V (0.63 vdd)  0.49 to 0.55 V      21.9 ns
+tt, 0.5 V, 25 C (stretch)    0.094 V (0.19 vdd)  0.36 to 0.40 V      123 ns
+===========================  ==================  ==================  ===============
 
 3.3 Output clamp
 ----------------
@@ -106,7 +125,7 @@ Outputs clamped in sleep           tt ss ff sf fs        16         16         1
 Access time, worst of 46 edges     ss, 0.7 V, 0 C                              20.6 ns    60 ns max
 Access time, word 0 to word 1      tt ss ff sf fs        3.90 ns    7.19 ns    20.2 ns
 Glitches on steady outputs         ss, 0.7 V, 0 C                              0
-Enable to all outputs valid        tt ss ff sf fs        4.36 ns    8.68 ns    31.6 ns    500 ns max
+Enable to all outputs valid        tt ss ff sf fs        4.90 ns    10.1 ns    35.1 ns    500 ns max
 Read energy per access             tt ss ff sf fs        0.133 pJ   0.189 pJ   0.541 pJ   2 pJ max
 Clamp delay after en falls         tt ss ff sf fs        0.78 ns    1.60 ns    6.52 ns
 Standby current, en low            ff, 0.9 V, 85 C                             26.2 nA    100 nA max
@@ -132,7 +151,7 @@ worst-energy``, which rebuilds, draws and extracts a
 copy of the tree from that code and reads it.
 
 At 0.5 V, typical, 25 C (stretch) the pattern reads correctly (256 bits),
-the enable-to-valid time is 164 ns and the clamp takes 20.9 ns. That is past
+the enable-to-valid time is 123 ns and the clamp takes 20.9 ns. That is past
 the 20 ns after en falls from which the clamp figure judges an output, so
 the read bench counts no output as clamped there.
 
@@ -155,9 +174,8 @@ ss, 85 C               0.65 V
 =====================  =====================
 
 The read at ss is shown in ``doc/plots/read_ss.png`` and the slowest access
-in ``doc/plots/access_ss.png``, both from ``make datasheet-plots``. These
-plots date from the run in which only the array was drawn and extracted,
-and were not redrawn on the whole macro's extraction.
+in ``doc/plots/access_ss.png``, both from ``make datasheet-plots`` on the
+whole macro's extraction.
 
 5. Model
 ========
@@ -253,9 +271,9 @@ slowest of all sixteen outputs): 6.1% at tt, 11.2% at ss, 5.6% at ff, 15.4%
 at sf and 3.3% at fs, against 25%. At ss, 0.6 V, 85 C it is 10.3%.
 
 ``doc/plots/access_supply.png`` shows the step at ss, 0 C from 0.5 to 0.9 V
-on the transistors and the model, from ``make datasheet-plots``: 316 and
-343 ns at 0.5 V, 53.6 and 58.5 ns at 0.6 V, 19.7 and 21.9 ns at 0.7 V,
-10.4 and 11.6 ns at 0.8 V, 6.66 and 7.24 ns at 0.9 V.
+on the transistors and the model, from ``make datasheet-plots`` on the
+drawn macro: 293 and 308 ns at 0.5 V, 52.9 and 55.1 ns at 0.6 V, 20.2 and
+21.5 ns at 0.7 V, 10.9 and 11.7 ns at 0.8 V, 6.98 and 7.41 ns at 0.9 V.
 
 6. Logic view and standard-cell build
 =====================================
@@ -439,9 +457,10 @@ The following were not run or are not met:
 * The model bench simulates each block's own extraction joined by the
   top-level schematic, not the top cell's flat extraction, so the few top
   wires between the blocks are missing from its node charges.
-* The datasheet plots, the model's stage table of section 5 and the sizing
-  tables date from the run with only the array drawn, and were not redrawn
-  on the drawn macro. Section 4 gives the model's error on the drawn macro.
+* The model's stage table of section 5 and the sizing tables date from the
+  run with only the array drawn, and were not run again on the drawn macro.
+  Section 4 gives the model's error on the drawn macro, and the plots of
+  sections 4 and 5 are redrawn on it.
 * The 64-word mode is not built.
 * The flow's own ``make lvs`` was not run, because it fails as installed.
   The standard-cell layout is judged by its routing and DRC counts only.
