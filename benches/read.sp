@@ -60,9 +60,10 @@ xload15 load15 q15 vdd_bench 0 sg13g2_inv_1
 xwire15 q15 0 cparasitic c=10f
 
 * Largest step
-* 20 ns over the supply range. Below it, at ss and 0.5 V, steps of 10 and
-* 20 ns stopped with 'timestep too small' in the en buffer and 5 ns did not.
-.param largest_step={vdd < 0.7 ? 5e-9 : 2e-8}
+* 20 ns over the supply range. Below it, 10 and 20 ns stopped with
+* 'timestep too small' at ss, 0.5 V, and 5 ns at ss, 0.55 V and tt, 0.65 V,
+* so the supply sweep keeps the 2 ns of the earlier bench.
+.param largest_step={vdd < 0.7 ? 2e-9 : 2e-8}
 .tran 2n {stop_time} 0 {largest_step}
 
 .control

@@ -68,7 +68,7 @@ def supply_up(time, supply, vdd):
     return measure.first_crossing(time, supply, level, time[0], time[-1], "rise")
 
 
-def clamp_check(time, en, vddv, outputs, vdd, stop, constant=(), powered=0.0):
+def clamp_check(time, en, vddv, outputs, vdd, stop, constant=(), powered=0.0, untested=None):
     """Outputs held low while the header is off, and the slowest clamp.
 
     An output counts when it was high at some en fall and, in every en-low
@@ -78,7 +78,8 @@ def clamp_check(time, en, vddv, outputs, vdd, stop, constant=(), powered=0.0):
     error, unless its bit is in constant: the code holds it at 0 in every
     word, so it counts when it stays low and gives no clamp delay. An output
     that never clamps in a sleep is given the whole sleep as its delay. The
-    delay is None when no output is high at any en fall.
+    delay is None when no output is high at any en fall. Given a list as
+    untested, an untested output is put there instead of raising.
     """
     half = vdd / 2
     rises = measure.crossings(time, en, half, direction="rise")
@@ -97,7 +98,9 @@ def clamp_check(time, en, vddv, outputs, vdd, stop, constant=(), powered=0.0):
     for bit, q in enumerate(outputs):
         high_falls = [fall for fall in falls if measure.value_at(time, q, fall) > half]
         if not high_falls and bit not in constant:
-            raise MeasureError(f"q{bit} is high at no en fall, so its clamp is not tested")
+            if untested is None:
+                raise MeasureError(f"q{bit} is high at no en fall, so its clamp is not tested")
+            untested.append(bit)
         held = all(measure.stays_below(time, q, clamp_level, start, power_good(time, vddv, half, rise, stop))
                    for start, rise in phases)
         for fall in high_falls:
@@ -164,10 +167,16 @@ def read_figures(waves, steps, stop, words, sample_before=50e-9):
 
     constant = constant_zero_bits(words)
     powered = supply_up(time, waves["v(vdd_macro)"], vdd)
+    untested = []
     clamped, delay = clamp_check(time, en, vddv, [waves[name] for name in output_names()], vdd, stop, constant,
-                                 powered)
+                                 powered, untested)
     figures["outputs_clamped"] = clamped
-    if delay is None:
+    if untested:
+        reason = (f"{', '.join(f'q{bit}' for bit in untested)} high at no en fall, so "
+                  f"{'its' if len(untested) == 1 else 'their'} clamp is not tested")
+        figures["outputs_clamped"] = Unmeasured(reason)
+        figures["clamp_delay_ns"] = Unmeasured(reason)
+    elif delay is None:
         figures["clamp_delay_ns"] = Unmeasured("no output is high at any en fall, because the code holds every "
                                                "output at 0")
     else:

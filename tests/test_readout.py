@@ -156,3 +156,15 @@ def test_first_wake_starts_from_the_sleep_level():
     figures, _ = readout.read_figures(waves, steps, stop, words)
     assert figures["first_wake_vddv_ratio"] == pytest.approx((0.2 + VDD) / 2 / VDD, rel=1e-6)
     assert [round(rise * 1e9) for rise, _ in readout.wakes(waves)][0] == round((schedule.READ_WAKE + RAMP / 2) * 1e9)
+
+
+def test_output_never_high_at_an_en_fall_leaves_the_other_figures():
+    # q5 stays low in every read, as in a read too slow for its supply
+    words = rom.load()
+    waves, steps, stop = ideal_read(words)
+    waves["v(q5)"] = [0.0] * len(waves["time"])
+    figures, _ = readout.read_figures(waves, steps, stop, words)
+    assert isinstance(figures["outputs_clamped"], measure.Unmeasured)
+    assert "q5" in figures["outputs_clamped"].reason
+    assert isinstance(figures["clamp_delay_ns"], measure.Unmeasured)
+    assert figures["bits_correct"] == 256 - sum((word >> 5) & 1 for word in words)
