@@ -11,7 +11,7 @@ CORNER  ?= tt
 
 LEAVES  := header decoder wl_driver out_buffer
 
-.PHONY: all check test signoff read model logic flow flow-slow-path integration code-reads tables datasheet-plots sources stimuli array rtl layout-array layout layout-plot extract extract-array views crossings supply-sweep worst-energy clean
+.PHONY: all check test signoff read model logic flow flow-slow-path integration code-reads tables datasheet-plots sources stimuli array rtl layout-array layout layout-plot extract extract-array views liberty liberty-check crossings supply-sweep worst-energy clean
 
 all: sources
 
@@ -78,10 +78,12 @@ extract: layout extract-array
 # Views of the macro for a chip team. The Liberty files are committed, and
 # the target fails when they were characterised from another layout or
 # netlist than the one just built.
-LIBERTY_FILES := views/bidrom_tt.lib views/bidrom_ss.lib views/bidrom_ff.lib
+# Only tt is characterised so far, and ss and ff stand in signoff/pending.
+LIBERTY_CORNERS := tt
+LIBERTY_FILES := $(foreach corner,$(LIBERTY_CORNERS),views/bidrom_$(corner).lib)
 
 views: extract $(VENV)/done
-	$(VPY) -m bidrom.views check
+	$(VPY) -m bidrom.views check $(LIBERTY_CORNERS)
 	rm -rf build/views
 	mkdir -p build/views
 	cp build/layout/bidrom.gds build/layout/bidrom.lef build/views/
@@ -103,6 +105,7 @@ liberty: extract $(VENV)/done
 
 # The committed Liberty against the transistors, outside CI
 liberty-check: extract $(VENV)/done
+	$(VPY) -m bidrom.views check $(LIBERTY_CORNERS)
 	@mkdir -p build/logs; start=$$SECONDS; \
 	    signoff run views/liberty.toml -j $$(nproc) > build/logs/liberty.log 2>&1; status=$$?; \
 	    echo "stage views/liberty.toml: $$((SECONDS - start)) s wall, exit $$status" >> build/logs/liberty.log; \

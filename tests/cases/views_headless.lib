@@ -1,0 +1,3 @@
+library (bidrom_tt) {
+  /* layout build/layout/bidrom.gds */
+}
