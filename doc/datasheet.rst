@@ -439,8 +439,115 @@ which every device carries the source and drain areas of its own leaf's
 checked netlist. That copy matches the drawing's 117.38 um2 of n-diffusion
 and 126.94 um2 of p-diffusion, and it is the one that signoff simulates.
 
-9. What was not run
-===================
+9. Views
+========
+
+A chip team uses the macro through the views in the table below. Each is
+built from source by a make target, and ``make views`` copies them into
+``build/views`` with a manifest that lists each file, its corner, its
+checksum and what made it.
+
+=============  ====================================  ==============================================
+View           Made by                               Judged by
+=============  ====================================  ==============================================
+GDS            ``make layout`` (layout scripts)      DRC and LVS in ``signoff/macro.toml``, in CI
+LEF abstract   ``make layout`` (write_lef.py)        lef check in ``signoff/macro.toml``, in CI,
+                                                     and ``make integration``
+Liberty        ``make liberty`` (bidrom/liberty.py   ``make liberty-check`` (views/liberty.toml),
+               through ``signoff sim``), committed   outside CI, and the checksum gate of
+               under ``views/``                      ``make views`` in CI
+SystemVerilog  ``rtl/bidrom.sv`` and the generated   Icarus benches in CI, and the Liberty
+               ``rtl/bidrom_code.sv``                configuration's logic check
+SPICE          ``make extract``, the top cell's      every bench
+               flat extraction
+=============  ====================================  ==============================================
+
+The Liberty files name in their header the run that made them and the
+checksum of the layout and extracted netlist they were characterised from.
+``make views`` fails when the layout and extraction it has just built no
+longer match, so a stale Liberty cannot land. The layout's checksum is taken
+over the top cell's sorted polygons and labels, because gdstk stamps every
+GDS file with the time it was written.
+
+The characteriser finds each arc's slowest side state by its own runs,
+starting every transient from the settled operating point of the old
+address with en high, and writes that state into the arc's ``when``. The
+en arcs start from the settled sleep. The index grid runs from 0.05 to
+2.5 ns of input slew (20 to 80%) and from 2.5 to 50 fF of load. Each output's
+function is the sum of the code's minterms ANDed with en.
+
+Only the tt Liberty exists so far, and it does not pass its own check. The
+table below gives its figures (``views/bidrom_tt.lib``, 1439 transients,
+36 minutes on 3 cores and 107 core-minutes), beside the transistor figures
+of the access and read benches at tt. The first grid point is the
+sg13g2_buf_1-like 50 ps input slew into one sg13g2_inv_1 input (2.5 fF).
+
+===============================  ===================  =====================  ==========================
+Arc or figure                    Liberty, first point Liberty, 2.5 ns, 50 fF  Transistor benches
+===============================  ===================  =====================  ==========================
+a to q, slowest state            7.02 ns              9.16 ns                7.27 ns (access bench)
+a to q, fastest state            2.37 ns                                     3.11 ns earliest change
+en to q, wake from sleep         8.48 ns              12.6 ns                10.1 ns (read bench)
+en to q, clamp                   0.97 ns              3.04 ns                1.60 ns (read bench)
+Pin capacitance                  en 13.7 fF, a0 2.04, a1 2.12, a2 3.11, a3 3.01 fF
+Leakage, en low / en high        0.226 nW / 3.28 nW mean
+Energy of an address step        72 to 186 fJ                                189 fJ a read (read bench)
+===============================  ===================  =====================  ==========================
+
+The access and read benches load each output with an sg13g2_inv_1 and 10 fF
+of wire behind an sg13g2_buf_1 driver, so they sit between the two Liberty
+columns. The check at tt (``signoff run`` on a tt-only copy of
+``views/liberty.toml``, 56 minutes on 3 cores, 143 core-minutes) passed its
+liberty check (9 of 9) and its logic check (32 of 32) and every delay
+item, and failed 41 output-slew items and one leakage item of 631 arc
+items. The slew tables are 5 to 25% longer than ngspice at 2.5 to 6 fF,
+because the characterisation ran at ngspice's default trtol, which leaves a
+fast output edge too few points. The characteriser now runs at the check's
+own options, and ``make liberty`` has not yet run again with them. The ss
+and ff Liberty files are not characterised (``signoff/pending``).
+
+A Liberty arc holds the slowest side state only, so hold checks need the
+fastest output change after an address edge. From the access bench, the
+earliest crossing of vdd/2 by any output after an address pin crosses
+vdd/2 is 1.55 ns at ff, 0.9 V, 85 C, 3.11 ns at tt and 9.88 ns at ss
+(``signoff sim signoff/bidrom.toml access``, whole macro extracted).
+
+10. Integration in the stock flow
+=================================
+
+``make integration`` places the macro in a small wrapper design of the
+project's own (``flow/integration``: registers on en and a[3:0], the macro
+at R0, registers on q[15:0], a 40 ns clock) and runs the kit's stock ORFS
+flow on it. The macro is read from its LEF, GDS and Liberty, the power grid
+drops from Metal5 stripes onto the macro's Metal4 straps, and the design is
+routed and checked. The standard cells' Liberty is at 1.08 V and above and
+the macro's at 0.7 to 0.9 V, so the run shows that the views place, connect
+and time in the flow, and it is not a timing sign-off at one supply.
+
+The last run used a stand-in Liberty of the flow run's own (21 ns a to q
+and 30 ns en to q at ss), because the project's ss and ff files do not
+exist yet. Its results are in the table below (``build/integration/
+summary.txt``, 76 s of wall time on 2 cores).
+
+====================================  ==========================================
+Check                                 Result
+====================================  ==========================================
+Routing DRC after detailed route      0
+KLayout DRC of the merged GDS         0 (14 chip-density items, not judged)
+Antenna violations                    0 after route, 0 from check_antennas
+Macro pins reached                    21 of 21: a0 to a3 on Metal3, en and q on
+                                      Metal2
+vdd and vss straps                    3 of 3 and 4 of 4, each with its own vias
+Setup slack, slow corners             8.88 ns (through en), 17.9 ns (through a)
+Hold slack, fast corners              3.93 ns
+====================================  ==========================================
+
+The router reaches each address pin at the macro's edge, abutting it. The
+run was made on the tree before the address pins grew to cover their via
+pads, which the LEF check and DRC judged again afterwards.
+
+11. What was not run
+====================
 
 The following were not run or are not met:
 
@@ -462,6 +569,18 @@ The following were not run or are not met:
   Section 4 gives the model's error on the drawn macro, and the plots of
   sections 4 and 5 are redrawn on it.
 * The 64-word mode is not built.
+* The Liberty view exists at tt only and fails its own check on output
+  slews (section 9). ss and ff are not characterised, the three-corner
+  ``make liberty-check`` has not run, and ``make integration`` has not run
+  on the project's own Liberty.
+* On a wake from a settled sleep the outputs whose bit is 0 pulse high
+  before every output is valid: at tt they rise with the outputs that are 1
+  at about 8.6 ns after en and fall again at 9.7 to 10.0 ns, because pg
+  releases the clamp before the bit lines of the 0 columns have fallen. The
+  enable-to-valid figure includes that pulse. Outputs must not be sampled
+  before enable to valid, and no row or design change covers the pulse yet.
+* The GDS sub-cells carry plain names (array, header, decoder, wl_driver,
+  out_buffer), which can clash with cells of the same name in a chip.
 * The flow's own ``make lvs`` was not run, because it fails as installed.
   The standard-cell layout is judged by its routing and DRC counts only.
 * The column 0 edge has no dummy neighbour column.

@@ -437,3 +437,31 @@ further from the 0.75 ceiling, which a 2 ns step removes at 5 s a sample. A
 start from the operating point read the trip at fs 0.0015 higher on average,
 so the power-up is kept. The runs are ``signoff sim`` of the old and new
 benches with 40 samples at sf and fs on the same seeds.
+
+32. Liberty output slews at the default trtol
+=============================================
+
+The first tt Liberty was characterised with ngspice's default trtol, which
+ran each transient 2.6 times faster than the check's own options and moved
+the delays by under 0.3%. A fast output edge then got too few time points,
+and 41 output-slew entries at 2.5 to 6 fF came out 5 to 25% longer than
+the check's ngspice runs, which failed them against its 5% or 2 ps. Rerun
+at the check's trtol of 0.15, two of the failing cases gave 110.5 ps
+against the check's 111.0 ps and 129.7 ps against 129.8 ps. The
+characteriser now uses the check's options, with a tighter reltol and then
+trapezoidal integration as fallbacks for the few slow address ramps that
+stop with "timestep too small". The committed tt file still carries the
+old tables until ``make liberty`` runs again.
+
+33. Output pulse on a wake from a settled sleep
+===============================================
+
+The Liberty runs of every wake from the settled sleep at tt show the
+outputs whose bit is 0 rising together with the outputs that are 1, at
+about 8.6 ns after en, and falling back at 9.7 to 10.0 ns. pg releases
+the clamp before the bit lines of the 0 columns have fallen, and which of
+the waking nodes sets that order was not traced. The read bench's
+enable-to-valid figure takes the last wrong-side instant of every output,
+so it includes the pulse (10.1 ns at tt), but no row forbids it. A pg that
+waits for a replica of the slowest 0 column, as the 64-word mode's
+replica does, would remove it, and that change is not made here.

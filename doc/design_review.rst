@@ -416,10 +416,12 @@ state column says whether that test or run exists in the project now.
        budget for each configuration, and each configuration's core time
        in the log.
      - The CI log's core-minutes of every configuration.
-     - open: the droop row runs on a bench that holds its step alone
-       (design note 29), the access bench takes a 20 ns step where it is
-       idle (design note 28) and the log prints each configuration's
-       core-minutes, but the pg trip samples and the reads are unchanged
+     - covered: the droop samples start from the operating point with the
+       step alone and the pg samples run on a bench that holds only the
+       vddv ramp (design note 31), the read and access benches take a
+       20 ns step (design notes 28 and 30), and the log prints each
+       configuration's core-minutes. A whole ``signoff run
+       signoff/bidrom.toml`` on 4 jobs took 60 core-minutes (18 minutes)
    * - R37
      - signoff's check of a Liberty view on the flat extraction takes
        core-hours, so it cannot run in CI.
@@ -428,7 +430,10 @@ state column says whether that test or run exists in the project now.
        committed Liberty carries the checksum of its layout and netlist,
        which CI compares with its own build.
      - The recorded ``make liberty-check`` run and the checksum in CI.
-     - open: the Liberty view is not built
+     - open: the characteriser, the checksum gate of ``make views`` (in CI)
+       and the check configuration are built, but only tt is
+       characterised, and its check failed 42 of 631 arc items (design
+       note 32)
    * - R38
      - Pinned to 2 cores, CI started 16 ngspice runs at once, and the
        access bench at ss passed signoff's 30-minute limit.
