@@ -23,7 +23,9 @@ far are in [doc/design_notes.rst](doc/design_notes.rst).
 ## Results
 
 The macro is one hard block, 75.4 um by 17.6 um (1328 um2), with its LEF
-abstract. Every block is drawn, each by its own short script, and every
+abstract. Its signal pins sit on the stock flow's routing tracks (a[3:0] on
+Metal3 at the left edge, en and q[15:0] on Metal2 at the bottom and top
+edges), and the abstract blocks Metal1 to Metal3 over the whole macro. Every block is drawn, each by its own short script, and every
 figure of the macro below comes from the flat extraction of the whole top
 cell, with the junction areas of each device taken from its own checked leaf
 netlist (`make extract`). The figures come from the CI run (`.ci/run` on a
@@ -36,7 +38,7 @@ specification's.
 | Pattern read, 256 bits      | tt, ss, ff, sf, fs        | 256            | 256          | transistors, whole macro extracted |
 | Outputs clamped in sleep    | tt, ss, ff, sf, fs        | 16             | 16           | transistors, whole macro extracted |
 | Access time, worst          | ss, 0.7 V, 0 C            | 20.6 ns        | at most 60   | transistors, whole macro extracted |
-| Enable to all outputs valid | ss, 0.7 V, 0 C            | 31.6 ns        | at most 500  | transistors, whole macro extracted |
+| Enable to all outputs valid | ss, 0.7 V, 0 C            | 35.1 ns        | at most 500  | transistors, whole macro extracted, wake from the settled sleep |
 | Read energy per access      | tt, 0.8 V, 25 C           | 0.189 pJ       | at most 2    | transistors, whole macro extracted |
 | Read energy, toggling code  | tt, 0.8 V, 25 C           | 0.288 pJ       | at most 2    | transistors, `make worst-energy`, outside CI |
 | Standby current, header off | ff, 0.9 V, 85 C           | 26.2 nA        | at most 100  | transistors, whole macro extracted |
@@ -46,7 +48,7 @@ specification's.
 | Setup and hold slack        | slow and fast Liberty     | 7.84 / 0.17 ns | at least 0   | standard-cell build            |
 | Routing and DRC violations  | routed view               | 0              | 0            | standard-cell build            |
 | Pattern read at 0.5 V       | tt, 25 C (stretch)        | 256            | 256          | transistors, whole macro extracted |
-| Bit failure probability     | ss, 0.6 V, 85 C (stretch) | 4.3e-275       | at most 1e-6 | model                          |
+| Bit failure probability     | ss, 0.6 V, 85 C (stretch) | 4.3e-275 (35.4 sigma) | at most 1e-6 | model                   |
 | Read of 256 bits, top cell  | tt, ss, ff (macro.toml)   | 256            | 256          | transistors, whole macro extracted |
 
 The project's own rows guard what the specification's rows would see late.
@@ -55,7 +57,7 @@ each block's own bench on its own extraction.
 
 | Row               | What it holds                                         | Corner               | Figure          | Limit          |
 |-------------------|-------------------------------------------------------|----------------------|-----------------|----------------|
-| read_ss_hot       | pattern read from a power-up                          | ss, 0.7 V, 85 C      | 256             | 256            |
+| read_ss_hot       | pattern read from the settled sleep                   | ss, 0.7 V, 85 C      | 256             | 256            |
 | wordline_overlap  | new word line falls before the old one rises          | all five             | 0.270 ns (ss)   | at least 0.1   |
 | wordline_stray    | lowest level of an uninvolved word line, over vdd     | all five             | 0.841 (ff)      | at least 0.8   |
 | bitline_droop     | steady-high bit line on its worst step, over vdd, 40 samples | sf and fs     | 0.914           | at least 0.71  |
@@ -124,8 +126,11 @@ three quarters of them while the other configurations run one after
 another on the rest, and below four cores every configuration runs alone
 on all of them.
 
-`make views` writes the macro's GDS, LEF and extracted netlist into
-`build/views`. `make model` runs the model bench at one corner (`CORNER=ss`)
+`make views` writes the macro's GDS, LEF, extracted netlist, Liberty and
+SystemVerilog view into `build/views` with a manifest, and fails when the
+committed Liberty was characterised from another layout or netlist than the
+one just built. Only the tt Liberty exists so far, and it fails its own
+check on 41 output slews (datasheet section 9). `make model` runs the model bench at one corner (`CORNER=ss`)
 and prints its stage table. `make logic` runs the Icarus benches of the
 SystemVerilog view, `make flow` builds the view with the stock OpenROAD flow,
 and `make flow-slow-path` builds a copy with a long inverter chain on q[0],
@@ -138,7 +143,13 @@ crossings and rewrites `doc/crossings.rst`, `make supply-sweep` reads the
 macro at supplies from 0.45 to 0.7 V at tt and ss and prints the lowest
 supply at which every read figure holds, and `make worst-energy` rebuilds a
 copy of the tree from a code in which every output toggles on every step and
-reads it at tt.
+reads it at tt. `make code-reads` does the same for a code in which every
+output is high in one word only and for a code with no 1 at all.
+`make liberty` characterises the extracted macro into Liberty at tt, ss and
+ff, `make liberty-check` runs signoff's logic, liberty and arcs checks on
+the committed files (`views/liberty.toml`), and `make integration` places,
+powers, routes and times the macro in a small wrapper through the stock
+OpenROAD flow.
 
 Other targets: `make layout` writes the GDS of every block, the top cell and
 its LEF into `build/layout`, `make layout-plot` redraws the layout pictures,
