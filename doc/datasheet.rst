@@ -158,19 +158,23 @@ the read bench counts no output as clamped there.
 The lowest supply at which every figure of the read bench holds (256 bits,
 16 outputs clamped, enable to valid within 500 ns and at most 2 pJ), each
 supply above it holding too, is given in the table below, from ``make
-supply-sweep`` on the whole macro's extraction. Below it the bits still read
-correctly down to 0.5 V, and it is the clamp that is lost first. At ss,
-0.45 V and 0.5 V, 0 C the read bench's post script stopped, because no
-output was high at any en fall.
+supply-sweep`` on the whole macro's extraction with the read starting from
+the settled sleep. Below it the bits still read correctly down to 0.45 V,
+and it is the clamp that is lost first. At ss, 0.45 and 0.5 V, 0 C the
+outputs are still rising at the en falls, so the clamp is named as not
+measured. The run at ss, 0.6 V, 0 C stopped with "timestep too small" even
+at the 2 ns step, so ss, 0 C is given from 0.65 V, the lowest supply above
+which every run finished and held. The rows at 85 C and at ss, 25 C come
+from the earlier read bench, which rose from 0 V, and were not run again.
 
 =====================  =====================
 Conditions             Lowest supply
 =====================  =====================
-tt, 25 C               0.6 V
-tt, 85 C               0.5 V
-ss, 0 C                0.7 V
-ss, 25 C               0.7 V
-ss, 85 C               0.65 V
+tt, 25 C               0.55 V
+tt, 85 C               0.5 V (earlier bench)
+ss, 0 C                0.65 V
+ss, 25 C               0.7 V (earlier bench)
+ss, 85 C               0.65 V (earlier bench)
 =====================  =====================
 
 The read at ss is shown in ``doc/plots/read_ss.png`` and the slowest access
