@@ -531,7 +531,7 @@ and time in the flow, and it is not a timing sign-off at one supply.
 The last run used a stand-in Liberty of the flow run's own (21 ns a to q
 and 30 ns en to q at ss), because the project's ss and ff files do not
 exist yet. Its results are in the table below (``build/integration/
-summary.txt``, 76 s of wall time on 2 cores).
+summary.txt``, 102 s of wall time and 139 s of core time on this tree).
 
 ====================================  ==========================================
 Check                                 Result
@@ -542,13 +542,11 @@ Antenna violations                    0 after route, 0 from check_antennas
 Macro pins reached                    21 of 21: a0 to a3 on Metal3, en and q on
                                       Metal2
 vdd and vss straps                    3 of 3 and 4 of 4, each with its own vias
-Setup slack, slow corners             8.88 ns (through en), 17.9 ns (through a)
-Hold slack, fast corners              3.93 ns
+Setup slack, slow corners             8.79 ns (through en), 17.8 ns (through a)
+Hold slack, fast corners              3.95 ns
 ====================================  ==========================================
 
-The router reaches each address pin at the macro's edge, abutting it. The
-run was made on the tree before the address pins grew to cover their via
-pads, which the LEF check and DRC judged again afterwards.
+The router reaches each address pin at the macro's edge, abutting it.
 
 11. What was not run
 ====================
