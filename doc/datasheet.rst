@@ -476,7 +476,8 @@ GDS file with the time it was written.
 The characteriser finds each arc's slowest side state by its own runs,
 starting every transient from the settled operating point of the old
 address with en high, and writes that state into the arc's ``when``. The
-en arcs start from the settled sleep. The index grid runs from 0.05 to
+wake arcs of en start from the settled sleep, and the clamp arcs from en
+high. The index grid runs from 0.05 to
 2.5 ns of input slew (20 to 80%) and from 2.5 to 50 fF of load. Each output's
 function is the sum of the code's minterms ANDed with en.
 

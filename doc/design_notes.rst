@@ -463,5 +463,5 @@ the clamp before the bit lines of the 0 columns have fallen, and which of
 the waking nodes sets that order was not traced. The read bench's
 enable-to-valid figure takes the last wrong-side instant of every output,
 so it includes the pulse (10.1 ns at tt), but no row forbids it. A pg that
-waits for a replica of the slowest 0 column, as the 64-word mode's
-replica does, would remove it, and that change is not made here.
+waits for a replica of the slowest 0 column, as planned for the 64-word
+mode's replica, would remove it, and that change is not made here.

@@ -420,8 +420,9 @@ state column says whether that test or run exists in the project now.
        step alone and the pg samples run on a bench that holds only the
        vddv ramp (design note 31), the read and access benches take a
        20 ns step (design notes 28 and 30), and the log prints each
-       configuration's core-minutes. A whole ``signoff run
-       signoff/bidrom.toml`` on 4 jobs took 60 core-minutes (18 minutes)
+       configuration's core-minutes. In CI on clean clones
+       ``signoff/bidrom.toml`` took 67.3 core-minutes on 6 cores and 66.4
+       pinned to 2 cores, against its 75
    * - R37
      - signoff's check of a Liberty view on the flat extraction takes
        core-hours, so it cannot run in CI.

@@ -25,7 +25,8 @@ far are in [doc/design_notes.rst](doc/design_notes.rst).
 The macro is one hard block, 75.4 um by 17.6 um (1328 um2), with its LEF
 abstract. Its signal pins sit on the stock flow's routing tracks (a[3:0] on
 Metal3 at the left edge, en and q[15:0] on Metal2 at the bottom and top
-edges), and the abstract blocks Metal1 to Metal3 over the whole macro. Every block is drawn, each by its own short script, and every
+edges), and the abstract blocks Metal1 to Metal3 over the whole macro.
+Every block is drawn, each by its own short script, and every
 figure of the macro below comes from the flat extraction of the whole top
 cell, with the junction areas of each device taken from its own checked leaf
 netlist (`make extract`). The figures come from the CI run (`.ci/run` on a
@@ -130,8 +131,9 @@ on all of them.
 SystemVerilog view into `build/views` with a manifest, and fails when the
 committed Liberty was characterised from another layout or netlist than the
 one just built. Only the tt Liberty exists so far, and it fails its own
-check on 41 output slews (datasheet section 9). `make model` runs the model bench at one corner (`CORNER=ss`)
-and prints its stage table. `make logic` runs the Icarus benches of the
+check on 41 output slews (datasheet section 9), so `make liberty-check`,
+which reads all three corners, cannot pass yet. `make model` runs the model
+bench at one corner (`CORNER=ss`) and prints its stage table. `make logic` runs the Icarus benches of the
 SystemVerilog view, `make flow` builds the view with the stock OpenROAD flow,
 and `make flow-slow-path` builds a copy with a long inverter chain on q[0],
 which must show negative setup slack. `make datasheet-plots` runs the read,
