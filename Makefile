@@ -86,7 +86,8 @@ views: extract $(VENV)/done
 	$(VPY) -m bidrom.views check $(LIBERTY_CORNERS)
 	rm -rf build/views
 	mkdir -p build/views
-	cp build/layout/bidrom.gds build/layout/bidrom.lef build/views/
+	$(VPY) -m bidrom.views prefix build/layout/bidrom.gds build/views/bidrom.gds
+	cp build/layout/bidrom.lef build/views/
 	cp build/extracted/bidrom_drawn.spice build/views/bidrom.spice
 	cp $(LIBERTY_FILES) views/bidrom.v rtl/bidrom.sv rtl/bidrom_code.sv build/views/
 	$(VPY) -m bidrom.views manifest build/views
@@ -137,7 +138,7 @@ flow-slow-path:
 # The hard macro placed, powered, routed and timed in a registered wrapper by
 # the stock flow, outside CI. INTEGRATION_LIBERTY names another folder for
 # the macro's Liberty than views/.
-integration: layout
+integration: views
 	$(PYTHON) -m bidrom.integration $(if $(INTEGRATION_LIBERTY),--liberty $(INTEGRATION_LIBERTY))
 
 # Sizing tables at typical, slow and fast

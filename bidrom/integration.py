@@ -361,8 +361,8 @@ def run(work, liberty):
         if not (liberty / name).is_file():
             raise FlowError(f"{liberty / name}: missing (make liberty writes it, or give --liberty)")
     for name in ("bidrom.lef", "bidrom.gds"):
-        if not (ROOT / "build" / "layout" / name).is_file():
-            raise FlowError(f"build/layout/{name}: missing (make layout)")
+        if not (ROOT / "build" / "views" / name).is_file():
+            raise FlowError(f"build/views/{name}: missing (make views)")
 
     # Clean start
     shutil.rmtree(work, ignore_errors=True)

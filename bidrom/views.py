@@ -22,7 +22,7 @@ CHECKSUM = re.compile(r"^(\S+) sha256 ([0-9a-f]{64})$")
 
 # Files of build/views, with where each comes from
 MADE_BY = {
-    "bidrom.gds": ("", "make layout (layout/draw_bidrom.py)"),
+    "bidrom.gds": ("", "make layout (layout/draw_bidrom.py), its sub-cells renamed bidrom_* by bidrom/views.py prefix"),
     "bidrom.lef": ("", "make layout (layout/write_lef.py)"),
     "bidrom.spice": ("", "make extract (signoff extract signoff/macro.toml bidrom, then layout/junctions.py)"),
     "bidrom.sv": ("", "rtl/bidrom.sv, committed source"),
@@ -113,6 +113,47 @@ def check(root=ROOT, corners=CORNERS):
 
 
 # -----------------------------------------------------------------------------
+# Cell names of the delivered GDS
+# -----------------------------------------------------------------------------
+PREFIX = "bidrom_"
+
+
+def prefix_cells(source, target, prefix=PREFIX):
+    """Copy a GDS with every cell below the top renamed PREFIX + name.
+
+    The drawn sub-cells carry plain names (array, header, ...) that a chip's
+    own cells could share, and a GDS merge would then swap one for the
+    other. The copy must flatten to the same polygons and labels.
+    """
+    import gdstk
+
+    source, target = Path(source), Path(target)
+    if not source.is_file():
+        raise ViewsError(f"{source}: missing")
+    try:
+        library = gdstk.read_gds(str(source))
+    except OSError as error:
+        raise ViewsError(f"{source}: not a readable GDS ({error})") from None
+    tops = library.top_level()
+    if len(tops) != 1:
+        raise ViewsError(f"{source}: {len(tops)} top cells")
+    names = {cell.name for cell in library.cells}
+    renamed = {}
+    for cell in library.cells:
+        if cell is tops[0] or cell.name.startswith(prefix):
+            continue
+        new = prefix + cell.name
+        if new in names:
+            raise ViewsError(f"{source}: cell {cell.name} cannot become {new}, which exists")
+        renamed[cell.name] = new
+        cell.name = new
+    library.write_gds(str(target))
+    if layout_checksum(target) != layout_checksum(source):
+        raise ViewsError(f"{target}: the renamed copy does not flatten to the source's polygons and labels")
+    return renamed
+
+
+# -----------------------------------------------------------------------------
 # Manifest
 # -----------------------------------------------------------------------------
 def manifest(folder):
@@ -144,10 +185,17 @@ def main(argv=None):
     checking.add_argument("corners", nargs="*", default=list(CORNERS))
     listing = commands.add_parser("manifest", help="write FOLDER/manifest.txt")
     listing.add_argument("folder", type=Path)
+    naming = commands.add_parser("prefix", help=f"copy a GDS with its sub-cells renamed {PREFIX}*")
+    naming.add_argument("source", type=Path)
+    naming.add_argument("target", type=Path)
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "check":
             print(f"views: {check(corners=arguments.corners)} Liberty files match the layout and netlist of this build")
+        elif arguments.command == "prefix":
+            renamed = prefix_cells(arguments.source, arguments.target)
+            print(f"views: {len(renamed)} sub-cells renamed in {arguments.target}: "
+                  + ", ".join(f"{old} to {new}" for old, new in renamed.items()))
         else:
             print(f"views: {len(manifest(arguments.folder))} files listed in {arguments.folder / 'manifest.txt'}")
     except ViewsError as error:

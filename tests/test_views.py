@@ -112,3 +112,38 @@ def test_unknown_or_no_corner_fails(root):
         views.check(root, corners=())
     with pytest.raises(views.ViewsError):
         views.check(root, corners=("nokit",))
+
+
+def draw_hierarchy(path, names):
+    """A top cell bidrom that places one sub-cell of each name."""
+    library = gdstk.Library()
+    top = library.new_cell("bidrom")
+    for index, name in enumerate(names):
+        cell = library.new_cell(name)
+        cell.add(gdstk.rectangle((0, 0), (1 + index, 1), layer=8))
+        top.add(gdstk.Reference(cell, (3 * index, 0)))
+    top.add(gdstk.Label("q0", (0.5, 0.5), layer=8, texttype=25))
+    library.write_gds(str(path))
+
+
+def test_prefix_renames_the_sub_cells_and_keeps_the_drawing(tmp_path):
+    draw_hierarchy(tmp_path / "plain.gds", ["array", "header", "bidrom_decoder"])
+    renamed = views.prefix_cells(tmp_path / "plain.gds", tmp_path / "named.gds")
+    assert renamed == {"array": "bidrom_array", "header": "bidrom_header"}
+    names = sorted(cell.name for cell in gdstk.read_gds(str(tmp_path / "named.gds")).cells)
+    assert names == ["bidrom", "bidrom_array", "bidrom_decoder", "bidrom_header"]
+    assert views.layout_checksum(tmp_path / "named.gds") == views.layout_checksum(tmp_path / "plain.gds")
+
+
+def test_prefix_refuses_a_name_that_would_clash(tmp_path):
+    draw_hierarchy(tmp_path / "clash.gds", ["array", "bidrom_array"])
+    with pytest.raises(ViewsError, match="exists"):
+        views.prefix_cells(tmp_path / "clash.gds", tmp_path / "named.gds")
+
+
+def test_prefix_fails_on_a_missing_or_garbled_gds(tmp_path):
+    with pytest.raises(ViewsError, match="missing"):
+        views.prefix_cells(tmp_path / "none.gds", tmp_path / "named.gds")
+    (tmp_path / "garbled.gds").write_bytes(b"not a gds file at all")
+    with pytest.raises(ViewsError, match="not a readable GDS"):
+        views.prefix_cells(tmp_path / "garbled.gds", tmp_path / "named.gds")

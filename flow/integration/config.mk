@@ -5,9 +5,10 @@ INTEGRATION_FLOW := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST))
 BIDROM_ROOT      := $(abspath $(INTEGRATION_FLOW)/../..)
 
 # The macro's Liberty is taken from views/ unless BIDROM_LIBERTY_DIR names
-# another folder.
+# another folder. Its LEF and GDS are the delivered ones of build/views,
+# whose GDS sub-cells carry the bidrom_ prefix.
 BIDROM_LIBERTY_DIR ?= $(BIDROM_ROOT)/views
-BIDROM_LAYOUT_DIR  ?= $(BIDROM_ROOT)/build/layout
+BIDROM_LAYOUT_DIR  ?= $(BIDROM_ROOT)/build/views
 
 # Design
 export DESIGN_NAME     = bidrom_wrapper
