@@ -454,7 +454,9 @@ checksum and what made it.
 =============  ====================================  ==============================================
 View           Made by                               Judged by
 =============  ====================================  ==============================================
-GDS            ``make layout`` (layout scripts)      DRC and LVS in ``signoff/macro.toml``, in CI
+GDS            ``make layout`` (layout scripts),     DRC and LVS in ``signoff/macro.toml``, in CI;
+               sub-cells renamed ``bidrom_*`` by     the copy must flatten to the same polygons
+               ``make views``                        and labels
 LEF abstract   ``make layout`` (write_lef.py)        lef check in ``signoff/macro.toml``, in CI,
                                                      and ``make integration``
 Liberty        ``make liberty`` (bidrom/liberty.py   ``make liberty-check`` (views/liberty.toml),
@@ -465,6 +467,12 @@ SystemVerilog  ``rtl/bidrom.sv`` and the generated   Icarus benches in CI, and t
 SPICE          ``make extract``, the top cell's      every bench
                flat extraction
 =============  ====================================  ==============================================
+
+The GDS of ``build/views`` names its sub-cells ``bidrom_array``,
+``bidrom_header``, ``bidrom_decoder``, ``bidrom_wl_driver`` and
+``bidrom_out_buffer``, so that a chip's own cells of the plain names cannot
+replace them in a GDS merge; ``make views`` fails unless the renamed copy
+flattens to the drawn polygons and labels.
 
 The Liberty files name in their header the run that made them and the
 checksum of the layout and extracted netlist they were characterised from.
@@ -582,8 +590,6 @@ The following were not run or are not met:
   releases the clamp before the bit lines of the 0 columns have fallen. The
   enable-to-valid figure includes that pulse. Outputs must not be sampled
   before enable to valid, and no row or design change covers the pulse yet.
-* The GDS sub-cells carry plain names (array, header, decoder, wl_driver,
-  out_buffer), which can clash with cells of the same name in a chip.
 * The flow's own ``make lvs`` was not run, because it fails as installed.
   The standard-cell layout is judged by its routing and DRC counts only.
 * The column 0 edge has no dummy neighbour column.
