@@ -78,8 +78,7 @@ extract: layout extract-array
 # Views of the macro for a chip team. The Liberty files are committed, and
 # the target fails when they were characterised from another layout or
 # netlist than the one just built.
-# Only tt is characterised so far, and ss and ff stand in signoff/pending.
-LIBERTY_CORNERS := tt
+LIBERTY_CORNERS := tt ss ff
 LIBERTY_FILES := $(foreach corner,$(LIBERTY_CORNERS),views/bidrom_$(corner).lib)
 
 views: extract $(VENV)/done
