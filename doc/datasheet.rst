@@ -489,35 +489,63 @@ high. The index grid runs from 0.05 to
 2.5 ns of input slew (20 to 80%) and from 2.5 to 50 fF of load. Each output's
 function is the sum of the code's minterms ANDed with en.
 
-Only the tt Liberty exists so far, and it does not pass its own check. The
-table below gives its figures (``views/bidrom_tt.lib``, 1439 transients,
-36 minutes on 3 cores and 107 core-minutes), beside the transistor figures
-of the access and read benches at tt. The first grid point is the
-sg13g2_buf_1-like 50 ps input slew into one sg13g2_inv_1 input (2.5 fF).
+The three files were characterised by one ``make liberty`` run (the tt and
+ff files on commit d73e2be, the ss file on 78622d5, which differ only in
+documentation and the generated files; 117.8 minutes of wall time and 852
+core-minutes on 8 cores, each corner on 3 jobs). The table below gives
+their figures beside the transistor figures of the access and read benches
+at the same corner. The first grid point is the sg13g2_buf_1-like 50 ps
+input slew into one sg13g2_inv_1 input (2.5 fF); the last is a 2.5 ns slew
+into 50 fF. The Liberty figures come from the flat extraction of the drawn
+top cell, as do the bench figures (``signoff sim signoff/bidrom.toml access``
+and ``read`` at each corner).
 
-===============================  ===================  =====================  ==========================
-Arc or figure                    Liberty, first point Liberty, 2.5 ns, 50 fF  Transistor benches
-===============================  ===================  =====================  ==========================
-a to q, slowest state            7.02 ns              9.16 ns                7.27 ns (access bench)
-a to q, fastest state            2.37 ns                                     3.11 ns earliest change
-en to q, wake from sleep         8.48 ns              12.6 ns                10.1 ns (read bench)
-en to q, clamp                   0.97 ns              3.04 ns                1.60 ns (read bench)
-Pin capacitance                  en 13.7 fF, a0 2.04, a1 2.12, a2 3.11, a3 3.01 fF
-Leakage, en low / en high        0.226 nW / 3.28 nW mean
-Energy of an address step        72 to 186 fJ                                189 fJ a read (read bench)
-===============================  ===================  =====================  ==========================
+=========================================  ==============  ==============  ==============
+Figure                                     tt, 0.8 V,      ss, 0.7 V,      ff, 0.9 V,
+                                           25 C            0 C             85 C
+=========================================  ==============  ==============  ==============
+Liberty file                               bidrom_tt.lib   bidrom_ss.lib   bidrom_ff.lib
+Transients, wall, core-minutes             1368, 104 min,  1392, 118 min,  1440, 99 min,
+                                           277             312             261
+a to q, slowest state, first point         7.02 ns         19.58 ns        3.83 ns
+a to q, slowest state, last point          9.17 ns         24.55 ns        4.95 ns
+a to q, access bench (worst output)        7.27 ns         20.62 ns        3.96 ns
+a to q, fastest table, first point         2.37 ns         7.84 ns         1.14 ns
+Earliest output change, access bench       3.11 ns         9.88 ns         1.55 ns
+en rise to q (wake), first point           8.49 ns         33.32 ns        4.17 ns
+en rise to q (wake), last point            12.63 ns        40.94 ns        7.00 ns
+Enable to valid, read bench                10.09 ns        35.07 ns        4.90 ns
+en fall to q (clamp), first point          0.98 ns         4.00 ns         0.48 ns
+en fall to q (clamp), last point           3.08 ns         9.00 ns         1.51 ns
+Clamp delay, read bench                    1.60 ns         6.53 ns         0.78 ns
+Capacitance of en                          13.8 fF         13.7 fF         13.9 fF
+Capacitance of a0, a1, a2, a3              2.07, 2.14,     2.00, 2.08,     2.13, 2.20,
+                                           3.15, 3.05 fF   3.09, 2.98 fF   3.21, 3.11 fF
+Leakage, en low (mean of 16 states)        0.226 nW        0.007 nW        23.5 nW
+Leakage, en high (16 states)               2.37 to 3.88    0.095 to 0.189  203 to 290 nW
+                                           nW              nW
+Energy of an address step (first point)    73 to 188 fJ    50 to 129 fJ    99 to 267 fJ
+=========================================  ==============  ==============  ==============
 
-The access and read benches load each output with an sg13g2_inv_1 and 10 fF
-of wire behind an sg13g2_buf_1 driver, so they sit between the two Liberty
-columns. The check at tt (``signoff run`` on a tt-only copy of
-``views/liberty.toml``, 56 minutes on 3 cores, 143 core-minutes) passed its
-liberty check (9 of 9) and its logic check (32 of 32) and every delay
-item, and failed 41 output-slew items and one leakage item of 631 arc
-items. The slew tables are 5 to 25% longer than ngspice at 2.5 to 6 fF,
-because the characterisation ran at ngspice's default trtol, which leaves a
-fast output edge too few points. The characteriser now runs at the check's
-own options, and ``make liberty`` has not yet run again with them. The ss
-and ff Liberty files are not characterised (``signoff/pending``).
+The read and access benches drive the pins through an sg13g2_buf_1 and load
+each output with an sg13g2_inv_1 and 10 fF of wire, so their figures sit
+between the two Liberty points. Enable to valid in the read bench is the
+last wrong-side instant of every output after en rises, and so includes the
+pulse of the outputs whose bit is 0 (section 11); the Liberty wake arc times
+only the outputs that change, so it is 1.2 to 1.8 ns shorter. The largest
+swing of an output that the code holds steady, over every step of the
+side-state search, is 1.06 of vdd at tt and 1.04 at ff (that wake pulse)
+and 0.003 at ss.
+
+``make liberty-check`` (``signoff run views/liberty.toml``, all three
+corners side by side) ended SIGNOFF PASS on commit b5f9364: liberty 25 of
+25 items, logic 96 of 96 and arcs 1896 of 1896, in 72.4 minutes of wall
+time and 303 core-minutes on 6 cores (cores 2 to 7, beside a CI run pinned
+to cores 0 and 1 for its first 51 minutes). It was not run on 8 cores. The
+reference check does not apply, because each corner lies below the kit's
+Liberty supplies (``unlike_kit``). The check notes 80 arc edges that the
+library leaves out (section 11), and compares capacitance, leakage and
+energy only within its factor of 1.35. No part was left out of the check.
 
 A Liberty arc holds the slowest side state only, so hold checks need the
 fastest output change after an address edge. From the access bench, the
@@ -537,10 +565,10 @@ routed and checked. The standard cells' Liberty is at 1.08 V and above and
 the macro's at 0.7 to 0.9 V, so the run shows that the views place, connect
 and time in the flow, and it is not a timing sign-off at one supply.
 
-The last run used a stand-in Liberty of the flow run's own (21 ns a to q
-and 30 ns en to q at ss), because the project's ss and ff files do not
-exist yet. Its results are in the table below (``build/integration/
-summary.txt``, 102 s of wall time and 139 s of core time on this tree).
+The last run read the project's own three Liberty files and the delivered
+LEF and GDS of ``build/views`` (``make integration`` on commit b5f9364,
+141 s of wall time and 119 s of core time; ``build/integration/
+summary.txt``). Its results are in the table below.
 
 ====================================  ==========================================
 Check                                 Result
@@ -551,9 +579,19 @@ Antenna violations                    0 after route, 0 from check_antennas
 Macro pins reached                    21 of 21: a0 to a3 on Metal3, en and q on
                                       Metal2
 vdd and vss straps                    3 of 3 and 4 of 4, each with its own vias
-Setup slack, slow corners             8.79 ns (through en), 17.8 ns (through a)
-Hold slack, fast corners              3.95 ns
+Setup slack, slow corners             4.65 ns (through en, ss Liberty), 19.5 ns
+                                      (through a)
+Setup slack, fast corners             5.21 ns (through en)
+Hold slack, slow and fast corners     4.30 ns and 0.43 ns (through en)
 ====================================  ==========================================
+
+The worst setup path runs from the en register through the wake arc of the
+ss file (33 ns and more) into an output register within the 40 ns clock,
+and the worst hold path through the clamp arc of the ff file. Both are
+timed with the slowest side state of each arc, so the fast-corner hold
+figure is not a bound on the fastest change (section 9 gives that from the
+access bench). An earlier run with a stand-in Liberty of the flow run's own
+gave the same routing, DRC, antenna and pin results.
 
 The router reaches each address pin at the macro's edge, abutting it.
 
@@ -580,15 +618,19 @@ The following were not run or are not met:
   Section 4 gives the model's error on the drawn macro, and the plots of
   sections 4 and 5 are redrawn on it.
 * The 64-word mode is not built.
-* The Liberty view exists at tt only and fails its own check on output
-  slews (section 9). ss and ff are not characterised, the three-corner
-  ``make liberty-check`` has not run, and ``make integration`` has not run
-  on the project's own Liberty.
+* Each Liberty arc holds one side state per output edge, the slowest, with
+  its input edge, so that arc's sense is positive or negative unate. The
+  functions are not unate in the address bits, so the edges of the other
+  input direction have no arc: the check notes 80 of them (for example a2
+  falling to q0 rising). A static timing tool does not time
+  those edges; their delays are bounded by the same output edge's table,
+  which is the slowest over both input directions.
 * On a wake from a settled sleep the outputs whose bit is 0 pulse high
   before every output is valid: at tt they rise with the outputs that are 1
   at about 8.6 ns after en and fall again at 9.7 to 10.0 ns, because pg
   releases the clamp before the bit lines of the 0 columns have fallen. The
-  enable-to-valid figure includes that pulse. Outputs must not be sampled
+  Liberty runs of every wake show it at tt and ff (a full swing) and not at
+  ss (0.003 of vdd). The enable-to-valid figure includes that pulse. Outputs must not be sampled
   before enable to valid, and no row or design change covers the pulse yet.
 * The flow's own ``make lvs`` was not run, because it fails as installed.
   The standard-cell layout is judged by its routing and DRC counts only.

@@ -431,10 +431,10 @@ state column says whether that test or run exists in the project now.
        committed Liberty carries the checksum of its layout and netlist,
        which CI compares with its own build.
      - The recorded ``make liberty-check`` run and the checksum in CI.
-     - open: the characteriser, the checksum gate of ``make views`` (in CI)
-       and the check configuration are built, but only tt is
-       characterised, and its check failed 42 of 631 arc items (design
-       note 32)
+     - covered: ``make liberty-check`` ended SIGNOFF PASS at tt, ss and
+       ff on commit b5f9364 (arcs 1896 of 1896, 72 minutes on 6 cores,
+       303 core-minutes), and ``make views`` in CI matched all three files
+       to its own build
    * - R38
      - Pinned to 2 cores, CI started 16 ngspice runs at once, and the
        access bench at ss passed signoff's 30-minute limit.

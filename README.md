@@ -130,9 +130,9 @@ on all of them.
 `make views` writes the macro's GDS, LEF, extracted netlist, Liberty and
 SystemVerilog view into `build/views` with a manifest, and fails when the
 committed Liberty was characterised from another layout or netlist than the
-one just built. Only the tt Liberty exists so far, and it fails its own
-check on 41 output slews (datasheet section 9), so `make liberty-check`,
-which reads all three corners, cannot pass yet. `make model` runs the model
+one just built. Its GDS names every sub-cell `bidrom_*`, so that a chip's
+own cells cannot clash with them. The Liberty files at tt, ss and ff and
+their check are in datasheet section 9. `make model` runs the model
 bench at one corner (`CORNER=ss`) and prints its stage table. `make logic` runs the Icarus benches of the
 SystemVerilog view, `make flow` builds the view with the stock OpenROAD flow,
 and `make flow-slow-path` builds a copy with a long inverter chain on q[0],
