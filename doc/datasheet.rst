@@ -497,8 +497,10 @@ their figures beside the transistor figures of the access and read benches
 at the same corner. The first grid point is the sg13g2_buf_1-like 50 ps
 input slew into one sg13g2_inv_1 input (2.5 fF); the last is a 2.5 ns slew
 into 50 fF. The Liberty figures come from the flat extraction of the drawn
-top cell, as do the bench figures (``signoff sim signoff/bidrom.toml access``
-and ``read`` at each corner).
+top cell, as do the bench figures: ``signoff sim signoff/bidrom.toml
+access --corner tt`` and ``--corner ff`` run by hand on commit 72b6d73
+(281 s and 180 s of one core), and the access bench at ss and the read
+bench at every corner from the CI run of b5f9364 on the same netlist.
 
 =========================================  ==============  ==============  ==============
 Figure                                     tt, 0.8 V,      ss, 0.7 V,      ff, 0.9 V,

@@ -421,8 +421,9 @@ state column says whether that test or run exists in the project now.
        vddv ramp (design note 31), the read and access benches take a
        20 ns step (design notes 28 and 30), and the log prints each
        configuration's core-minutes. In CI on clean clones
-       ``signoff/bidrom.toml`` took 67.3 core-minutes on 6 cores and 66.4
-       pinned to 2 cores, against its 75
+       ``signoff/bidrom.toml`` took 65.0 core-minutes on 8 cores (commit
+       72b6d73) and 68.3 pinned to 2 cores (b5f9364), against its 75; the
+       whole runs took 87 and 93 core-minutes
    * - R37
      - signoff's check of a Liberty view on the flat extraction takes
        core-hours, so it cannot run in CI.
@@ -444,4 +445,5 @@ state column says whether that test or run exists in the project now.
        count of the machine, and below four cores runs each configuration
        alone on all of them, the macro's first.
      - The whole CI run pinned to 2 cores.
-     - covered
+     - covered: pinned to 2 cores on a clean clone (commit b5f9364), CI
+       ended green in 51.3 minutes and 93 core-minutes
