@@ -42,18 +42,30 @@ def file_checksum(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+def read_layout(path):
+    """(library, its one top cell) of a GDS file."""
+    import gdstk
+
+    path = Path(path)
+    if not path.is_file():
+        raise ViewsError(f"{path}: missing")
+    try:
+        library = gdstk.read_gds(str(path))
+    except OSError as error:
+        raise ViewsError(f"{path}: not a readable GDS ({error})") from None
+    tops = library.top_level()
+    if len(tops) != 1:
+        raise ViewsError(f"{path}: {len(tops)} top cells")
+    return library, tops[0]
+
+
 def layout_checksum(path):
     """sha256 of the top cell's flattened polygons and labels, sorted.
 
     gdstk stamps every written file with the time, so two builds of one
     source differ byte for byte and the file itself cannot be checksummed.
     """
-    import gdstk
-
-    tops = gdstk.read_gds(str(path)).top_level()
-    if len(tops) != 1:
-        raise ViewsError(f"{path}: {len(tops)} top cells")
-    top = tops[0]
+    _, top = read_layout(path)
     rows = [f"cell {top.name}"]
     for polygon in top.get_polygons(include_paths=True):
         points = " ".join(f"{round(x * 1000)},{round(y * 1000)}" for x, y in polygon.points)
@@ -125,22 +137,11 @@ def prefix_cells(source, target, prefix=PREFIX):
     own cells could share, and a GDS merge would then swap one for the
     other. The copy must flatten to the same polygons and labels.
     """
-    import gdstk
-
-    source, target = Path(source), Path(target)
-    if not source.is_file():
-        raise ViewsError(f"{source}: missing")
-    try:
-        library = gdstk.read_gds(str(source))
-    except OSError as error:
-        raise ViewsError(f"{source}: not a readable GDS ({error})") from None
-    tops = library.top_level()
-    if len(tops) != 1:
-        raise ViewsError(f"{source}: {len(tops)} top cells")
+    library, top = read_layout(source)
     names = {cell.name for cell in library.cells}
     renamed = {}
     for cell in library.cells:
-        if cell is tops[0] or cell.name.startswith(prefix):
+        if cell is top or cell.name.startswith(prefix):
             continue
         new = prefix + cell.name
         if new in names:

@@ -450,8 +450,9 @@ at the check's trtol of 0.15, two of the failing cases gave 110.5 ps
 against the check's 111.0 ps and 129.7 ps against 129.8 ps. The
 characteriser now uses the check's options, with a tighter reltol and then
 trapezoidal integration as fallbacks for the few slow address ramps that
-stop with "timestep too small". The committed tt file still carries the
-old tables until ``make liberty`` runs again.
+stop with "timestep too small". ``make liberty`` then characterised all
+three corners at these options, and their check passed every slew item
+(datasheet section 9).
 
 33. Output pulse on a wake from a settled sleep
 ===============================================
