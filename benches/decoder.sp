@@ -44,7 +44,7 @@ xwire_vddv vddv 0 cparasitic c=40f
 * Decoder
 xdecoder a0 a1 a2 a3
 + sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15
-+ vdd vddv 0 decoder
++ vdd vdd vddv 0 decoder
 
 * Decoder to drivers
 xwire_sel0   sel_n0   0 cparasitic c=2f
@@ -68,7 +68,7 @@ xwire_sel15  sel_n15  0 cparasitic c=2f
 xdriver
 + sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd vddv 0 wl_driver
++ vdd vdd vddv 0 wl_driver
 
 * Word-line routes to the array edge
 xwire_wl0   wl0   0 cparasitic c={wl_route}

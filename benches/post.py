@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# post.py  Figures of the read and access benches
+# post.py  Figures of the read, access and wake benches
 # -----------------------------------------------------------------------------
 import os
 import sys
@@ -20,8 +20,22 @@ def read(waves):
     for address, word in read_words:
         print(f"word {address:2d} read {word:04X}")
     vdd = measure.supply_level(waves)
+    levels = {rise: (address, level, bit) for rise, address, level, bit in
+              readout.wake_zero_levels(waves, steps, stop, words)}
     for rise, vddv in readout.wakes(waves):
-        print(f"wake at {rise * 1e6:.3f} us from vddv {vddv:.3f} V ({vddv / vdd:.3f} of vdd)")
+        line = f"wake at {rise * 1e6:.3f} us from vddv {vddv:.3f} V ({vddv / vdd:.3f} of vdd)"
+        if rise in levels:
+            address, level, bit = levels[rise]
+            line += f", word {address}, highest 0 output q{bit} at {level:.3f} of vdd"
+        print(line)
+    return figures
+
+
+def wake(waves):
+    words = rom.load()
+    figures, (address, found) = readout.wake_figures(waves, schedule.wake_steps(words), words)
+    if found is not None:
+        print(f"wake into word {address}: highest 0 output q{found[1]} at {found[0]:.4g} V")
     return figures
 
 
@@ -35,6 +49,7 @@ def access(waves):
 BENCHES = {
     "read": (read, SUPPLY + ["i(vmacro)", "v(en)", "v(xdut.vddv)"]),
     "access": (access, SUPPLY),
+    "wake": (wake, SUPPLY + ["v(en)", "v(xdut.vddv)", "v(xdut.pg)"]),
 }
 
 

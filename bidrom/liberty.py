@@ -406,9 +406,17 @@ def parse_leakage(log, states):
 # -----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class ArcEdge:
+    """An output edge made by one edge of a related pin. An output that is not
+    unate in the pin has edges of both senses, each with its own slowest state."""
+
     output: str
     related: str
     rising: bool
+    related_rising: bool
+
+    @property
+    def positive(self):
+        return self.rising == self.related_rising
 
 
 def arc_edges(words):
@@ -418,7 +426,8 @@ def arc_edges(words):
         before, after = outputs_of(words, transition.before()), outputs_of(words, transition.after())
         for pin in OUTPUTS:
             if before[pin] != after[pin]:
-                found.setdefault(ArcEdge(pin, transition.pin, bool(after[pin])), []).append(transition)
+                edge = ArcEdge(pin, transition.pin, bool(after[pin]), transition.rising)
+                found.setdefault(edge, []).append(transition)
     return found
 
 
@@ -449,9 +458,8 @@ def side_state(transition):
     return " & ".join(("" if levels[name] else "!") + name for name in names)
 
 
-def sense(edge, transition):
-    related_rises = transition.after()[edge.related] == 1
-    return "positive_unate" if related_rises == edge.rising else "negative_unate"
+def sense(edge):
+    return "positive_unate" if edge.positive else "negative_unate"
 
 
 # -----------------------------------------------------------------------------
@@ -629,8 +637,9 @@ def characterise(runner, corner, words, record, slews=SLEWS_NS, loads=LOADS_FF):
         return (result.energy - load) / len(switching)
 
     groups = []
-    for output, related in sorted({(edge.output, edge.related) for edge in chosen}, key=lambda pair: (OUTPUTS.index(pair[0]), INPUTS.index(pair[1]))):
-        picks = {rising: chosen.get(ArcEdge(output, related, rising)) for rising in (True, False)}
+    pairs = {(edge.output, edge.related, edge.positive) for edge in chosen}
+    for output, related, positive in sorted(pairs, key=lambda key: (OUTPUTS.index(key[0]), INPUTS.index(key[1]), not key[2])):
+        picks = {rising: chosen.get(ArcEdge(output, related, rising, rising == positive)) for rising in (True, False)}
         by_state = {}
         for rising, transition in picks.items():
             if transition is None:
@@ -642,7 +651,7 @@ def characterise(runner, corner, words, record, slews=SLEWS_NS, loads=LOADS_FF):
                 edge = "rise" if rising else "fall"
                 tables[f"cell_{edge}"] = table(transition, output, "delays")
                 tables[f"{edge}_transition"] = table(transition, output, "slews")
-                senses.add(sense(ArcEdge(output, related, rising), transition))
+                senses.add(sense(ArcEdge(output, related, rising, rising == positive)))
             if len(senses) != 1:
                 raise CharacterisationError(f"{related} to {output} when {when} has both senses")
             # Energy of both edges at this side state, each shared among the outputs that switch
@@ -654,8 +663,8 @@ def characterise(runner, corner, words, record, slews=SLEWS_NS, loads=LOADS_FF):
                 rises = outputs_of(words, step.after())[output] == 1
                 made["rise_power" if rises else "fall_power"] = [[energies[step] / 1e-12]]
             groups.append(Group(output, related, when, senses.pop(), tables, made))
-    record["chosen"] = {f"{edge.related}-{edge.output}-{'rise' if edge.rising else 'fall'}": transition.name
-                        for edge, transition in sorted(chosen.items(), key=lambda item: (item[0].output, item[0].related, item[0].rising))}
+    record["chosen"] = {f"{edge.related}{'r' if edge.related_rising else 'f'}-{edge.output}-{'rise' if edge.rising else 'fall'}": transition.name
+                        for edge, transition in sorted(chosen.items(), key=lambda item: (item[0].output, item[0].related, item[0].rising, item[0].related_rising))}
 
     # Pin capacitance at the first grid point
     capacitance = {}

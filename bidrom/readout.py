@@ -155,14 +155,7 @@ def read_figures(waves, steps, stop, words, sample_before=50e-9):
     # Enable to valid and clamp
     en = waves["v(en)"]
     vddv = waves["v(xdut.vddv)"]
-    rises = measure.crossings(time, en, half, direction="rise")
-    valid = []
-    for rise in rises:
-        following = [step for step in steps if step[0] > rise]
-        window_end = following[0][0] if following else stop
-        address = [step for step in steps if step[0] <= rise][-1][1]
-        settled = settle_times(waves, words, address, rise, window_end, half)
-        valid.append((max(settled) - rise, rise))
+    valid = [(settled - rise, rise) for rise, _, settled in wake_windows(waves, steps, stop, words)]
     figures["enable_valid_ns"] = measure.worst(valid)[0] * 1e9
 
     constant = constant_zero_bits(words)
@@ -183,7 +176,75 @@ def read_figures(waves, steps, stop, words, sample_before=50e-9):
         figures["clamp_delay_ns"] = delay * 1e9
     figures["constant_outputs"] = len(constant)
     figures["first_wake_vddv_ratio"] = wakes(waves)[0][1] / vdd
+    levels = wake_zero_levels(waves, steps, stop, words)
+    figures["wake_zero_level_ratio"] = (max(level for _, _, level, _ in levels) if levels
+                                        else Unmeasured("no wake reads a word with a 0 bit"))
     return figures, read_words
+
+
+def peak(time, value, start, stop):
+    """Highest level of value over [start, stop], the ends interpolated."""
+    if not time[0] <= start <= stop <= time[-1]:
+        raise MeasureError(f"window {start:.4e} to {stop:.4e} s lies outside the waveform")
+    points = [v for t, v in zip(time, value) if start < t < stop]
+    points += [measure.value_at(time, value, start), measure.value_at(time, value, stop)]
+    return max(points)
+
+
+def zero_level(waves, words, address, rise, valid):
+    """(level, bit) of the highest output whose bit is 0 in word address,
+    from the en rise to enable to valid. None when every bit is 1."""
+    time = waves["time"]
+    levels = [(peak(time, waves[name], rise, valid), bit) for bit, name in enumerate(output_names())
+              if not expected(words, address, bit)]
+    return measure.worst(levels) if levels else None
+
+
+def wake_windows(waves, steps, stop, words):
+    """(rise, address, valid) of each en rise, valid being the last wrong-side
+    instant of any output before the next step."""
+    time = waves["time"]
+    half = measure.supply_level(waves) / 2
+    windows = []
+    for rise in measure.crossings(time, waves["v(en)"], half, direction="rise"):
+        following = [step for step in steps if step[0] > rise]
+        window_end = following[0][0] if following else stop
+        address = [step for step in steps if step[0] <= rise][-1][1]
+        settled = settle_times(waves, words, address, rise, window_end, half)
+        windows.append((rise, address, max(settled)))
+    if not windows:
+        raise MeasureError("en never rises")
+    return windows
+
+
+def wake_zero_levels(waves, steps, stop, words):
+    """Per wake, (rise, address, highest 0-output level over vdd, its bit)."""
+    vdd = measure.supply_level(waves)
+    levels = []
+    for rise, address, valid in wake_windows(waves, steps, stop, words):
+        found = zero_level(waves, words, address, rise, valid)
+        if found is not None:
+            levels.append((rise, address, found[0] / vdd, found[1]))
+    return levels
+
+
+# Wake bench
+def wake_figures(waves, steps, words):
+    """Figures of the wake from the settled sleep: enable to valid, the
+    highest 0-output level over vdd before it, and the edges of pg."""
+    time = waves["time"]
+    vdd = measure.supply_level(waves)
+    stop = float(time[-1])
+    windows = wake_windows(waves, steps, stop, words)
+    if len(windows) != 1:
+        raise MeasureError(f"en rises {len(windows)} times, the wake bench has one wake")
+    rise, address, valid = windows[0]
+    figures = {"enable_valid_ns": (valid - rise) * 1e9}
+    found = zero_level(waves, words, address, rise, valid)
+    figures["zero_level_ratio"] = (found[0] / vdd if found is not None
+                                   else Unmeasured(f"word {address} has no 0 bit"))
+    figures["pg_edges"] = len(measure.crossings(time, waves["v(xdut.pg)"], vdd / 2))
+    return figures, (address, found)
 
 
 def wakes(waves):

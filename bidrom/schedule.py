@@ -102,6 +102,26 @@ def access_steps():
     return steps, stop
 
 
+# Wake bench
+# The run starts from the settled sleep at the complement address, and en
+# rises with the address changing on the same edge into the word with the
+# most 0 bits. The window is longer at 0.7 V, where the wake is slowest.
+WAKE_EDGE = 20e-9
+WAKE_WINDOW = 0.1 * US
+WAKE_WINDOW_LOW = 0.4 * US
+WAKE_LOW_SUPPLY = 0.75
+
+
+def wake_word(words):
+    """Lowest address of the words with the most 0 bits."""
+    return min(range(len(words)), key=lambda address: (bin(words[address]).count("1"), address))
+
+
+def wake_steps(words):
+    word = wake_word(words)
+    return [(0.0, len(words) - 1 - word, 0), (WAKE_EDGE, word, 1)]
+
+
 # Stimulus files
 def pwl(steps, value_of):
     points = []
@@ -116,11 +136,12 @@ def pwl(steps, value_of):
     return points
 
 
-def stimulus(name, steps, stop):
+def stimulus(name, steps, stop, stop_time=None):
+    stop_time = stop_time or f"{stop + RUN_TAIL:.4e}"
     lines = [RULE, f"* {name}_stimulus.sp  Generated {name} bench address and enable sources", RULE,
              "* Written by `python3 -m bidrom.schedule` from bidrom/schedule.py and",
              "* rom/code.hex. Do not edit.",
-             f".param stop_time={stop + RUN_TAIL:.4e}", ""]
+             f".param stop_time={stop_time}", ""]
     sources = [("en", lambda step: "{vdd}" if step[2] else "0")]
     for bit in range(4):
         sources.append((f"a{bit}", lambda step, bit=bit: "{vdd}" if (step[1] >> bit) & 1 else "0"))
@@ -133,10 +154,15 @@ def stimulus(name, steps, stop):
 
 
 def write_stimuli(folder=BENCHES, words=None):
-    read, read_stop = read_steps(rom.load() if words is None else words)
+    words = rom.load() if words is None else words
+    read, read_stop = read_steps(words)
     access, access_stop = access_steps()
+    wake = wake_steps(words)
+    wake_stop = (f"{{vdd < {WAKE_LOW_SUPPLY} ? {WAKE_EDGE + WAKE_WINDOW_LOW:.4e} : "
+                 f"{WAKE_EDGE + WAKE_WINDOW:.4e}}}")
     (Path(folder) / "read_stimulus.sp").write_text(stimulus("read", read, read_stop))
     (Path(folder) / "access_stimulus.sp").write_text(stimulus("access", access, access_stop))
+    (Path(folder) / "wake_stimulus.sp").write_text(stimulus("wake", wake, None, wake_stop))
 
 
 if __name__ == "__main__":

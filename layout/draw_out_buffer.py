@@ -24,8 +24,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 from draw_array import Geometry  # noqa: E402
 from shapes import (  # noqa: E402
     write_leaf,
-    ACTIV, CONT, CONT_SIZE, GATPOLY, METAL1, METAL1_LABEL, METAL2, METAL2_LABEL, NWELL, PSD,
-    box, label, square, via)
+    ACTIV, CONT, CONT_SIZE, GATPOLY, METAL1, METAL1_LABEL, METAL2, METAL2_LABEL, METAL3, METAL3_LABEL, NWELL,
+    PSD, VIA1, VIA2, VIA_SIZE, box, label, square, via)
 
 # -----------------------------------------------------------------------------
 # Placement, um
@@ -226,13 +226,14 @@ WIDE_ROWS  = (0.84, 1.35)     # vdd below its gate, good_n above
 GATE_VDDV1 = (0.72, 0.85)
 GATE_VDDV2 = (1.03, 1.16)
 GATE_EN    = (1.57, 1.70)
-GATE_GOOD_N = (2.14, 2.27)
-GATE_GOOD_P = (2.14, 2.49)
+GATE_GOOD   = (2.14, 2.27)
 A_ROWS     = (0.50, 1.92, 2.71)   # good_n, vss, pg
 PG_RISER   = 0.365
 GOOD_RISER = 1.12
 GOOD_CONTACT = 2.20
 PG_CONTACT = 1.19
+PG_VIA     = (0.195, 1.205)   # Via1 and Via2 of the pg stub, between the rails
+PG_PAD     = (1.06, 1.35)     # its Metal2, 0.21 from both rails
 EN_CONTACT = (4.80, 1.635)
 VDDV_CONTACT = (5.20, 1.095)
 VDD_RISER  = 4.35
@@ -243,9 +244,9 @@ def draw_detector(cell, plan):
     frame = Frame(plan.boundary0, -1)
     half = 0.08
 
-    # Column A
+    # Column A, wide from the vss row up for the pg inverter
     frame.box(cell, ACTIV, A_NARROW[0], 0.35, A_NARROW[1], 2.86)
-    for y0, y1 in ((0.35, 0.65), (1.77, 2.07), (2.56, 2.86)):
+    for y0, y1 in ((0.35, 0.65), (1.77, 2.86)):
         frame.box(cell, ACTIV, A_WIDE[0], y0, A_WIDE[1], y1)
     for y in A_ROWS:
         frame.contact(cell, A_X, y)
@@ -253,8 +254,7 @@ def draw_detector(cell, plan):
     # Wide vddv PMOS and column B above it
     frame.box(cell, ACTIV, WIDE_SPAN[0], 0.69, WIDE_SPAN[1], 1.50)
     frame.box(cell, ACTIV, B_NARROW[0], 1.50, B_NARROW[1], 2.86)
-    for y0, y1 in ((1.77, 2.07), (2.56, 2.86)):
-        frame.box(cell, ACTIV, B_WIDE[0], y0, B_WIDE[1], y1)
+    frame.box(cell, ACTIV, B_WIDE[0], 1.77, B_WIDE[1], 2.86)
     columns = [B_X + 0.34 * index for index in range(7)]
     for x in columns:
         for y in WIDE_ROWS:
@@ -277,8 +277,7 @@ def draw_detector(cell, plan):
     frame.poly_contact(cell, *VDDV_CONTACT)
     frame.box(cell, GATPOLY, a_end, GATE_EN[0], EN_CONTACT[0], GATE_EN[1])
     frame.poly_contact(cell, *EN_CONTACT)
-    frame.box(cell, GATPOLY, a_end, GATE_GOOD_N[0], GOOD_RISER - PAD_HALF, GATE_GOOD_N[1])
-    frame.box(cell, GATPOLY, GOOD_RISER - PAD_HALF, GATE_GOOD_P[0], B_NARROW[1] + 0.18, GATE_GOOD_P[1])
+    frame.box(cell, GATPOLY, A_WIDE[0] - 0.18, GATE_GOOD[0], B_WIDE[1] + 0.18, GATE_GOOD[1])
     frame.poly_contact(cell, GOOD_RISER, GOOD_CONTACT)
 
     # pg: the slices' gate line ends in a contact on the boundary
@@ -287,6 +286,15 @@ def draw_detector(cell, plan):
     frame.box(cell, METAL1, PG_RISER - half, PG_CONTACT - half, PG_RISER + half, A_ROWS[2] + half)
     frame.box(cell, METAL1, PG_RISER - half, A_ROWS[2] - half, B_X + half + END, A_ROWS[2] + half)
     label(cell, METAL1_LABEL, "pg", frame.x(PG_RISER), BOTTOM + 2.0)
+
+    # pg down to the bottom edge on Metal3, for the row gates and holding PMOS
+    x, y = PG_VIA
+    square(cell, VIA1, frame.x(x), BOTTOM + y, VIA_SIZE)
+    square(cell, VIA2, frame.x(x), BOTTOM + y, VIA_SIZE)
+    frame.box(cell, METAL1, x - 0.145, y - 0.12, x + 0.145, y + 0.12)
+    frame.box(cell, METAL2, x - 0.265, PG_PAD[0], x + 0.265, PG_PAD[1])
+    frame.box(cell, METAL3, x - 0.20, 0, x + 0.20, PG_PAD[1])
+    label(cell, METAL3_LABEL, "pg", frame.x(x), BOTTOM + 0.2)
 
     # good_n
     frame.box(cell, METAL1, A_X - half, A_ROWS[0] - half, GOOD_RISER + half, A_ROWS[0] + half)

@@ -21,8 +21,11 @@ xgood_nvddv2 good_stack1  vddv    good_stack2  vss  sg13_lv_nmos  w=0.15u  l=0.1
 xgood_nen    good_stack2  en      vss          vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; standby_na 10.5 at ff, out_buffer bench
 
 * Power-good inverter
-xpg_p        pg           good_n  vdd          vdd  sg13_lv_pmos  w=0.15u  l=0.35u   ; long for leakage, pg_ns 39.2 at ss, header bench
-xpg_n        pg           good_n  vss          vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; clamp_delay_ns 7.7 at ss, out_buffer bench
+* pg also drives the a3 a2 predecoders and the sixteen holding PMOS on the far
+* side of the macro, about three times the slices' gate load, so both devices
+* are 0.3 um at minimum length.
+xpg_p        pg           good_n  vdd          vdd  sg13_lv_pmos  w=0.3u   l=0.13u   ; pg rise into the row gates, wake bench
+xpg_n        pg           good_n  vss          vss  sg13_lv_nmos  w=0.3u   l=0.13u   ; pg fall deselects every row, clamp_delay_ns at ss, out_buffer bench
 
 * Output slices
 * With pg low the pg NMOS is off and the pg PMOS holds the NAND2 output at

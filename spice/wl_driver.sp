@@ -17,11 +17,16 @@
 * select edge had six times its budget to spare. On the whole macro's
 * extraction the overlap fell to 0.16 ns at ss on the step from word 1 to
 * word 14 with the last pull-up at 0.16u, so it is 0.22u long.
-.subckt wl_driver_row sel_n wl vdd vddv vss
+.subckt wl_driver_row sel_n wl pg vdd vddv vss
 xn_first   select  sel_n   vss   vss  sg13_lv_nmos  w=0.30u  l=0.13u  ; no dogbone, skew_ns 0.356 at ff, benches/wl_driver_block.sp
 xp_first   select  sel_n   vddv  vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ; fall_ns 1.50 at ss, benches/wl_driver_block.sp
 xn_second  wl      select  vss   vss  sg13_lv_nmos  w=0.75u  l=0.13u  ; fall_ns 1.50 at ss, benches/wl_driver_block.sp
 xp_second  wl      select  vddv  vdd  sg13_lv_pmos  w=0.40u  l=0.22u  ; long, slow rise, overlap_ns 0.276 at ss, benches/decoder.sp
+
+* Hold
+* pg comes from vdd, so this device has its whole gate drive from the start
+* of a wake, while the two stages above lag vddv.
+xp_hold    wl      pg      vddv  vdd  sg13_lv_pmos  w=0.40u  l=0.13u  ; zero_level_ratio at tt and ff, benches/wake.sp
 .ends wl_driver_row
 
 * ---- Word-line drivers -------------------------------------------------------
@@ -29,23 +34,23 @@ xp_second  wl      select  vddv  vdd  sg13_lv_pmos  w=0.40u  l=0.22u  ; long, sl
 + sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7
 + sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd vddv vss
++ pg vdd vddv vss
 
-xrow0   sel_n0   wl0   vdd vddv vss wl_driver_row
-xrow1   sel_n1   wl1   vdd vddv vss wl_driver_row
-xrow2   sel_n2   wl2   vdd vddv vss wl_driver_row
-xrow3   sel_n3   wl3   vdd vddv vss wl_driver_row
-xrow4   sel_n4   wl4   vdd vddv vss wl_driver_row
-xrow5   sel_n5   wl5   vdd vddv vss wl_driver_row
-xrow6   sel_n6   wl6   vdd vddv vss wl_driver_row
-xrow7   sel_n7   wl7   vdd vddv vss wl_driver_row
-xrow8   sel_n8   wl8   vdd vddv vss wl_driver_row
-xrow9   sel_n9   wl9   vdd vddv vss wl_driver_row
-xrow10  sel_n10  wl10  vdd vddv vss wl_driver_row
-xrow11  sel_n11  wl11  vdd vddv vss wl_driver_row
-xrow12  sel_n12  wl12  vdd vddv vss wl_driver_row
-xrow13  sel_n13  wl13  vdd vddv vss wl_driver_row
-xrow14  sel_n14  wl14  vdd vddv vss wl_driver_row
-xrow15  sel_n15  wl15  vdd vddv vss wl_driver_row
+xrow0   sel_n0   wl0   pg vdd vddv vss wl_driver_row
+xrow1   sel_n1   wl1   pg vdd vddv vss wl_driver_row
+xrow2   sel_n2   wl2   pg vdd vddv vss wl_driver_row
+xrow3   sel_n3   wl3   pg vdd vddv vss wl_driver_row
+xrow4   sel_n4   wl4   pg vdd vddv vss wl_driver_row
+xrow5   sel_n5   wl5   pg vdd vddv vss wl_driver_row
+xrow6   sel_n6   wl6   pg vdd vddv vss wl_driver_row
+xrow7   sel_n7   wl7   pg vdd vddv vss wl_driver_row
+xrow8   sel_n8   wl8   pg vdd vddv vss wl_driver_row
+xrow9   sel_n9   wl9   pg vdd vddv vss wl_driver_row
+xrow10  sel_n10  wl10  pg vdd vddv vss wl_driver_row
+xrow11  sel_n11  wl11  pg vdd vddv vss wl_driver_row
+xrow12  sel_n12  wl12  pg vdd vddv vss wl_driver_row
+xrow13  sel_n13  wl13  pg vdd vddv vss wl_driver_row
+xrow14  sel_n14  wl14  pg vdd vddv vss wl_driver_row
+xrow15  sel_n15  wl15  pg vdd vddv vss wl_driver_row
 
 .ends wl_driver

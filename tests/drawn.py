@@ -6,9 +6,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-METAL1, METAL2 = (8, 0), (10, 0)
-LABELS = {(8, 25): METAL1, (10, 25): METAL2}
-ALLOWED = {(1, 0), (5, 0), (6, 0), (7, 0), (8, 0), (10, 0), (14, 0), (19, 0), (31, 0), (8, 25), (10, 25)}
+METAL1, METAL2, METAL3 = (8, 0), (10, 0), (30, 0)
+LABELS = {(8, 25): METAL1, (10, 25): METAL2, (30, 25): METAL3}
+ALLOWED = {(1, 0), (5, 0), (6, 0), (7, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0),
+           (8, 25), (10, 25), (30, 25)}
 
 
 def load_script(block):

@@ -59,16 +59,32 @@ def test_slowest_state_in_either_order():
 def test_picked_state_sets_when_and_sense():
     words = rom.load(CASES / "liberty_code.hex")
     edges = liberty.arc_edges(words)
-    edge = liberty.ArcEdge("q0", "a0", True)
-    assert sorted(edges[edge]) == [Transition("a0", 1, False), Transition("a0", 4, True)]
-    rising = liberty.ArcEdge("q0", "a2", True)
+    positive = liberty.ArcEdge("q0", "a0", True, True)
+    negative = liberty.ArcEdge("q0", "a0", True, False)
+    assert edges[positive] == [Transition("a0", 4, True)]
+    assert edges[negative] == [Transition("a0", 1, False)]
+    rising = liberty.ArcEdge("q0", "a1", True, False)
+    assert len(edges[rising]) == 2
     for order in (1, -1):
         delays = {(transition, "q0"): value for transition, value in zip(edges[rising][::order], (3e-9, 1e-9)[::order])}
         chosen = liberty.pick_states({rising: edges[rising]}, delays)[rising]
         assert delays[(chosen, "q0")] == 3e-9
     assert liberty.side_state(Transition("a0", 4, True)) == "en & !a3 & a2 & !a1"
-    assert liberty.sense(edge, Transition("a0", 4, True)) == "positive_unate"
-    assert liberty.sense(liberty.ArcEdge("q0", "a0", False), Transition("a0", 5, False)) == "positive_unate"
+    assert liberty.sense(positive) == "positive_unate"
+    assert liberty.sense(negative) == "negative_unate"
+    assert liberty.sense(liberty.ArcEdge("q0", "a0", False, False)) == "positive_unate"
+
+
+def test_every_edge_of_a_pin_has_its_sense():
+    """A pin edge that moves an output in either sense keeps an arc edge of that sense."""
+    words = rom.load(CASES / "liberty_code.hex")
+    edges = liberty.arc_edges(words)
+    for transition in liberty.search_transitions():
+        before, after = liberty.outputs_of(words, transition.before()), liberty.outputs_of(words, transition.after())
+        for pin in liberty.OUTPUTS:
+            if before[pin] != after[pin]:
+                edge = liberty.ArcEdge(pin, transition.pin, bool(after[pin]), transition.rising)
+                assert transition in edges[edge]
 
 
 def test_missing_delay_of_a_state_fails():

@@ -168,3 +168,146 @@ def test_output_never_high_at_an_en_fall_leaves_the_other_figures():
     assert "q5" in figures["outputs_clamped"].reason
     assert isinstance(figures["clamp_delay_ns"], measure.Unmeasured)
     assert figures["bits_correct"] == 256 - sum((word >> 5) & 1 for word in words)
+
+
+# Wake bench
+def ideal_wake(words, pulses=(), pg_levels=(0.0, VDD), extra=()):
+    """Waveforms of the wake bench on a macro whose outputs settle 5 ns after
+    en rises. pulses are (bit, level, at): a 1 ns triangle on that output.
+    pg steps through pg_levels at 2 ns intervals from the en rise."""
+    steps = schedule.wake_steps(words)
+    rise = steps[1][0]
+    stop = rise + 100e-9
+    address = steps[1][1]
+    marks = sorted({0.0, rise, rise + RAMP, rise + DELAY, rise + DELAY + RAMP, stop}
+                   | {at + offset for _, _, at in pulses for offset in (-RAMP, 0.0, RAMP)}
+                   | {rise + 2e-9 * index + offset for index in range(len(pg_levels))
+                      for offset in (0.0, 0.1e-9)} | set(extra))
+    waves = {"time": marks}
+
+    def ramp(at, start, low, high):
+        return low + (high - low) * min(max((at - start) / RAMP, 0.0), 1.0)
+
+    waves["v(vdd_macro)"] = [VDD for _ in marks]
+    waves["v(en)"] = [ramp(at, rise, 0.0, VDD) for at in marks]
+    waves["v(xdut.vddv)"] = [ramp(at, rise, 0.2, VDD) for at in marks]
+    for bit in range(4):
+        start, end = ((steps[0][1] >> bit) & 1) * VDD, ((address >> bit) & 1) * VDD
+        waves[f"v(a{bit})"] = [ramp(at, rise, start, end) for at in marks]
+    for bit in range(16):
+        high = ((words[address] >> bit) & 1) * VDD
+        values = [ramp(at, rise + DELAY, 0.0, high) for at in marks]
+        for pulse_bit, level, at_peak in pulses:
+            if pulse_bit == bit:
+                values = [max(value, level * (1 - abs(at - at_peak) / RAMP)) for value, at in zip(values, marks)]
+        waves[f"v(q{bit})"] = values
+
+    def pg(at):
+        index = min(max(int((at - rise + 0.1e-9) // 2e-9), 0), len(pg_levels) - 1) if at >= rise else 0
+        return pg_levels[index]
+    waves["v(xdut.pg)"] = [pg(at) for at in marks]
+    return waves, steps
+
+
+def zero_bits(words):
+    address = schedule.wake_word(words)
+    return [bit for bit in range(16) if not (words[address] >> bit) & 1]
+
+
+def test_wake_word_has_the_most_zero_bits():
+    words = [0xFFFF, 0x00F0, 0x0F00, 0xFF0F]
+    assert schedule.wake_word(words) == 1
+    assert schedule.wake_steps(words) == [(0.0, 2, 0), (schedule.WAKE_EDGE, 1, 1)]
+
+
+def test_wake_of_an_ideal_macro():
+    words = rom.load()
+    waves, steps = ideal_wake(words)
+    figures, (address, found) = readout.wake_figures(waves, steps, words)
+    assert address == schedule.wake_word(words)
+    assert figures["zero_level_ratio"] == 0.0
+    assert figures["pg_edges"] == 1
+    assert figures["enable_valid_ns"] == pytest.approx(DELAY * 1e9, abs=0.01)
+
+
+def test_wake_pulse_on_a_zero_output_is_its_level_over_vdd():
+    words = rom.load()
+    bit = zero_bits(words)[0]
+    waves, steps = ideal_wake(words, pulses=[(bit, 0.3, 20e-9 + 3e-9)])
+    figures, (_, found) = readout.wake_figures(waves, steps, words)
+    assert figures["zero_level_ratio"] == pytest.approx(0.3 / VDD, rel=1e-3)
+    assert found[1] == bit
+
+
+# Unequal pulses on two 0 outputs, in both orders
+@pytest.mark.parametrize("swap", [False, True])
+def test_wake_takes_the_highest_zero_output(swap):
+    words = rom.load()
+    first, second = zero_bits(words)[:2]
+    low, high = (first, second) if not swap else (second, first)
+    waves, steps = ideal_wake(words, pulses=[(low, 0.1, 23e-9), (high, 0.25, 22e-9)])
+    figures, (_, found) = readout.wake_figures(waves, steps, words)
+    assert figures["zero_level_ratio"] == pytest.approx(0.25 / VDD, rel=1e-3)
+    assert found[1] == high
+
+
+def test_wake_pulse_outside_the_window_or_on_a_one_output_is_not_counted():
+    words = rom.load()
+    address = schedule.wake_word(words)
+    one = next(bit for bit in range(16) if (words[address] >> bit) & 1)
+    zero = zero_bits(words)[0]
+    waves, steps = ideal_wake(words, pulses=[(zero, 0.3, 10e-9), (zero, 0.3, 60e-9), (one, 0.3, 22e-9)])
+    figures, _ = readout.wake_figures(waves, steps, words)
+    assert figures["zero_level_ratio"] == 0.0
+
+
+def test_wake_counts_every_pg_edge():
+    words = rom.load()
+    waves, steps = ideal_wake(words, pg_levels=(0.0, VDD, 0.0, VDD))
+    figures, _ = readout.wake_figures(waves, steps, words)
+    assert figures["pg_edges"] == 3
+
+
+def test_wake_of_a_word_with_no_zero_bit_is_unmeasured():
+    words = [0xFFFF] * 16
+    waves, steps = ideal_wake(words)
+    figures, (_, found) = readout.wake_figures(waves, steps, words)
+    assert found is None
+    assert isinstance(figures["zero_level_ratio"], measure.Unmeasured)
+
+
+def test_wake_with_en_never_rising_or_rising_twice_fails():
+    words = rom.load()
+    waves, steps = ideal_wake(words, extra=(40e-9, 41e-9, 60e-9, 61e-9))
+    flat = dict(waves, **{"v(en)": [0.0] * len(waves["time"])})
+    with pytest.raises(measure.MeasureError):
+        readout.wake_figures(flat, steps, words)
+    twice = dict(waves, **{"v(en)": [VDD if 21e-9 <= at <= 40e-9 or at >= 61e-9 else 0.0
+                                      for at in waves["time"]]})
+    with pytest.raises(measure.MeasureError):
+        readout.wake_figures(twice, steps, words)
+
+
+def test_wake_window_outside_the_waveform_fails():
+    time = [0.0, 1e-9, 2e-9]
+    with pytest.raises(measure.MeasureError):
+        readout.peak(time, [0.0, 0.5, 0.0], 1e-9, 3e-9)
+    assert readout.peak(time, [0.0, 0.5, 0.0], 0.5e-9, 1.5e-9) == 0.5
+    assert readout.peak(time, [0.0, 0.5, 0.0], 0.0, 0.5e-9) == pytest.approx(0.25)
+
+
+def test_read_lists_the_highest_zero_level_of_its_wakes():
+    words = rom.load()
+    waves, steps, stop = ideal_read(words)
+    figures, _ = readout.read_figures(waves, steps, stop, words)
+    assert figures["wake_zero_level_ratio"] == 0.0
+    rise, address, _ = readout.wake_windows(waves, steps, stop, words)[1]
+    bit = next(bit for bit in range(16) if not (words[address] >> bit) & 1)
+    index = next(index for index, at in enumerate(waves["time"]) if at > rise + RAMP)
+    waves["time"].insert(index, rise + 2 * RAMP)
+    for name in waves:
+        if name != "time":
+            waves[name].insert(index, waves[name][index - 1])
+    waves[f"v(q{bit})"][index] = 0.2
+    figures, _ = readout.read_figures(waves, steps, stop, words)
+    assert figures["wake_zero_level_ratio"] == pytest.approx(0.2 / VDD, rel=1e-6)

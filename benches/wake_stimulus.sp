@@ -1,0 +1,32 @@
+* -----------------------------------------------------------------------------
+* wake_stimulus.sp  Generated wake bench address and enable sources
+* -----------------------------------------------------------------------------
+* Written by `python3 -m bidrom.schedule` from bidrom/schedule.py and
+* rom/code.hex. Do not edit.
+.param stop_time={vdd < 0.75 ? 4.2000e-07 : 1.2000e-07}
+
+vsource_en source_en 0 pwl(
++ 0 0
++ 2.0000e-08 0
++ 2.1000e-08 {vdd}
++ )
+vsource_a0 source_a0 0 pwl(
++ 0 {vdd}
++ 2.0000e-08 {vdd}
++ 2.1000e-08 0
++ )
+vsource_a1 source_a1 0 pwl(
++ 0 {vdd}
++ 2.0000e-08 {vdd}
++ 2.1000e-08 0
++ )
+vsource_a2 source_a2 0 pwl(
++ 0 0
++ 2.0000e-08 0
++ 2.1000e-08 {vdd}
++ )
+vsource_a3 source_a3 0 pwl(
++ 0 {vdd}
++ 2.0000e-08 {vdd}
++ 2.1000e-08 0
++ )
