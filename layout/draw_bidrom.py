@@ -4,18 +4,18 @@
 # -----------------------------------------------------------------------------
 """The leaves sit 1 um apart in the array's frame: the decoder and the
 word-line drivers left of the array, the output buffer above it and the
-header, turned a quarter, to its right. Straight boxes bridge the gaps on
-each pin's own layer. Metal3 carries vddv from the array to the header and
-to the output buffer, and Metal2 carries en from the header's pin to the
-output buffer. vdd and vss are vertical Metal4 stripes with via stacks onto
-every horizontal supply rail of their net. The signal pins sit on the
-flow's routing tracks: q and en on Metal2 at the top and bottom edges, a on
-Metal3 at the left edge. The finished cell is moved so that its lower left
-corner is the origin."""
+header, as a strip, above the decoder and left of the output buffer.
+Straight boxes bridge the gaps on each pin's own layer. Metal3 drops carry
+vddv from the header's bottom rail to the band's, and a Metal2 track in the
+gap above the band carries pg from the output buffer to the drivers' hold
+gates and the gated predecoders. vdd and vss are vertical Metal4 stripes
+with via stacks onto every horizontal supply rail of their net. The signal
+pins sit on the flow's routing tracks: q and en on Metal2 at the top edge,
+a on Metal3 at the left edge. The finished cell is moved so that its lower
+left corner is the origin."""
 
 import argparse
 import itertools
-import math
 import sys
 from pathlib import Path
 
@@ -32,7 +32,8 @@ import draw_header  # noqa: E402
 import draw_out_buffer  # noqa: E402
 import draw_wl_driver  # noqa: E402
 from shapes import (  # noqa: E402
-    METAL1, METAL2, METAL2_LABEL, METAL3, METAL4, VIA1, VIA2, VIA_SIZE, box, picture, snap, square, via_stack)
+    METAL1, METAL2, METAL2_LABEL, METAL3, METAL3_LABEL, METAL4, METAL_WIDTH, VIA1, VIA2, VIA_SIZE, box, picture,
+    snap, square, via_stack)
 
 # -----------------------------------------------------------------------------
 # Floorplan, um, in the array's frame
@@ -48,10 +49,13 @@ BAND_BOTTOM  = -2.295
 VSS_RAIL     = (-2.265, -1.965)
 VDDV_RAIL    = (9.985, 10.385)
 VDD_RAIL     = (10.595, 10.995)
-EN_TRACK     = 11.545   # Metal2 between the array and the output buffer
-EN_RISER     = 0.45     # en via stack above the header's edge
+PG_TRACK     = 11.545   # Metal2 between the band and the output buffer
+PG_WIDTH     = 0.30
+VDDV_DROPS   = 4
+DROP_WIDTH   = 0.40
+DROP_PITCH   = 2.5
+DROP_CLEAR   = 1.0      # Metal3 drop to a stripe's or pg's via stack
 STRIPE       = 1.2
-HEADER_STRIPE = 0.8
 PIN_DEPTH    = 0.26
 PIN_WIDTH    = 0.26
 PIN_PURPOSE  = 2
@@ -146,11 +150,9 @@ def build(words):
     (_, _), (decoder_right, _) = leaves["decoder"].bounding_box()
     refs["decoder"] = gdstk.Reference(leaves["decoder"], (snap(wl_left - GAP - decoder_right), 0))
     (decoder_left, _), (decoder_right, _) = refs["decoder"].bounding_box()
-    (_, _), (array_right, _) = refs["array"].bounding_box()
-    turned = gdstk.Reference(leaves["header"], rotation=math.pi / 2)
-    (x0, y0), _ = turned.bounding_box()
-    refs["header"] = gdstk.Reference(leaves["header"], (snap(array_right + GAP - x0), snap(BAND_BOTTOM - y0)),
-                                     rotation=math.pi / 2)
+    (buffer_left, buffer_bottom), _ = refs["out_buffer"].bounding_box()
+    (x0, y0), (x1, _) = leaves["header"].bounding_box()
+    refs["header"] = gdstk.Reference(leaves["header"], (snap(buffer_left - GAP - x1), snap(buffer_bottom - y0)))
     for reference in refs.values():
         top.add(reference)
     if abs(wl_right - (ARRAY_LEFT - GAP)) > 1e-6:
@@ -161,7 +163,6 @@ def build(words):
         y = row * ROW_PITCH
         box(top, METAL1, wl_right, y - WORD_LINE / 2, ARRAY_LEFT, y + WORD_LINE / 2)
         box(top, METAL2, decoder_right, y - SELECT_LINE / 2, wl_left, y + SELECT_LINE / 2)
-    (_, buffer_bottom), _ = refs["out_buffer"].bounding_box()
     for x in BIT_LINE_X:
         box(top, METAL1, x - BIT_LINE / 2, ARRAY_TOP, x + BIT_LINE / 2, buffer_bottom)
 
@@ -173,8 +174,9 @@ def build(words):
     box(top, METAL2, wl_right, VSS_RAIL[0], ARRAY_LEFT + 0.30, VSS_RAIL[1])
     square(top, VIA1, ARRAY_LEFT + 0.17, sum(VSS_RAIL) / 2, VIA_SIZE)
 
-    routes = draw_routes(top, refs, decoder_left, decoder_right, wl_left, wl_right)
-    stripes = draw_stripes(top, refs, routes, decoder_left, decoder_right, wl_left, wl_right)
+    stripes = stripe_places(refs, decoder_left, wl_left, wl_right)
+    clear = draw_routes(top, refs, stripes, decoder_left, wl_right)
+    draw_stripes(top, refs, stripes, clear, decoder_left)
     draw_pins(top, refs, stripes)
 
     # Lower left corner to the origin
@@ -188,120 +190,120 @@ def build(words):
     return library, top
 
 
-def draw_routes(top, refs, decoder_left, decoder_right, wl_left, wl_right):
-    """vddv on Metal3 and en on Metal2; returns the x of every Metal3 column
-    that the stripes' via stacks must keep clear of."""
+def stripe_places(refs, decoder_left, wl_left, wl_right):
+    """Net and x of every Metal4 stripe. A stripe of each net crosses the
+    header, which has no other way to its supplies."""
+    (header_left, _), (header_right, _) = refs["header"].bounding_box()
+    start = max(header_left, decoder_left)
+    if min(header_right, wl_right) - start < 8.0:
+        raise TopError("the header and the band overlap too little for two stripes")
+    return [("vdd", snap(start + 2.0)), ("vss", snap(start + 6.0)), ("vdd", snap((wl_left + wl_right) / 2)),
+            ("vss", 8.5), ("vdd", 17.2), ("vss", 25.9)]
+
+
+def bridge(top, left_x, left_span, right_x, right_span):
+    """Metal2 across a gap between two edge stubs, with one jog in the middle
+    where their heights differ."""
+    middle = snap((left_x + right_x) / 2)
+    half = METAL_WIDTH / 2
+    box(top, METAL2, left_x, left_span[0], middle + half, left_span[1])
+    box(top, METAL2, middle - half, min(left_span[0], right_span[0]), middle + half,
+        max(left_span[1], right_span[1]))
+    box(top, METAL2, middle - half, right_span[0], right_x, right_span[1])
+
+
+def draw_routes(top, refs, stripes, band_left, band_right):
+    """pg on a Metal2 track, en and vddv across the header's gap, and vddv
+    down from the header on Metal3; returns the boxes that the stripes' via
+    stacks must keep clear of."""
     header, buffer = refs["header"], refs["out_buffer"]
+    (header_left, header_bottom), (header_right, _) = header.bounding_box()
     (buffer_left, _), _ = buffer.bounding_box()
     clear = []
 
-    # vddv from the array's rail to the header's
-    header_vddv = net_shape(header, METAL2, METAL2_LABEL, "vddv")
-    (hx0, hy0), (hx1, hy1) = header_vddv.bounding_box()
-    header_x = snap((hx0 + hx1) / 2)
+    # pg from the output buffer's stub along the gap to the band's stubs
+    pg_x = []
+    for name, edge in (("out_buffer", "bottom"), ("decoder", "top"), ("wl_driver", "top")):
+        reference = refs[name]
+        shape = net_shape(reference, METAL3, METAL3_LABEL, "pg")
+        (x0, y0), (x1, y1) = edge_part(shape, edge, reference.bounding_box())
+        x = snap((x0 + x1) / 2)
+        if edge == "bottom":
+            box(top, METAL3, x0, PG_TRACK, x1, y0)
+        else:
+            box(top, METAL3, x0, y1, x1, PG_TRACK)
+        via_stack(top, x, PG_TRACK, 2, 3)
+        pg_x.append(x)
+        clear.append((x0, x1, PG_TRACK - 0.3, PG_TRACK + 0.3))
+    wire(top, METAL2, min(pg_x), PG_TRACK, max(pg_x), PG_TRACK, PG_WIDTH)
+
+    # en and vddv from the header's right edge to the output buffer's left
+    for net in ("en", "vddv"):
+        (_, hy0), (_, hy1) = edge_part(net_shape(header, METAL2, METAL2_LABEL, net), "right",
+                                       header.bounding_box())
+        (_, by0), (_, by1) = edge_part(net_shape(buffer, METAL2, METAL2_LABEL, net), "left",
+                                       buffer.bounding_box())
+        bridge(top, header_right, (hy0, hy1), buffer_left, (by0, by1))
+
+    # vddv drops from the header's bottom rail to the band's rail, clear of
+    # the stripes' and pg's via stacks
+    (_, ry0), (_, _) = edge_part(net_shape(header, METAL2, METAL2_LABEL, "vddv"), "bottom",
+                                 header.bounding_box())
+    header_y = snap(ry0 + 0.20)
     rail_y = snap(sum(VDDV_RAIL) / 2)
-    (_, _), (array_right, _) = refs["array"].bounding_box()
-    array_x = snap(array_right - 1.4)
-    for x in (array_x, array_x - 0.6):
+    low = max(header_left, band_left) + 0.6
+    high = min(header_right, band_right) - 0.6
+    blockers = [x for _, x in stripes] + pg_x
+    drops = []
+    x = low
+    while x <= high and len(drops) < VDDV_DROPS:
+        if all(abs(x - other) >= DROP_CLEAR for other in blockers):
+            drops.append(snap(x))
+            x += DROP_PITCH
+        else:
+            x += 0.1
+    if len(drops) < VDDV_DROPS:
+        raise TopError(f"only {len(drops)} vddv drops find room under the header")
+    for x in drops:
+        via_stack(top, x, header_y, 2, 3)
         via_stack(top, x, rail_y, 2, 3)
-    for y in (hy1 - 0.4, hy1 - 1.0, hy1 - 1.6):
-        via_stack(top, header_x, snap(y), 2, 3)
-    wire(top, METAL3, array_x - 0.6, rail_y, header_x, rail_y, 0.4)
-    wire(top, METAL3, header_x, rail_y, header_x, snap(hy1 - 1.6), 0.4)
-    clear.append((array_x - 1.0, header_x + 0.4, VDDV_RAIL[0] - 0.3, VDDV_RAIL[1] + 0.3))
-    clear.append((header_x - 0.4, header_x + 0.4, hy1 - 2.0, VDDV_RAIL[1] + 0.3))
-
-    # vddv from the drivers' rail up to the output buffer
-    buffer_vddv = net_shape(buffer, METAL2, METAL2_LABEL, "vddv")
-    (_, vy0), (_, vy1) = edge_part(buffer_vddv, "left", buffer.bounding_box())
-    pin_y = snap((vy0 + vy1) / 2)
-    column_x = snap(buffer_left - 1.6)
-    if not (wl_left + 0.5 < column_x < wl_right - 0.5):
-        column_x = snap(min(column_x, decoder_right - 0.6))
-    if not (decoder_left + 0.5 < column_x < decoder_right - 0.5 or wl_left + 0.5 < column_x < wl_right - 0.5):
-        raise TopError(f"the vddv column at x = {column_x} lands on no rail")
-    via_stack(top, column_x, rail_y, 2, 3)
-    via_stack(top, snap(buffer_left - 0.35), pin_y, 2, 3)
-    wire(top, METAL3, column_x, rail_y, column_x, pin_y, 0.4)
-    wire(top, METAL3, column_x, pin_y, snap(buffer_left - 0.35), pin_y, 0.4)
-    box(top, METAL2, buffer_left - 0.5, vy0, buffer_left, vy1)
-    clear.append((column_x - 0.4, column_x + 0.4, VDDV_RAIL[0] - 0.3, pin_y + 0.4))
-
-    # en from the header's pin over the header, then along the gap
-    header_en = net_shape(header, METAL2, METAL2_LABEL, "en")
-    (ex0, ey0), (ex1, ey1) = edge_part(header_en, "bottom", header.bounding_box())
-    en_x = snap((ex0 + ex1) / 2)
-    start_y = snap(ey0 + EN_RISER)
-    via_stack(top, en_x, start_y, 2, 3)
-    via_stack(top, en_x, EN_TRACK, 2, 3)
-    wire(top, METAL3, en_x, start_y, en_x, EN_TRACK, 0.3)
-    clear.append((en_x - 0.4, en_x + 0.4, start_y - 0.4, EN_TRACK + 0.4))
-    buffer_en = net_shape(buffer, METAL2, METAL2_LABEL, "en")
-    (_, ny0), (_, ny1) = edge_part(buffer_en, "left", buffer.bounding_box())
-    en_pin_y = snap((ny0 + ny1) / 2)
-    turn_x = snap(buffer_left - 0.6)
-    wire(top, METAL2, en_x, EN_TRACK, turn_x, EN_TRACK, 0.2)
-    wire(top, METAL2, turn_x, EN_TRACK, turn_x, en_pin_y, 0.2)
-    box(top, METAL2, turn_x, ny0, buffer_left, ny1)
+        wire(top, METAL3, x, rail_y, x, header_y, DROP_WIDTH)
+        clear.append((x - DROP_WIDTH / 2, x + DROP_WIDTH / 2, VDDV_RAIL[0], header_y + 0.3))
     return clear
 
 
-def rails(reference, name, horizontal=True):
-    """Centre lines of a leaf's wide Metal2 rails of one net."""
-    found = []
+def rails(reference, name):
+    """Span and centre line of a leaf's wide horizontal Metal2 rail of one net."""
     texts = {text.text for text in reference.get_labels(layer=METAL2_LABEL[0], texttype=METAL2_LABEL[1])}
     if name not in texts:
-        return found
+        return []
     shape = net_shape(reference, METAL2, METAL2_LABEL, name)
     (x0, y0), (x1, y1) = shape.bounding_box()
-    found.append(((x0, x1), snap((y0 + y1) / 2)) if horizontal else ((y0, y1), snap((x0 + x1) / 2)))
-    return found
+    return [((x0, x1), snap((y0 + y1) / 2))]
 
 
-def draw_stripes(top, refs, clear, decoder_left, decoder_right, wl_left, wl_right):
+def draw_stripes(top, refs, stripes, clear, decoder_left):
     """Metal4 stripes over the whole height, each with via stacks onto the
     horizontal rails of its net that it crosses."""
     (_, _), (_, top_y) = refs["out_buffer"].bounding_box()
-    bottom = BAND_BOTTOM
-    header = refs["header"]
     (_, _), (array_right, _) = refs["array"].bounding_box()
 
     # Horizontal rails of each net: (x span, y, lowest metal)
-    buffer = refs["out_buffer"]
     horizontal = {"vdd": [((decoder_left, array_right), sum(VDD_RAIL) / 2, 2)],
                   "vss": [((decoder_left, ARRAY_LEFT + 0.3), sum(VSS_RAIL) / 2, 2),
                           ((ARRAY_LEFT + 0.5, array_right - 1.2), sum(VSS_RAIL) / 2, 1)]}
-    for net in ("vdd", "vss"):
-        for span, y in rails(buffer, net):
-            horizontal[net].append((span, y, 2))
+    for name in ("out_buffer", "header"):
+        for net in ("vdd", "vss"):
+            for span, y in rails(refs[name], net):
+                horizontal[net].append((span, y, 2))
 
-    middle_decoder = snap((decoder_left + decoder_right) / 2)
-    middle_driver = snap((wl_left + wl_right) / 2)
-    stripes = [("vss", middle_decoder, STRIPE), ("vdd", middle_driver, STRIPE),
-               ("vss", 8.5, STRIPE), ("vdd", 17.2, STRIPE), ("vss", 25.9, STRIPE)]
-    # The header's stripes reach the rest of their nets through the output
-    # buffer's rails, drawn on to them above the header.
-    for net in ("vdd", "vss"):
-        (y0, y1), x = rails(header, net, horizontal=False)[0]
-        stripes.append((net, x, HEADER_STRIPE))
-        for index in range(int((y1 - y0 - 1.0) // 1.6) + 1):
-            y = snap(y0 + 0.5 + 1.6 * index)
-            if not blocked(x, y, clear):
-                via_stack(top, x, y, 2, 4, long="y")
-        (_, x1), y = rails(buffer, net)[0]
-        shape = net_shape(buffer, METAL2, METAL2_LABEL, net)
-        (_, rail_bottom), (_, rail_top) = edge_part(shape, "right", buffer.bounding_box())
-        box(top, METAL2, x1, rail_bottom, x + HEADER_STRIPE / 2, rail_top)
-        via_stack(top, x, y, 2, 4, long="y")
-
-    for net, x, width in stripes:
-        box(top, METAL4, x - width / 2, bottom, x + width / 2, top_y)
+    for net, x in stripes:
+        box(top, METAL4, x - STRIPE / 2, BAND_BOTTOM, x + STRIPE / 2, top_y)
         for (x0, x1), y, lowest in horizontal[net]:
             if x0 + 0.3 < x < x1 - 0.3:
-                for offset in (-0.25, 0.25) if width > 1.0 else (0.0,):
+                for offset in (-0.25, 0.25):
                     if not blocked(x + offset, y, clear):
                         via_stack(top, snap(x + offset), snap(y), lowest, 4)
-    return stripes
 
 
 def blocked(x, y, clear):
@@ -315,14 +317,19 @@ def draw_pins(top, refs, stripes):
     for index in range(4):
         shape = net_shape(decoder, METAL2, METAL2_LABEL, f"a{index}")
         stubs.append((f"a{index}", shape, edge_part(shape, "left", decoder.bounding_box())))
-    address_pins(top, stubs, bottom)
+    address_pins(top, stubs, left, bottom)
     for index in range(rom.BITS):
         shape = net_shape(buffer, METAL2, METAL2_LABEL, f"q{index}")
         edge_pin(top, f"q{index}", edge_part(shape, "top", buffer.bounding_box()), "top", left, PIN_DEPTH)
+
+    # en rises from the header's top edge to the macro's
     shape = net_shape(header, METAL2, METAL2_LABEL, "en")
-    edge_pin(top, "en", edge_part(shape, "bottom", header.bounding_box()), "bottom", left, EN_RISER + VIA_END)
-    for net, x, width in stripes:
-        pin(top, METAL4, net, ((x - width / 2, bottom), (x + width / 2, top_y)))
+    (x0, y0), (x1, y1) = edge_part(shape, "top", header.bounding_box())
+    if y1 < top_y:
+        box(top, METAL2, x0, y0, x1, top_y)
+    edge_pin(top, "en", ((x0, y0), (x1, top_y)), "top", left, PIN_DEPTH)
+    for net, x in stripes:
+        pin(top, METAL4, net, ((x - STRIPE / 2, bottom), (x + STRIPE / 2, top_y)))
 
 
 def track(value, origin, pitch):
@@ -344,9 +351,10 @@ def edge_pin(top, name, stub, edge, left, reach):
     pin(top, METAL2, name, ((x - PIN_WIDTH / 2, low), (x + PIN_WIDTH / 2, high)))
 
 
-def address_pins(top, stubs, bottom):
+def address_pins(top, stubs, left, bottom):
     """Metal3 pins at the left edge, each on a horizontal track and joined
-    by one via2 to the left end of its Metal2 stub. The stubs are closer
+    by one via2 to the left end of its Metal2 stub, which may lie inside
+    the edge. The stubs are closer
     than the tracks, so the pins take the set of tracks nearest their stubs
     that keeps Metal3 space between every pair. A via stays inside its stub,
     off the track where it must, and the pin grows to cover its pad, so that
@@ -382,8 +390,8 @@ def address_pins(top, stubs, bottom):
         square(top, VIA2, via_x, via_y, VIA_SIZE)
         low = min(y - PIN_WIDTH / 2, via_y - VIA_PAD)
         high = max(y + PIN_WIDTH / 2, via_y + VIA_PAD)
-        box(top, METAL3, x0, low, x0 + ADDRESS_PIN, high)
-        pin(top, METAL3, name, ((x0, low), (x0 + ADDRESS_PIN, high)))
+        box(top, METAL3, left, low, x0 + ADDRESS_PIN, high)
+        pin(top, METAL3, name, ((left, low), (left + ADDRESS_PIN, high)))
 
 
 def main(argv=None):

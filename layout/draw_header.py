@@ -2,11 +2,13 @@
 # -----------------------------------------------------------------------------
 # draw_header.py  Header switch and its gate driver
 # -----------------------------------------------------------------------------
-"""The switch is one p-active strip of 16 fingers, 2.5 um each (the four
-10 um devices of spice/header.sp), with sources on vdd and drains on vddv.
-Its drains reach a wide Metal2 vddv rail laid over the fingers, and its
-sources reach the n-well tap and vdd rail above them. The gate driver sits
-below the fingers, next to the poly bar that joins the gates.
+"""The switch is one p-active strip of 20 fingers, 2.0 um each (the four
+10 um devices of spice/header.sp), with vertical gates joined by a poly bar
+below the strip. Drains drop to the vddv rail along the bottom edge, and
+sources reach the vdd rail laid over the strip. The gate driver sits at the
+right end, with its PMOS in the switch's well and its NMOS stack outside it.
+en enters on Metal2 from the top and right edges, and a Metal1 strap brings
+vddv up to a stub on the right edge.
 """
 
 import sys
@@ -19,150 +21,208 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 from shapes import (  # noqa: E402
     write_leaf,
-    ACTIV, CONT, CONT_IN_ACTIV, CONT_SIZE, CONT_SPACE, CONT_TO_GATE, GATPOLY, METAL1, METAL1_LABEL,
-    METAL2, METAL2_LABEL, NWELL, POLY_END, PSD, box, contact_on_activ, label, snap, square, via)
+    ACTIV, CONT, CONT_IN_ACTIV, CONT_SIZE, CONT_SPACE, CONT_TO_GATE, GATPOLY, METAL1, METAL2, METAL2_LABEL,
+    NWELL, PSD, box, label, square, via)
 
 # -----------------------------------------------------------------------------
-# Sizes, um
+# Outline and Metal2, um
 # -----------------------------------------------------------------------------
-FINGERS        = 16
-FINGER_WIDTH   = 2.5    # 16 x 2.5 = 40 um, the switch of spice/header.sp
-SWITCH_LENGTH  = 0.3
-DRIVE_P_WIDTH  = 0.5
-DRIVE_N_WIDTH  = 0.15
-DRIVE_LENGTH   = 0.13
-STRIP_WIDTH    = 0.26   # Metal1 on each source and drain
-TAP_HEIGHT     = 0.30
-RAIL           = 0.40
+RIGHT      = 17.00
+TOP        = 3.27
 
-END   = CONT_SIZE / 2 + CONT_IN_ACTIV       # active beyond a contact centre
+# The rails are 0.24 apart, since Mn.e applies to lines over 0.39 wide. vss
+# lines up with the output buffer's vss rail.
+VDDV_RAIL  = (0.00, 0.40)
+VDD_RAIL   = (0.64, 1.32)
+VSS_RAIL   = (1.56, 1.96)
+EN_LINE    = (2.20, 2.40)
+VDDV_STUB  = (2.90, 3.10)
+
+# -----------------------------------------------------------------------------
+# Switch
+# -----------------------------------------------------------------------------
+FINGERS       = 20
+FINGER_WIDTH  = 2.0     # 20 x 2.0 = 40 um, the switch of spice/header.sp
+SWITCH_LENGTH = 0.3
+SWITCH_LEFT   = 0.31    # NW.c from the well's left edge
+SWITCH_SPAN   = (0.61, 0.61 + FINGER_WIDTH)
+GATE_BAR      = (0.13, 0.43)
+WELL_SPAN     = (0.30, 2.92)
+STRIP_HALF    = 0.105   # Metal1 on each column, wide enough for Via1
+VDDV_VIA_Y    = 0.20
+VDD_VIA_Y     = 0.98
+
+END   = CONT_SIZE / 2 + CONT_IN_ACTIV
 PITCH = SWITCH_LENGTH + 2 * CONT_TO_GATE + CONT_SIZE
+SWITCH_RIGHT = SWITCH_LEFT + 2 * END + FINGERS * PITCH
+
+# -----------------------------------------------------------------------------
+# Driver
+# -----------------------------------------------------------------------------
+DRIVE_P_WIDTH = 0.5
+DRIVE_N_WIDTH = 0.15
+DRIVE_LENGTH  = 0.13
+P_X           = 14.75
+P_SPAN_X      = (P_X - DRIVE_P_WIDTH / 2, P_X + DRIVE_P_WIDTH / 2)
+N_X           = 15.77
+N_WIDE        = 0.15    # half width of the N strip at its contacts (Cnt.c)
+SPINE_X       = 15.31
+WELL_RIGHT    = 15.31   # NW.c past the PMOS, NW.d short of the NMOS
+TAP_X         = 16.33
+STRAP_X       = 16.725
+
+# Driver rows, y
+OUT_Y         = 0.76    # both drains, in line
+P_SOURCE_Y    = 1.30
+N_GATES       = (0.98, 1.29, 1.60)
+VSS_Y         = 1.95
+EN_CONTACT    = 2.08
+WELL_TAP      = (1.95, 2.25)
+VSS_TAP       = (0.61, 1.50)
+BAR_CONTACT   = 0.28
+VSS_VIA_Y     = 1.76
+
+HALF = CONT_SIZE / 2
+LINE = 0.08             # Metal1 line half width
+PAD  = 0.15             # poly pad half size
 
 
+# -----------------------------------------------------------------------------
+# Helpers
+# -----------------------------------------------------------------------------
 def column_x(index):
-    return snap(END + index * PITCH)
+    return SWITCH_LEFT + END + index * PITCH
 
 
-def vertical_contacts(cell, x, bottom, top):
-    """Contacts up a diffusion column, as many as fit."""
-    count = int((top - bottom - 2 * CONT_IN_ACTIV - CONT_SIZE) // (CONT_SIZE + CONT_SPACE)) + 1
-    span = CONT_SIZE + (count - 1) * (CONT_SIZE + CONT_SPACE)
-    first = (bottom + top - span) / 2 + CONT_SIZE / 2
-    for index in range(count):
-        square(cell, CONT, x, first + index * (CONT_SIZE + CONT_SPACE), CONT_SIZE)
+def contact(cell, x, y):
+    """Cont with its Metal1, capped in y."""
+    square(cell, CONT, x, y, CONT_SIZE)
+    box(cell, METAL1, x - HALF, y - HALF - 0.05, x + HALF, y + HALF + 0.05)
 
 
 def poly_contact(cell, x, y):
-    pad = CONT_SIZE / 2 + CONT_IN_ACTIV
-    box(cell, GATPOLY, x - pad, y - pad, x + pad, y + pad)
-    square(cell, CONT, x, y, CONT_SIZE)
-    box(cell, METAL1, x - CONT_SIZE / 2, y - CONT_SIZE / 2 - 0.05, x + CONT_SIZE / 2, y + CONT_SIZE / 2 + 0.05)
+    box(cell, GATPOLY, x - PAD, y - PAD, x + PAD, y + PAD)
+    contact(cell, x, y)
+
+
+def column_contacts(x, bottom, top):
+    """Centres of as many contacts as fit up a diffusion column."""
+    count = int((top - bottom - 2 * CONT_IN_ACTIV - CONT_SIZE) // (CONT_SIZE + CONT_SPACE)) + 1
+    span = CONT_SIZE + (count - 1) * (CONT_SIZE + CONT_SPACE)
+    first = (bottom + top - span) / 2 + HALF
+    return [first + index * (CONT_SIZE + CONT_SPACE) for index in range(count)]
 
 
 # -----------------------------------------------------------------------------
-# Drawing
+# Switch
+# -----------------------------------------------------------------------------
+def draw_switch(cell):
+    bottom, top = SWITCH_SPAN
+    box(cell, ACTIV, SWITCH_LEFT, bottom, SWITCH_RIGHT, top)
+    box(cell, PSD, SWITCH_LEFT - 0.18, bottom - 0.30, SWITCH_RIGHT + 0.18, top + 0.30)
+
+    # Fingers and the bar below them
+    for index in range(FINGERS):
+        x = column_x(index) + HALF + CONT_TO_GATE
+        box(cell, GATPOLY, x, GATE_BAR[0], x + SWITCH_LENGTH, top + 0.18)
+    first = column_x(0) + HALF + CONT_TO_GATE
+    box(cell, GATPOLY, first, GATE_BAR[0], P_X + PAD, GATE_BAR[1])
+
+    # Sources up to vdd, drains down to vddv
+    for index in range(FINGERS + 1):
+        x = column_x(index)
+        rows = column_contacts(x, bottom, top)
+        for y in rows:
+            square(cell, CONT, x, y, CONT_SIZE)
+        if index % 2 == 0:
+            box(cell, METAL1, x - STRIP_HALF, rows[0] - HALF - 0.05, x + STRIP_HALF, rows[-1] + HALF + 0.05)
+            via(cell, x, VDD_VIA_Y)
+        else:
+            box(cell, METAL1, x - STRIP_HALF, VDDV_VIA_Y - 0.145, x + STRIP_HALF, rows[-1] + HALF + 0.05)
+            via(cell, x, VDDV_VIA_Y)
+
+
+# -----------------------------------------------------------------------------
+# Gate driver
+# -----------------------------------------------------------------------------
+def draw_driver(cell):
+    source_column = column_x(FINGERS)
+
+    # Pull-up, sharing the switch's well and implant
+    p_bottom, p_top = OUT_Y - HALF - CONT_IN_ACTIV, P_SOURCE_Y + HALF + CONT_IN_ACTIV
+    box(cell, ACTIV, P_SPAN_X[0], p_bottom, P_SPAN_X[1], p_top)
+    box(cell, PSD, P_SPAN_X[0] - 0.30, p_bottom - 0.18, P_SPAN_X[1] + 0.30, p_top + 0.18)
+    contact(cell, P_X, OUT_Y)
+    contact(cell, P_X, P_SOURCE_Y)
+
+    # Pull-down, three devices in series, wide only at its two contacts
+    n_top = VSS_Y + HALF + CONT_IN_ACTIV
+    n_bottom = OUT_Y - HALF - CONT_IN_ACTIV
+    box(cell, ACTIV, N_X - DRIVE_N_WIDTH / 2, n_bottom, N_X + DRIVE_N_WIDTH / 2, n_top)
+    box(cell, ACTIV, N_X - N_WIDE, n_bottom, N_X + N_WIDE, OUT_Y + HALF + CONT_IN_ACTIV)
+    box(cell, ACTIV, N_X - N_WIDE, VSS_Y - HALF - CONT_IN_ACTIV, N_X + N_WIDE, n_top)
+    contact(cell, N_X, OUT_Y)
+    contact(cell, N_X, VSS_Y)
+
+    # en gates, one poly comb with its spine between the two
+    spine_half = DRIVE_LENGTH / 2
+    n_end = N_X + DRIVE_N_WIDTH / 2 + 0.18
+    box(cell, GATPOLY, P_SPAN_X[0] - 0.18, N_GATES[0], n_end, N_GATES[0] + DRIVE_LENGTH)
+    for y in N_GATES[1:]:
+        box(cell, GATPOLY, SPINE_X - spine_half, y, n_end, y + DRIVE_LENGTH)
+    box(cell, GATPOLY, SPINE_X - spine_half, N_GATES[0], SPINE_X + spine_half, EN_CONTACT)
+    poly_contact(cell, SPINE_X, EN_CONTACT)
+
+    # Drains to the switch's gate bar
+    poly_contact(cell, P_X, BAR_CONTACT)
+    box(cell, METAL1, P_X - LINE, BAR_CONTACT, P_X + LINE, OUT_Y)
+    box(cell, METAL1, P_X - LINE, OUT_Y - LINE, N_X + LINE, OUT_Y + LINE)
+
+    # Pull-up source and well tap to the switch's last source column
+    box(cell, METAL1, source_column, P_SOURCE_Y - LINE, P_X + LINE, P_SOURCE_Y + LINE)
+    box(cell, ACTIV, P_SPAN_X[0], WELL_TAP[0], P_SPAN_X[1], WELL_TAP[1])
+    tap_y = sum(WELL_TAP) / 2
+    contact(cell, P_X, tap_y)
+    box(cell, METAL1, source_column, tap_y - LINE, P_X + LINE, tap_y + LINE)
+
+    # Substrate tap and vss
+    box(cell, ACTIV, TAP_X - 0.15, VSS_TAP[0], TAP_X + 0.15, VSS_TAP[1])
+    box(cell, PSD, TAP_X - 0.18, VSS_TAP[0] - 0.03, TAP_X + 0.18, VSS_TAP[1] + 0.03)
+    rows = column_contacts(TAP_X, *VSS_TAP)
+    for y in rows:
+        square(cell, CONT, TAP_X, y, CONT_SIZE)
+    box(cell, METAL1, TAP_X - LINE, rows[0] - HALF - 0.05, TAP_X + LINE, VSS_Y + LINE)
+    box(cell, METAL1, N_X - LINE, VSS_Y - LINE, TAP_X + LINE, VSS_Y + LINE)
+    via(cell, TAP_X, VSS_VIA_Y)
+
+    # en up to Metal2
+    en_y = sum(EN_LINE) / 2
+    via(cell, SPINE_X, en_y)
+    box(cell, METAL2, SPINE_X - 0.25, EN_LINE[0], RIGHT, EN_LINE[1])
+    box(cell, METAL2, SPINE_X - 0.10, EN_LINE[0], SPINE_X + 0.10, TOP)
+    label(cell, METAL2_LABEL, "en", RIGHT - 0.10, en_y)
+
+    # vddv strap to the right-edge stub
+    stub_y = sum(VDDV_STUB) / 2
+    box(cell, METAL1, STRAP_X - STRIP_HALF, VDDV_VIA_Y - 0.145, STRAP_X + STRIP_HALF, stub_y + 0.145)
+    via(cell, STRAP_X, VDDV_VIA_Y)
+    via(cell, STRAP_X, stub_y)
+    box(cell, METAL2, STRAP_X - 0.50, VDDV_STUB[0], RIGHT, VDDV_STUB[1])
+
+
+# -----------------------------------------------------------------------------
+# Block
 # -----------------------------------------------------------------------------
 def draw():
     cell = gdstk.Cell("header")
-    right = column_x(FINGERS) + END
-    half_strip = STRIP_WIDTH / 2
+    draw_switch(cell)
+    draw_driver(cell)
+    box(cell, NWELL, 0, WELL_SPAN[0], WELL_RIGHT, WELL_SPAN[1])
 
-    # Switch fingers
-    box(cell, ACTIV, 0, 0, right, FINGER_WIDTH)
-    for index in range(FINGERS):
-        x = column_x(index) + CONT_SIZE / 2 + CONT_TO_GATE
-        box(cell, GATPOLY, x, -0.55, x + SWITCH_LENGTH, FINGER_WIDTH + POLY_END)
-    box(cell, PSD, -0.30, -0.30, right + 0.30, FINGER_WIDTH + 0.30)
-
-    # Gate bar below the fingers
-    bar = (-0.55, -0.25)
-    box(cell, GATPOLY, 0, bar[0], right, bar[1])
-    box(cell, METAL1, 0, bar[0] + 0.05, right, bar[1] - 0.05)
-    for index in range(FINGERS):
-        poly_contact(cell, column_x(index) + PITCH / 2, (bar[0] + bar[1]) / 2)
-
-    # Well tap and vdd above the fingers
-    tap = (3.0, 3.0 + TAP_HEIGHT)
-    box(cell, ACTIV, 0, tap[0], right, tap[1])
-    vdd_rail = (tap[0] - 0.05, tap[1] + 0.05)
-    box(cell, METAL1, -0.20, vdd_rail[0], right + 0.60, vdd_rail[1])
-    box(cell, METAL2, -0.50, vdd_rail[0], right + 0.60, vdd_rail[1])
-    for index in range(FINGERS + 1):
-        square(cell, CONT, column_x(index), (tap[0] + tap[1]) / 2, CONT_SIZE)
-    for index in range(0, FINGERS + 1, 2):
-        x = column_x(index) + PITCH / 2 if index < FINGERS else column_x(index) - PITCH / 2
-        via(cell, x, (tap[0] + tap[1]) / 2)
-    label(cell, METAL2_LABEL, "vdd", -0.40, (tap[0] + tap[1]) / 2)
-
-    # Sources up to vdd, drains to the vddv rail over the fingers
-    vddv_rail = (0.35, 2.15)
-    box(cell, METAL2, -0.50, vddv_rail[0], right + 0.60, vddv_rail[1])
-    for index in range(FINGERS + 1):
-        x = column_x(index)
-        vertical_contacts(cell, x, 0, FINGER_WIDTH)
-        if index % 2 == 0:
-            box(cell, METAL1, x - half_strip, 0.10, x + half_strip, tap[1])
-        else:
-            box(cell, METAL1, x - half_strip, 0.10, x + half_strip, FINGER_WIDTH - 0.10)
-            for y in (0.65, 1.25, 1.85):
-                via(cell, x, y)
-    label(cell, METAL2_LABEL, "vddv", -0.40, (vddv_rail[0] + vddv_rail[1]) / 2)
-
-    well_bottom = -2.05
-    box(cell, NWELL, -0.31, -0.31, right + 0.31, tap[1] + 0.24)
-
-    # Driver pull-up, in a well reaching down from the switch's
-    p_activ = (2.75, -1.70, 3.72, -1.70 + DRIVE_P_WIDTH)
-    box(cell, ACTIV, *p_activ)
-    p_gate = 3.17
-    box(cell, NWELL, 2.40, well_bottom, right + 0.31, -0.31)
-    box(cell, PSD, 2.45, p_activ[1] - 0.30, 4.02, p_activ[3] + 0.30)
-    p_y = (p_activ[1] + p_activ[3]) / 2
-    contact_on_activ(cell, 2.90, p_y, CONT_SIZE, CONT_SIZE + 0.10)
-    contact_on_activ(cell, 3.57, p_y, CONT_SIZE, CONT_SIZE + 0.10)
-    box(cell, GATPOLY, p_gate, -2.10, p_gate + DRIVE_LENGTH, p_activ[3] + POLY_END)
-
-    # Driver pull-down, three minimum devices in series
-    n_y = -2.475
-    n_half = DRIVE_N_WIDTH / 2
-    box(cell, ACTIV, 0.50, n_y - 0.15, 0.80, n_y + 0.15)
-    box(cell, ACTIV, 0.80, n_y - n_half, 1.79, n_y + n_half)
-    box(cell, ACTIV, 1.79, n_y - 0.15, 2.09, n_y + 0.15)
-    contact_on_activ(cell, 0.65, n_y, CONT_SIZE, CONT_SIZE + 0.10)
-    contact_on_activ(cell, 1.94, n_y, CONT_SIZE, CONT_SIZE + 0.10)
-    for x in (0.92, 1.23, 1.54):
-        box(cell, GATPOLY, x, n_y - n_half - POLY_END, x + DRIVE_LENGTH, -1.80)
-
-    # en on one poly bar, from the left edge
-    box(cell, GATPOLY, 0.0, -2.10, p_gate + DRIVE_LENGTH, -1.80)
-    poly_contact(cell, 0.20, -1.95)
-    via(cell, 0.20, -1.95)
-    box(cell, METAL1, 0.0, -2.12, 0.40, -1.78)
-    box(cell, METAL2, -0.50, -2.06, 0.35, -1.84)
-    label(cell, METAL2_LABEL, "en", -0.40, -1.95)
-
-    # Driver output up to the gate bar
-    box(cell, METAL1, 1.86, n_y, 2.02, bar[1] - 0.05)
-    box(cell, METAL1, 1.86, p_y - 0.08, 2.98, p_y + 0.08)
-
-    # Driver pull-up source to vdd, past the right end of the switch
-    strap = right + 0.40
-    box(cell, METAL1, 3.49, -1.05 - 0.08, strap + 0.10, -1.05 + 0.08)
-    box(cell, METAL1, 3.49, -1.13, 3.65, p_y)
-    box(cell, METAL1, strap - 0.10, -1.13, strap + 0.10, vdd_rail[1])
-
-    # Substrate tap and vss
-    vss_tap = (-3.40, -3.10)
-    box(cell, ACTIV, 0.0, vss_tap[0], right, vss_tap[1])
-    box(cell, PSD, -0.03, vss_tap[0] - 0.03, right + 0.03, vss_tap[1] + 0.03)
-    box(cell, METAL1, -0.20, vss_tap[0] - 0.05, right + 0.60, vss_tap[1] + 0.05)
-    box(cell, METAL2, -0.50, vss_tap[0] - 0.05, right + 0.60, vss_tap[1] + 0.05)
-    for index in range(FINGERS + 1):
-        square(cell, CONT, column_x(index), (vss_tap[0] + vss_tap[1]) / 2, CONT_SIZE)
-    for index in range(0, FINGERS + 1, 4):
-        via(cell, column_x(index) + PITCH / 2, (vss_tap[0] + vss_tap[1]) / 2)
-    box(cell, METAL1, 0.57, vss_tap[1], 0.73, n_y)
-    label(cell, METAL2_LABEL, "vss", -0.40, (vss_tap[0] + vss_tap[1]) / 2)
+    # Rails
+    for name, (y0, y1) in (("vddv", VDDV_RAIL), ("vdd", VDD_RAIL), ("vss", VSS_RAIL)):
+        box(cell, METAL2, 0, y0, RIGHT, y1)
+        label(cell, METAL2_LABEL, name, 0.10, (y0 + y1) / 2)
     return cell
 
 

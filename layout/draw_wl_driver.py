@@ -7,6 +7,11 @@ devices of a row alternate between two columns by parity, so each line passes
 the other parity's devices between their diffusions. Drains rise to one
 Metal2 track a row, 0.2 um above the row, and sources join a vertical Metal1
 strap shared by the two columns of a pair.
+
+The hold PMOS sit in one column at the right edge, past the ends of the row
+lines, turned so that their gates are one vertical poly line (pg). Each has
+its source on a vddv strap and its drain under the word line's exit. The
+second stage puts its PMOS last, so the holds share its n-well.
 """
 
 import sys
@@ -19,8 +24,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 from shapes import (  # noqa: E402
     write_leaf,
-    ACTIV, CONT, CONT_SIZE, GATPOLY, METAL1, METAL1_LABEL, METAL2, METAL2_LABEL, NWELL, PSD, VIA1,
-    VIA1_SIZE, box, label, snap, square)
+    ACTIV, ACTIV_SPACE, CONT, CONT_SIZE, GATPOLY, METAL1, METAL1_LABEL, METAL2, METAL2_LABEL, METAL3,
+    METAL3_LABEL, NWELL, POLY_TO_ACTIV, PSD, VIA1, VIA1_SIZE, VIA2, VIA_SIZE, box, label, snap, square)
 
 # -----------------------------------------------------------------------------
 # Floorplan, um
@@ -33,7 +38,8 @@ TOP         = 11.045
 VSS_RAIL    = (-2.265, -1.965)
 VDDV_RAIL   = (9.985, 10.385)
 VDD_RAIL    = (10.595, 10.995)
-EDGE_CLEAR  = 0.25     # nothing but the pins this close to the left and right edges
+WELL_TOP    = 11.04
+EDGE_CLEAR  = 0.25     # only pins and the n-well this close to the left and right edges
 
 # -----------------------------------------------------------------------------
 # Devices, from spice/wl_driver.sp
@@ -42,8 +48,9 @@ EDGE_CLEAR  = 0.25     # nothing but the pins this close to the left and right e
 DEVICES = {
     "xn_first":  ("n", 0.30, 0.13),
     "xp_first":  ("p", 0.50, 0.13),
-    "xp_second": ("p", 0.40, 0.22),
     "xn_second": ("n", 0.75, 0.13),
+    "xp_second": ("p", 0.40, 0.22),
+    "xp_hold":   ("p", 0.40, 0.13),
 }
 
 # -----------------------------------------------------------------------------
@@ -56,6 +63,11 @@ STRAP         = 0.16
 TRACK         = 0.20
 WELL_MARGIN   = 0.31                    # NW.c and NW.d
 PSD_GATE      = 0.30                    # pSD.i and pSD.j
+HOLD_RISE     = 0.10                    # hold centre above its row
+PG_CONTACT    = 9.85                    # pg poly contact, above the last row's line
+PG_VIA        = 9.61                    # pg via stack, between the last vss bar and the vddv rail
+PG_LINE       = 10.045                  # pg poly run along the top
+PG_STUB       = 0.50
 
 
 def row_y(row):
@@ -73,23 +85,42 @@ class Geometry:
         self.first_n = 0.75
         self.first_n_b = self.pair_b("xn_first", self.first_n)
         first_n_right = self.first_n_b + self.width("xn_first")
-        self.well_left = snap(first_n_right + WELL_MARGIN)
-        self.first_p = snap(self.well_left + WELL_MARGIN)
+        first_well_left = snap(first_n_right + WELL_MARGIN)
+        self.first_p = snap(first_well_left + WELL_MARGIN)
         self.first_p_b = self.pair_b("xp_first", self.first_p)
         first_p_right = self.first_p_b + self.width("xp_first")
+        self.first_well = (first_well_left, snap(first_p_right + WELL_MARGIN))
         self.first_end = snap(first_p_right + 0.18)
         self.select_x = snap(self.first_end + 0.18 + 0.15)
-        self.second_p = snap(self.select_x + 0.36)
-        self.second_p_b = self.pair_b("xp_second", self.second_p)
-        second_p_right = self.second_p_b + self.width("xp_second")
-        self.well_right = snap(second_p_right + WELL_MARGIN)
-        self.second_n = snap(self.well_right + WELL_MARGIN)
+
+        # Second stage, PMOS last
+        self.second_n = snap(self.select_x + 0.36)
         self.second_n_b = self.pair_b("xn_second", self.second_n)
         second_n_right = self.second_n_b + self.width("xn_second")
-        self.second_end = snap(second_n_right + 0.18)
-        self.exit_x = snap(second_n_right + 0.32)
-        self.width_total = snap(self.exit_x + DRAIN_PAD / 2 + EDGE_CLEAR)
+        second_well_left = snap(second_n_right + WELL_MARGIN)
+        self.second_p = snap(second_well_left + WELL_MARGIN)
+        self.second_p_b = self.pair_b("xp_second", self.second_p)
+        second_p_right = self.second_p_b + self.width("xp_second")
+        self.second_end = snap(second_p_right + 0.18)
+
+        # Hold column, gate vertical
+        reach = DEVICES["xp_hold"][2] / 2 + CONTACT_REACH
+        self.hold_left = snap(max(second_p_right + ACTIV_SPACE, self.second_end + POLY_TO_ACTIV))
+        self.hold_gate = snap(self.hold_left + 0.07 + CONT_SIZE / 2 + reach)
+        self.hold_source = snap(self.hold_gate - reach)
+        self.hold_drain = snap(self.hold_gate + reach)
+        self.hold_right = snap(self.hold_drain + CONT_SIZE / 2 + 0.07)
+        self.second_well = (second_well_left, snap(self.hold_right + WELL_MARGIN))
+        self.exit_x = self.hold_drain
+
+        # The well ends at the right edge. The array's nearest well is 2.5 um on.
+        self.width_total = self.second_well[1]
         self.origin = snap(RIGHT_EDGE - self.width_total)
+
+        # pg between the last row's select and word-line tracks
+        select_end = self.select_x + 0.145
+        track_start = self.second_n_b + self.width("xn_second") - 0.15 - 0.145
+        self.pg_x = snap((select_end + track_start) / 2)
 
     @staticmethod
     def width(device):
@@ -108,7 +139,7 @@ class Geometry:
 
     def columns(self, device):
         left = {"xn_first": self.first_n, "xp_first": self.first_p,
-                "xp_second": self.second_p, "xn_second": self.second_n}[device]
+                "xn_second": self.second_n, "xp_second": self.second_p}[device]
         return left, self.pair_b(device, left)
 
 
@@ -167,7 +198,7 @@ def poly_contact(cell, x, y):
 
 
 def draw_lines(cell, g):
-    second_p_end = snap(g.second_p_b + g.width("xp_second") + 0.18)
+    thick_start = snap(g.second_p - 0.18)
     for row in range(ROWS):
         y = row_y(row)
 
@@ -185,14 +216,49 @@ def draw_lines(cell, g):
         square(cell, VIA1, g.select_x, y + DRAIN_VIA, VIA1_SIZE)
         box(cell, METAL1, g.select_x - 0.145, y - 0.08, g.select_x + 0.145, y + DRAIN_VIA + 0.105)
         half = DEVICES["xp_second"][2] / 2
-        box(cell, GATPOLY, g.select_x, y - half, second_p_end, y + half)
-        box(cell, GATPOLY, second_p_end - 0.1, y - 0.065, g.second_end, y + 0.065)
+        box(cell, GATPOLY, g.select_x, y - 0.065, thick_start + 0.1, y + 0.065)
+        box(cell, GATPOLY, thick_start, y - half, g.second_end, y + half)
 
-        # wl: track drops to Metal1 at the right edge
-        square(cell, VIA1, g.exit_x, y, VIA1_SIZE)
-        box(cell, METAL2, g.exit_x - 0.145, y - TRACK / 2, g.exit_x + 0.145, y + DRAIN_VIA + TRACK / 2)
+        # wl: track drops onto the hold drain and leaves on Metal1
+        square(cell, VIA1, g.exit_x, y + DRAIN_VIA, VIA1_SIZE)
+        box(cell, METAL1, g.exit_x - 0.145, y - 0.13, g.exit_x + 0.145, y + DRAIN_VIA + 0.105)
         box(cell, METAL1, g.exit_x - 0.145, y - 0.13, g.width_total, y + 0.13)
         label(cell, METAL1_LABEL, f"wl{row}", g.width_total - 0.1, y)
+
+
+# -----------------------------------------------------------------------------
+# Hold column and pg
+# -----------------------------------------------------------------------------
+def draw_hold(cell, g):
+    """Returns the vddv strap and its bottom end."""
+    half = DEVICES["xp_hold"][1] / 2
+    for row in range(ROWS):
+        y = row_y(row) + HOLD_RISE
+        box(cell, ACTIV, g.hold_left, y - half, g.hold_right, y + half)
+        square(cell, CONT, g.hold_source, y, CONT_SIZE)
+        square(cell, CONT, g.hold_drain, y, CONT_SIZE)
+    strap = (snap(g.hold_source - CONT_SIZE / 2), snap(g.hold_source + CONT_SIZE / 2))
+    return strap, HOLD_RISE - CONT_SIZE / 2 - 0.05
+
+
+def draw_pg(cell, g):
+    """One poly line down the hold gates, run along the top to a contact and
+    a via stack clear of the last row's tracks, then the Metal3 stub."""
+    length = DEVICES["xp_hold"][2]
+    bottom = HOLD_RISE - DEVICES["xp_hold"][1] / 2 - 0.18
+    line = (snap(PG_LINE - length / 2), snap(PG_LINE + length / 2))
+    box(cell, GATPOLY, g.hold_gate - length / 2, bottom, g.hold_gate + length / 2, line[1])
+    box(cell, GATPOLY, g.pg_x - 0.15, line[0], g.hold_gate + length / 2, line[1])
+    poly_contact(cell, g.pg_x, PG_CONTACT)
+
+    # Contact down to the via stack
+    box(cell, METAL1, g.pg_x - 0.105, PG_VIA - 0.145, g.pg_x + 0.105, PG_CONTACT + CONT_SIZE / 2 + 0.05)
+    square(cell, VIA1, g.pg_x, PG_VIA, VIA_SIZE)
+    square(cell, VIA2, g.pg_x, PG_VIA, VIA_SIZE)
+    for layer in (METAL1, METAL2):
+        box(cell, layer, g.pg_x - PG_STUB / 2, PG_VIA - 0.145, g.pg_x + PG_STUB / 2, PG_VIA + 0.145)
+    box(cell, METAL3, g.pg_x - PG_STUB / 2, PG_VIA - 0.145, g.pg_x + PG_STUB / 2, TOP)
+    label(cell, METAL3_LABEL, "pg", g.pg_x, snap((VDD_RAIL[0] + VDD_RAIL[1]) / 2))
 
 
 def draw_tracks(cell, g, select_tracks, wl_tracks):
@@ -210,22 +276,23 @@ def draw_supplies(cell, g, vss_straps, vddv_straps):
     lowest = -DEVICES["xp_second"][2] / 2 - CONTACT_REACH - CONT_SIZE / 2 - 0.07
     highest = row_y(ROWS - 1) - lowest
 
-    # Well and p-implant over both p-device pairs
-    box(cell, NWELL, g.well_left, lowest - WELL_MARGIN, g.well_right, TOP)
-    psd_left = g.first_p - PSD_GATE
-    psd_right = g.second_p_b + g.width("xp_second") + PSD_GATE
-    box(cell, PSD, psd_left, lowest - 0.18, psd_right, highest + 0.18)
+    # Wells and p-implant, one for each stage
+    implants = ((g.first_p - PSD_GATE, g.first_p_b + g.width("xp_first") + PSD_GATE),
+                (g.second_p - PSD_GATE, g.hold_right + PSD_GATE))
+    for (well_left, well_right), (psd_left, psd_right) in zip((g.first_well, g.second_well), implants):
+        box(cell, NWELL, well_left, lowest - WELL_MARGIN, well_right, WELL_TOP)
+        box(cell, PSD, psd_left, lowest - 0.18, psd_right, highest + 0.18)
 
-    # Well tap under the vdd rail
-    tap = (10.5, 10.8)
-    tap_left, tap_right = g.well_left + 0.30, g.well_right - 0.30
-    box(cell, ACTIV, tap_left, tap[0], tap_right, tap[1])
-    box(cell, METAL1, tap_left, 10.57, tap_right, 10.94)
-    count = int((tap_right - tap_left - 0.3) // 0.8) + 1
-    for index in range(count):
-        x = tap_left + 0.2 + index * 0.8
-        square(cell, CONT, x, 10.65, CONT_SIZE)
-        square(cell, VIA1, x, 10.795, VIA1_SIZE)
+        # Well tap under the vdd rail
+        tap = (10.5, 10.8)
+        tap_left, tap_right = well_left + 0.30, well_right - 0.30
+        box(cell, ACTIV, tap_left, tap[0], tap_right, tap[1])
+        box(cell, METAL1, tap_left, 10.57, tap_right, 10.94)
+        count = int((tap_right - tap_left - 0.3) // 0.8) + 1
+        for index in range(count):
+            x = tap_left + 0.2 + index * 0.8
+            square(cell, CONT, x, 10.65, CONT_SIZE)
+            square(cell, VIA1, x, 10.795, VIA1_SIZE)
 
     # Substrate tap under the vss rail
     tap_left, tap_right = EDGE_CLEAR + 0.05, width - EDGE_CLEAR - 0.05
@@ -263,13 +330,15 @@ def build():
     wl_tracks = {row: [] for row in range(ROWS)}
     vss_straps, vddv_straps = [], []
     for device, tracks in (("xn_first", select_tracks), ("xp_first", select_tracks),
-                           ("xp_second", wl_tracks), ("xn_second", wl_tracks)):
+                           ("xn_second", wl_tracks), ("xp_second", wl_tracks)):
         strap, sources = draw_pair(local, g, device, tracks)
         if DEVICES[device][0] == "n":
             vss_straps.append((strap, max(sources.values()) + CONT_SIZE / 2))
         else:
             vddv_straps.append((strap, min(sources.values()) - CONT_SIZE / 2))
+    vddv_straps.append(draw_hold(local, g))
     draw_lines(local, g)
+    draw_pg(local, g)
     draw_tracks(local, g, select_tracks, wl_tracks)
     draw_supplies(local, g, vss_straps, vddv_straps)
 

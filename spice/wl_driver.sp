@@ -24,9 +24,9 @@ xn_second  wl      select  vss   vss  sg13_lv_nmos  w=0.75u  l=0.13u  ; fall_ns 
 xp_second  wl      select  vddv  vdd  sg13_lv_pmos  w=0.40u  l=0.22u  ; long, slow rise, overlap_ns 0.276 at ss, benches/decoder.sp
 
 * Hold
-* pg comes from vdd, so this device has its whole gate drive from the start
-* of a wake, while the two stages above lag vddv.
-xp_hold    wl      pg      vddv  vdd  sg13_lv_pmos  w=0.40u  l=0.13u  ; zero_level_ratio at tt and ff, benches/wake.sp
+* pg comes from vdd, so this device is on from the start of a wake and holds
+* the line at vddv while the two stages above lag.
+xp_hold    wl      pg      vddv  vdd  sg13_lv_pmos  w=0.40u  l=0.13u  ; zero_level_ratio at tt, fs, benches/wake.sp
 .ends wl_driver_row
 
 * ---- Word-line drivers -------------------------------------------------------

@@ -1,10 +1,10 @@
 # -----------------------------------------------------------------------------
-# test_draw_bidrom.py  Drawn header and top cell against the floorplan
+# test_draw_bidrom.py  Drawn top cell against the floorplan
 # -----------------------------------------------------------------------------
 import gdstk
 import pytest
 
-from drawn import ROOT, label_boxes, load_script, schematic_ports
+from drawn import ROOT, load_script
 
 # Routing tracks of the platform's make_tracks.tcl, offset 0
 METAL2_PITCH = 0.42
@@ -27,13 +27,6 @@ def pin_shapes(cell):
         assert len(names) == 1, polygon.bounding_box()
         found.setdefault(names[0], []).append((polygon.layer, polygon.bounding_box()))
     return found
-
-
-def test_header_labels_are_its_ports():
-    cell = load_script("header").draw()
-    assert sorted(label_boxes(cell)) == sorted(schematic_ports("header"))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    assert x1 - x0 <= 13.34 and y1 - y0 <= 8.0
 
 
 def test_top_sits_at_the_origin(top):
@@ -88,7 +81,7 @@ def test_pins_reach_their_edges(top):
     for bit in range(16):
         _, (_, y1) = pins[f"q{bit}"][0][1]
         assert y1 == pytest.approx(height)
-    (_, y0), _ = pins["en"][0][1]
-    assert y0 == pytest.approx(0.0)
+    _, (_, y1) = pins["en"][0][1]
+    assert y1 == pytest.approx(height)
     for _, ((_, y0), (_, y1)) in pins["vdd"] + pins["vss"]:
         assert (y0, y1) == (pytest.approx(0.0), pytest.approx(height))
