@@ -42,6 +42,7 @@ xheader    en vdd vddv 0 header
 xwire_vddv vddv 0 cparasitic c=40f
 
 * Decoder
+* pg tied to vdd, as during reads
 xdecoder a0 a1 a2 a3
 + sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15
 + vdd vdd vddv 0 decoder
@@ -65,6 +66,7 @@ xwire_sel14  sel_n14  0 cparasitic c=2f
 xwire_sel15  sel_n15  0 cparasitic c=2f
 
 * Word-line drivers
+* pg tied to vdd, as during reads
 xdriver
 + sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

@@ -26,10 +26,12 @@ xdrive_a3 a3 source_a3 vdd_bench 0 sg13g2_buf_1
 xheader en vdd vddv 0 header
 
 * ---- Decoder, drivers and word lines -------------------------------------------
+* pg tied to vdd, as during reads
 xdecoder a0 a1 a2 a3
 + sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15
 + vdd vdd vddv 0 decoder
 
+* pg tied to vdd, as during reads
 xdriver
 + sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

@@ -48,6 +48,7 @@ xselect14  0        vddv  sel_n14  vdd vddv 0 decoder_select
 xselect15  0        vddv  sel_n15  vdd vddv 0 decoder_select
 
 * Word-line drivers
+* pg tied to vdd, as during reads
 xdriver
 + sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

@@ -6,9 +6,10 @@
 10 um devices of spice/header.sp), with vertical gates joined by a poly bar
 below the strip. Drains drop to the vddv rail along the bottom edge, and
 sources reach the vdd rail laid over the strip. The gate driver sits at the
-right end, with its PMOS in the switch's well and its NMOS stack outside it.
-en enters on Metal2 from the top and right edges, and a Metal1 strap brings
-vddv up to a stub on the right edge.
+right end, with its PMOS in the switch's well. Its three long NMOS stand
+side by side outside the well as vertical strips under one poly plate, and
+Metal1 joins them in series. en enters on Metal2 from the top and right
+edges, and a Metal1 strap brings vddv up to a stub on the right edge.
 """
 
 import sys
@@ -27,7 +28,7 @@ from shapes import (  # noqa: E402
 # -----------------------------------------------------------------------------
 # Outline and Metal2, um
 # -----------------------------------------------------------------------------
-RIGHT      = 17.00
+RIGHT      = 18.00
 TOP        = 3.27
 
 # The rails are 0.24 apart, since Mn.e applies to lines over 0.39 wide. vss
@@ -59,28 +60,34 @@ SWITCH_RIGHT = SWITCH_LEFT + 2 * END + FINGERS * PITCH
 # -----------------------------------------------------------------------------
 # Driver
 # -----------------------------------------------------------------------------
-DRIVE_P_WIDTH = 0.5
-DRIVE_N_WIDTH = 0.15
-DRIVE_LENGTH  = 0.13
-P_X           = 14.75
-P_SPAN_X      = (P_X - DRIVE_P_WIDTH / 2, P_X + DRIVE_P_WIDTH / 2)
-N_X           = 15.77
-N_WIDE        = 0.15    # half width of the N strip at its contacts (Cnt.c)
-SPINE_X       = 15.31
-WELL_RIGHT    = 15.31   # NW.c past the PMOS, NW.d short of the NMOS
-TAP_X         = 16.33
-STRAP_X       = 16.725
+DRIVE_P_WIDTH  = 0.5
+DRIVE_N_WIDTH  = 0.15
+DRIVE_P_LENGTH = 0.13
+DRIVE_N_LENGTH = 2.0
+P_X            = 14.75
+P_SPAN_X       = (P_X - DRIVE_P_WIDTH / 2, P_X + DRIVE_P_WIDTH / 2)
+WELL_RIGHT     = 15.31   # NW.c past the PMOS, NW.d short of the NMOS
+SPINE_X        = 15.31
+STACK_X        = (15.77, 16.28, 16.79)   # gate side first, vss side last
+N_WIDE         = 0.15    # half width of an N strip at its contacts (Cnt.c)
+TAP_X          = 17.345  # pSD 0.30 clear of the last gate
+STRAP_X        = 17.75
 
 # Driver rows, y
-OUT_Y         = 0.76    # both drains, in line
-P_SOURCE_Y    = 1.30
-N_GATES       = (0.98, 1.29, 1.60)
-VSS_Y         = 1.95
-EN_CONTACT    = 2.08
-WELL_TAP      = (1.95, 2.25)
-VSS_TAP       = (0.61, 1.50)
-BAR_CONTACT   = 0.28
-VSS_VIA_Y     = 1.76
+OUT_Y          = 0.76    # pull-up drain
+P_GATE_Y       = 0.98
+P_SOURCE_Y     = 1.30
+WELL_TAP       = (1.95, 2.25)
+EN_CONTACT     = 2.30
+BAR_CONTACT    = 0.28
+VSS_TAP        = (1.50, 2.99)
+VSS_VIA_Y      = 1.76
+
+# The N gates stop 0.07 short of the strips' wide ends (Gat.d), not 0.11 from
+# the contacts, so the contact rows sit 0.22 beyond the poly.
+N_GATE         = (0.62, 0.62 + DRIVE_N_LENGTH)
+STACK_LOW      = N_GATE[0] - 0.22
+STACK_HIGH     = N_GATE[1] + 0.22
 
 HALF = CONT_SIZE / 2
 LINE = 0.08             # Metal1 line half width
@@ -154,29 +161,31 @@ def draw_driver(cell):
     box(cell, PSD, P_SPAN_X[0] - 0.30, p_bottom - 0.18, P_SPAN_X[1] + 0.30, p_top + 0.18)
     contact(cell, P_X, OUT_Y)
     contact(cell, P_X, P_SOURCE_Y)
+    box(cell, GATPOLY, P_SPAN_X[0] - 0.18, P_GATE_Y, SPINE_X, P_GATE_Y + DRIVE_P_LENGTH)
 
-    # Pull-down, three devices in series, wide only at its two contacts
-    n_top = VSS_Y + HALF + CONT_IN_ACTIV
-    n_bottom = OUT_Y - HALF - CONT_IN_ACTIV
-    box(cell, ACTIV, N_X - DRIVE_N_WIDTH / 2, n_bottom, N_X + DRIVE_N_WIDTH / 2, n_top)
-    box(cell, ACTIV, N_X - N_WIDE, n_bottom, N_X + N_WIDE, OUT_Y + HALF + CONT_IN_ACTIV)
-    box(cell, ACTIV, N_X - N_WIDE, VSS_Y - HALF - CONT_IN_ACTIV, N_X + N_WIDE, n_top)
-    contact(cell, N_X, OUT_Y)
-    contact(cell, N_X, VSS_Y)
+    # Pull-down strips, wide only at their contacts
+    strip_bottom = STACK_LOW - HALF - CONT_IN_ACTIV
+    strip_top = STACK_HIGH + HALF + CONT_IN_ACTIV
+    for x in STACK_X:
+        box(cell, ACTIV, x - DRIVE_N_WIDTH / 2, strip_bottom, x + DRIVE_N_WIDTH / 2, strip_top)
+        for y in (STACK_LOW, STACK_HIGH):
+            box(cell, ACTIV, x - N_WIDE, y - HALF - CONT_IN_ACTIV, x + N_WIDE, y + HALF + CONT_IN_ACTIV)
+            contact(cell, x, y)
 
-    # en gates, one poly comb with its spine between the two
-    spine_half = DRIVE_LENGTH / 2
-    n_end = N_X + DRIVE_N_WIDTH / 2 + 0.18
-    box(cell, GATPOLY, P_SPAN_X[0] - 0.18, N_GATES[0], n_end, N_GATES[0] + DRIVE_LENGTH)
-    for y in N_GATES[1:]:
-        box(cell, GATPOLY, SPINE_X - spine_half, y, n_end, y + DRIVE_LENGTH)
-    box(cell, GATPOLY, SPINE_X - spine_half, N_GATES[0], SPINE_X + spine_half, EN_CONTACT)
+    # One poly plate gates all three, with the en contact on its left
+    n_end = STACK_X[-1] + DRIVE_N_WIDTH / 2 + 0.18
+    box(cell, GATPOLY, SPINE_X, N_GATE[0], n_end, N_GATE[1])
     poly_contact(cell, SPINE_X, EN_CONTACT)
+
+    # Series joins, alternating between the two ends
+    first, middle, last = STACK_X
+    box(cell, METAL1, first, STACK_HIGH - LINE, middle, STACK_HIGH + LINE)
+    box(cell, METAL1, middle, STACK_LOW - LINE, last, STACK_LOW + LINE)
 
     # Drains to the switch's gate bar
     poly_contact(cell, P_X, BAR_CONTACT)
     box(cell, METAL1, P_X - LINE, BAR_CONTACT, P_X + LINE, OUT_Y)
-    box(cell, METAL1, P_X - LINE, OUT_Y - LINE, N_X + LINE, OUT_Y + LINE)
+    box(cell, METAL1, P_X - LINE, STACK_LOW - LINE, first, STACK_LOW + LINE)
 
     # Pull-up source and well tap to the switch's last source column
     box(cell, METAL1, source_column, P_SOURCE_Y - LINE, P_X + LINE, P_SOURCE_Y + LINE)
@@ -191,13 +200,14 @@ def draw_driver(cell):
     rows = column_contacts(TAP_X, *VSS_TAP)
     for y in rows:
         square(cell, CONT, TAP_X, y, CONT_SIZE)
-    box(cell, METAL1, TAP_X - LINE, rows[0] - HALF - 0.05, TAP_X + LINE, VSS_Y + LINE)
-    box(cell, METAL1, N_X - LINE, VSS_Y - LINE, TAP_X + LINE, VSS_Y + LINE)
+    box(cell, METAL1, TAP_X - LINE, rows[0] - HALF - 0.05, TAP_X + LINE, rows[-1] + HALF + 0.05)
+    box(cell, METAL1, last, STACK_HIGH - LINE, TAP_X + LINE, STACK_HIGH + LINE)
     via(cell, TAP_X, VSS_VIA_Y)
 
     # en up to Metal2
     en_y = sum(EN_LINE) / 2
     via(cell, SPINE_X, en_y)
+    box(cell, METAL1, SPINE_X - LINE, EN_CONTACT - 0.40, SPINE_X + LINE, EN_CONTACT)   # M1.d area
     box(cell, METAL2, SPINE_X - 0.25, EN_LINE[0], RIGHT, EN_LINE[1])
     box(cell, METAL2, SPINE_X - 0.10, EN_LINE[0], SPINE_X + 0.10, TOP)
     label(cell, METAL2_LABEL, "en", RIGHT - 0.10, en_y)

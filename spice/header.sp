@@ -20,7 +20,7 @@ xdrive_n3  drive2  en  vss     vss  sg13_lv_nmos  w=0.15u  l=2.0u   ; enable_val
 * The length is 0.3 um, not minimum. The header bench with 20 um at 0.13 um
 * gave 48.8 mV of droop at ss and 46.4 nA off at ff, against 35.1 mV and
 * 15.2 nA for these 40 um at 0.3 um.
-* The drawing has them as one strip of 16 fingers, 2.5 um each.
+* The drawing has them as one strip of 20 fingers, 2.0 um each.
 xswitch1   vddv    gate  vdd   vdd  sg13_lv_pmos  w=10u    l=0.3u   ; droop_mv 35.1 at load_ua 97 at ss, header bench
 xswitch2   vddv    gate  vdd   vdd  sg13_lv_pmos  w=10u    l=0.3u   ; off_current_na 15.2 at ff, header bench
 xswitch3   vddv    gate  vdd   vdd  sg13_lv_pmos  w=10u    l=0.3u   ; wake_ns 40.2 at ss, header bench
