@@ -12,6 +12,11 @@ The hold PMOS sit in one column at the right edge, past the ends of the row
 lines, turned so that their gates are one vertical poly line (pg). Each has
 its source on a vddv strap and its drain under the word line's exit. The
 second stage puts its PMOS last, so the holds share its n-well.
+
+The release PMOS sit in a column of the same kind at the left edge, in a
+well of their own, with the source on a vddv strap and the drain joined on
+Metal1 to the row's input contact. Their pg line turns along the top of the
+rows and joins the hold's.
 """
 
 import sys
@@ -46,11 +51,12 @@ EDGE_CLEAR  = 0.25     # only pins and the n-well this close to the left and rig
 # -----------------------------------------------------------------------------
 # stage, width, length
 DEVICES = {
-    "xn_first":  ("n", 0.30, 0.13),
-    "xp_first":  ("p", 0.50, 0.13),
-    "xn_second": ("n", 0.75, 0.13),
-    "xp_second": ("p", 0.40, 0.22),
-    "xp_hold":   ("p", 0.40, 0.13),
+    "xn_first":   ("n", 0.30, 0.13),
+    "xp_first":   ("p", 0.50, 0.13),
+    "xn_second":  ("n", 0.75, 0.13),
+    "xp_second":  ("p", 0.40, 0.22),
+    "xp_release": ("p", 0.30, 0.13),
+    "xp_hold":    ("p", 0.40, 0.13),
 }
 
 # -----------------------------------------------------------------------------
@@ -81,8 +87,19 @@ class Geometry:
     """Local x from the left edge. draw() shifts it onto the floorplan."""
 
     def __init__(self):
-        self.input_x = 0.40
-        self.first_n = 0.75
+        # Release column, gate vertical, its well from the left edge
+        reach = DEVICES["xp_release"][2] / 2 + CONTACT_REACH
+        self.release_left = WELL_MARGIN
+        self.release_source = snap(self.release_left + 0.07 + CONT_SIZE / 2)
+        self.release_gate = snap(self.release_source + reach)
+        self.release_drain = snap(self.release_gate + reach)
+        self.release_right = snap(self.release_drain + CONT_SIZE / 2 + 0.07)
+        self.release_well = (0, snap(self.release_right + WELL_MARGIN))
+
+        # First stage, the input contact inside the release well
+        self.first_n = snap(self.release_well[1] + WELL_MARGIN)
+        self.input_x = snap(self.first_n - 0.35)
+        assert self.input_x - 0.15 >= self.release_right + POLY_TO_ACTIV
         self.first_n_b = self.pair_b("xn_first", self.first_n)
         first_n_right = self.first_n_b + self.width("xn_first")
         first_well_left = snap(first_n_right + WELL_MARGIN)
@@ -227,8 +244,24 @@ def draw_lines(cell, g):
 
 
 # -----------------------------------------------------------------------------
-# Hold column and pg
+# Release and hold columns, and pg
 # -----------------------------------------------------------------------------
+def draw_release(cell, g):
+    """Returns the vddv strap and its bottom end."""
+    half = DEVICES["xp_release"][1] / 2
+    for row in range(ROWS):
+        y = row_y(row)
+        box(cell, ACTIV, g.release_left, y - half, g.release_right, y + half)
+        square(cell, CONT, g.release_source, y, CONT_SIZE)
+        square(cell, CONT, g.release_drain, y, CONT_SIZE)
+
+        # Drain to the input contact
+        box(cell, METAL1, g.release_drain - CONT_SIZE / 2 - 0.05, y - CONT_SIZE / 2,
+            g.input_x, y + CONT_SIZE / 2)
+    strap = (snap(g.release_source - CONT_SIZE / 2), snap(g.release_source + CONT_SIZE / 2))
+    return strap, -CONT_SIZE / 2 - 0.05
+
+
 def draw_hold(cell, g):
     """Returns the vddv strap and its bottom end."""
     half = DEVICES["xp_hold"][1] / 2
@@ -242,13 +275,15 @@ def draw_hold(cell, g):
 
 
 def draw_pg(cell, g):
-    """One poly line down the hold gates, run along the top to a contact and
-    a via stack clear of the last row's tracks, then the Metal3 stub."""
+    """One poly line down each column's gates, joined along the top, to a
+    contact and a via stack clear of the last row's tracks, then the Metal3
+    stub."""
     length = DEVICES["xp_hold"][2]
-    bottom = HOLD_RISE - DEVICES["xp_hold"][1] / 2 - 0.18
     line = (snap(PG_LINE - length / 2), snap(PG_LINE + length / 2))
-    box(cell, GATPOLY, g.hold_gate - length / 2, bottom, g.hold_gate + length / 2, line[1])
-    box(cell, GATPOLY, g.pg_x - 0.15, line[0], g.hold_gate + length / 2, line[1])
+    for gate, bottom in ((g.release_gate, -DEVICES["xp_release"][1] / 2 - 0.18),
+                         (g.hold_gate, HOLD_RISE - DEVICES["xp_hold"][1] / 2 - 0.18)):
+        box(cell, GATPOLY, gate - length / 2, bottom, gate + length / 2, line[1])
+    box(cell, GATPOLY, g.release_gate - length / 2, line[0], g.hold_gate + length / 2, line[1])
     poly_contact(cell, g.pg_x, PG_CONTACT)
 
     # Contact down to the via stack
@@ -276,10 +311,12 @@ def draw_supplies(cell, g, vss_straps, vddv_straps):
     lowest = -DEVICES["xp_second"][2] / 2 - CONTACT_REACH - CONT_SIZE / 2 - 0.07
     highest = row_y(ROWS - 1) - lowest
 
-    # Wells and p-implant, one for each stage
-    implants = ((g.first_p - PSD_GATE, g.first_p_b + g.width("xp_first") + PSD_GATE),
+    # Wells and p-implant, one for each stage and one for the release column
+    wells = (g.release_well, g.first_well, g.second_well)
+    implants = ((g.release_left - PSD_GATE, g.release_right + PSD_GATE),
+                (g.first_p - PSD_GATE, g.first_p_b + g.width("xp_first") + PSD_GATE),
                 (g.second_p - PSD_GATE, g.hold_right + PSD_GATE))
-    for (well_left, well_right), (psd_left, psd_right) in zip((g.first_well, g.second_well), implants):
+    for (well_left, well_right), (psd_left, psd_right) in zip(wells, implants):
         box(cell, NWELL, well_left, lowest - WELL_MARGIN, well_right, WELL_TOP)
         box(cell, PSD, psd_left, lowest - 0.18, psd_right, highest + 0.18)
 
@@ -336,6 +373,7 @@ def build():
             vss_straps.append((strap, max(sources.values()) + CONT_SIZE / 2))
         else:
             vddv_straps.append((strap, min(sources.values()) - CONT_SIZE / 2))
+    vddv_straps.append(draw_release(local, g))
     vddv_straps.append(draw_hold(local, g))
     draw_lines(local, g)
     draw_pg(local, g)

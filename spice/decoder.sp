@@ -42,15 +42,11 @@ xp_invert  y      y_n   vddv   vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ; as in deco
 .ends decoder_predecode_gated
 
 * ---- Row select --------------------------------------------------------------
-* pg also pulls sel_n up, because the long pull-ups lag vddv on a wake. Without
-* it the driver's first stage turned on and pulled its word line down against
-* the hold, and the 0 outputs pulsed to the full vdd at tt.
-.subckt decoder_select a b pg y_n vdd vddv vss
+.subckt decoder_select a b y_n vdd vddv vss
 xn_a       y_n    a     stack vss  sg13_lv_nmos  w=0.80u  l=0.13u  ; select edge, select_ns 5.21 at ss, benches/decoder.sp
 xn_b       stack  b     vss   vss  sg13_lv_nmos  w=0.80u  l=0.13u  ; as xn_a
 xp_a       y_n    a     vddv  vdd  sg13_lv_pmos  w=0.15u  l=0.40u  ; long, slow deselect, overlap_ns 0.41 at ff, benches/decoder.sp
 xp_b       y_n    b     vddv  vdd  sg13_lv_pmos  w=0.15u  l=0.40u  ; as xp_a
-xp_pg      y_n    pg    vddv  vdd  sg13_lv_pmos  w=0.30u  l=0.13u  ; zero_level_ratio 1.02 without it at tt, schematic, benches/wake.sp
 .ends decoder_select
 
 * ---- Decoder -----------------------------------------------------------------
@@ -80,21 +76,21 @@ xhigh3      a2_buf  a3_buf  pg  predecode_high3 vdd vddv vss decoder_predecode_g
 * row selects
 * The predecode wires are drawn (layout/draw_decoder.py), so their load now
 * comes from the extracted layout rather than a 5 fF estimate a line.
-xselect0    predecode_low0  predecode_high0  pg  sel_n0   vdd vddv vss decoder_select
-xselect1    predecode_low1  predecode_high0  pg  sel_n1   vdd vddv vss decoder_select
-xselect2    predecode_low2  predecode_high0  pg  sel_n2   vdd vddv vss decoder_select
-xselect3    predecode_low3  predecode_high0  pg  sel_n3   vdd vddv vss decoder_select
-xselect4    predecode_low0  predecode_high1  pg  sel_n4   vdd vddv vss decoder_select
-xselect5    predecode_low1  predecode_high1  pg  sel_n5   vdd vddv vss decoder_select
-xselect6    predecode_low2  predecode_high1  pg  sel_n6   vdd vddv vss decoder_select
-xselect7    predecode_low3  predecode_high1  pg  sel_n7   vdd vddv vss decoder_select
-xselect8    predecode_low0  predecode_high2  pg  sel_n8   vdd vddv vss decoder_select
-xselect9    predecode_low1  predecode_high2  pg  sel_n9   vdd vddv vss decoder_select
-xselect10   predecode_low2  predecode_high2  pg  sel_n10  vdd vddv vss decoder_select
-xselect11   predecode_low3  predecode_high2  pg  sel_n11  vdd vddv vss decoder_select
-xselect12   predecode_low0  predecode_high3  pg  sel_n12  vdd vddv vss decoder_select
-xselect13   predecode_low1  predecode_high3  pg  sel_n13  vdd vddv vss decoder_select
-xselect14   predecode_low2  predecode_high3  pg  sel_n14  vdd vddv vss decoder_select
-xselect15   predecode_low3  predecode_high3  pg  sel_n15  vdd vddv vss decoder_select
+xselect0    predecode_low0  predecode_high0  sel_n0   vdd vddv vss decoder_select
+xselect1    predecode_low1  predecode_high0  sel_n1   vdd vddv vss decoder_select
+xselect2    predecode_low2  predecode_high0  sel_n2   vdd vddv vss decoder_select
+xselect3    predecode_low3  predecode_high0  sel_n3   vdd vddv vss decoder_select
+xselect4    predecode_low0  predecode_high1  sel_n4   vdd vddv vss decoder_select
+xselect5    predecode_low1  predecode_high1  sel_n5   vdd vddv vss decoder_select
+xselect6    predecode_low2  predecode_high1  sel_n6   vdd vddv vss decoder_select
+xselect7    predecode_low3  predecode_high1  sel_n7   vdd vddv vss decoder_select
+xselect8    predecode_low0  predecode_high2  sel_n8   vdd vddv vss decoder_select
+xselect9    predecode_low1  predecode_high2  sel_n9   vdd vddv vss decoder_select
+xselect10   predecode_low2  predecode_high2  sel_n10  vdd vddv vss decoder_select
+xselect11   predecode_low3  predecode_high2  sel_n11  vdd vddv vss decoder_select
+xselect12   predecode_low0  predecode_high3  sel_n12  vdd vddv vss decoder_select
+xselect13   predecode_low1  predecode_high3  sel_n13  vdd vddv vss decoder_select
+xselect14   predecode_low2  predecode_high3  sel_n14  vdd vddv vss decoder_select
+xselect15   predecode_low3  predecode_high3  sel_n15  vdd vddv vss decoder_select
 
 .ends decoder

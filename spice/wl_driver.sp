@@ -24,9 +24,12 @@ xn_second  wl      select  vss   vss  sg13_lv_nmos  w=0.75u  l=0.13u  ; fall_ns 
 xp_second  wl      select  vddv  vdd  sg13_lv_pmos  w=0.40u  l=0.22u  ; long, slow rise, overlap_ns 0.276 at ss, benches/decoder.sp
 
 * Hold
-* pg comes from vdd, so this device is on from the start of a wake and holds
-* the line at vddv while the two stages above lag.
-xp_hold    wl      pg      vddv  vdd  sg13_lv_pmos  w=0.40u  l=0.13u  ; zero_level_ratio at tt, fs, benches/wake.sp
+* While pg is low both PMOS below are on and every line follows vddv. The
+* decoder's select pull-ups are long and lag vddv on a wake, so without the
+* release device the first stage turned on, pulled the line down against the
+* hold, and the 0 outputs pulsed to the full vdd at tt.
+xp_release sel_n   pg      vddv  vdd  sg13_lv_pmos  w=0.30u  l=0.13u  ; zero_level_ratio 1.02 without it at tt, schematic, benches/wake.sp
+xp_hold    wl      pg      vddv  vdd  sg13_lv_pmos  w=0.40u  l=0.13u  ; zero_level_ratio 1.02 without it at tt, schematic, benches/wake.sp
 .ends wl_driver_row
 
 * ---- Word-line drivers -------------------------------------------------------

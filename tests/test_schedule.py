@@ -81,3 +81,26 @@ def test_stimulus_edges_follow_steps(tmp_path):
     assert f"stop_time={stop + schedule.RUN_TAIL:.4e}" in text
     assert f"{schedule.READ_WAKE:.4e} 0" in text
     assert f"{schedule.READ_WAKE + schedule.EDGE:.4e} {{vdd}}" in text
+
+
+def test_wake_word_has_most_zero_bits_and_lowest_address():
+    words = [0xFFFF] * 16
+    words[9] = 0x0003
+    words[5] = 0x0300
+    assert schedule.wake_word(words) == 5
+    words[5], words[9] = 0x0001, 0x0300
+    assert schedule.wake_word(words) == 5
+    words[9] = 0x0000
+    assert schedule.wake_word(words) == 9
+
+
+def test_wake_starts_asleep_at_the_complement_and_changes_address_on_the_en_edge(tmp_path):
+    words = rom.load()
+    word = schedule.wake_word(words)
+    assert schedule.wake_steps(words) == [(0.0, 15 - word, 0), (schedule.WAKE_EDGE, word, 1)]
+    schedule.write_stimuli(tmp_path)
+    text = (tmp_path / "wake_stimulus.sp").read_text()
+    rising = f"{schedule.WAKE_EDGE + schedule.EDGE:.4e} {{vdd}}"
+    for pin in ["en"] + [f"a{bit}" for bit in range(4) if (word >> bit) & 1]:
+        block = text[text.index(f"vsource_{pin} "):].split("+ )")[0]
+        assert rising in block, pin
