@@ -2,17 +2,18 @@
 # -----------------------------------------------------------------------------
 # draw_bidrom.py  Places the leaf blocks into the macro's top cell
 # -----------------------------------------------------------------------------
-"""The leaves sit 1 um apart in the array's frame: the decoder and the
-word-line drivers left of the array, the output buffer above it and the
-header, as a strip, above the decoder and left of the output buffer.
-Straight boxes bridge the gaps on each pin's own layer. Metal3 drops carry
-vddv from the header's bottom rail to the band's, and a Metal2 track in the
-gap above the band carries pg from the output buffer to the drivers' hold
-gates and the gated predecoders. vdd and vss are vertical Metal4 stripes
-with via stacks onto every horizontal supply rail of their net. The signal
-pins sit on the flow's routing tracks: q and en on Metal2 at the top edge,
-a on Metal3 at the left edge. The finished cell is moved so that its lower
-left corner is the origin."""
+"""The decoder and the word-line drivers sit left of the array, the output
+buffer above it, and the header, as a strip, above the decoder and left of
+the output buffer. The leaves are 1 um apart in the array's frame, the
+decoder 0.5 um from the drivers. Straight boxes bridge the gaps on each
+pin's own layer. Metal3 drops carry vddv from the header's bottom rail to
+the band's, and a Metal2 track in the gap above the band carries pg from the
+output buffer to the drivers' hold and release gates and the gated
+predecoders. vdd and vss are vertical Metal4 stripes with via stacks onto
+every horizontal supply rail of their net. The signal pins sit on the flow's
+routing tracks: q and en on Metal2 at the top edge, a on Metal3 at the left
+edge. The finished cell is moved so that its lower left corner is the
+origin."""
 
 import argparse
 import itertools
@@ -39,6 +40,7 @@ from shapes import (  # noqa: E402
 # Floorplan, um, in the array's frame
 # -----------------------------------------------------------------------------
 GAP          = 1.0
+DECODER_GAP  = 0.5      # both facing edges keep 0.25 clear
 ROW_PITCH    = 0.63
 WORD_LINE    = 0.26
 SELECT_LINE  = 0.20
@@ -148,7 +150,7 @@ def build(words):
     refs = {name: gdstk.Reference(leaves[name]) for name in ("array", "wl_driver", "out_buffer")}
     (wl_left, _), (wl_right, _) = refs["wl_driver"].bounding_box()
     (_, _), (decoder_right, _) = leaves["decoder"].bounding_box()
-    refs["decoder"] = gdstk.Reference(leaves["decoder"], (snap(wl_left - GAP - decoder_right), 0))
+    refs["decoder"] = gdstk.Reference(leaves["decoder"], (snap(wl_left - DECODER_GAP - decoder_right), 0))
     (decoder_left, _), (decoder_right, _) = refs["decoder"].bounding_box()
     (buffer_left, buffer_bottom), _ = refs["out_buffer"].bounding_box()
     (x0, y0), (x1, _) = leaves["header"].bounding_box()
