@@ -58,6 +58,8 @@ DROP_WIDTH   = 0.40
 DROP_PITCH   = 2.5
 DROP_CLEAR   = 1.0      # Metal3 drop to a stripe's or pg's via stack
 STRIPE       = 1.2
+STRIPE_CLEAR = 1.1      # stripe centre to a leaf's Metal3, for its via stacks
+STACK_CLEAR  = (0.46, 0.36)   # via stack centre to other Metal3, x and y
 PIN_DEPTH    = 0.26
 PIN_WIDTH    = 0.26
 PIN_PURPOSE  = 2
@@ -177,7 +179,7 @@ def build(words):
     square(top, VIA1, ARRAY_LEFT + 0.17, sum(VSS_RAIL) / 2, VIA_SIZE)
 
     stripes = stripe_places(refs, decoder_left, wl_left, wl_right)
-    clear = draw_routes(top, refs, stripes, decoder_left, wl_right)
+    clear = draw_routes(top, refs, stripes, decoder_left, wl_right) + leaf_metal3(refs)
     draw_stripes(top, refs, stripes, clear, decoder_left)
     draw_pins(top, refs, stripes)
 
@@ -192,14 +194,38 @@ def build(words):
     return library, top
 
 
+def leaf_metal3(refs):
+    """x span and y span of every Metal3 shape of the leaves."""
+    boxes = []
+    for reference in refs.values():
+        for polygon in reference.get_polygons(layer=METAL3[0], datatype=METAL3[1]):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            boxes.append((x0, x1, y0, y1))
+    return boxes
+
+
+def clear_of(x, spans, margin):
+    """The nearest x at or right of x that keeps margin from every span."""
+    for _ in range(1000):
+        hit = [x1 for x0, x1 in spans if x0 - margin < x < x1 + margin]
+        if not hit:
+            return snap(x)
+        x = max(hit) + margin + 0.005
+    raise TopError("no room for a stripe")
+
+
 def stripe_places(refs, decoder_left, wl_left, wl_right):
-    """Net and x of every Metal4 stripe. A stripe of each net crosses the
-    header, which has no other way to its supplies."""
+    """Net and x of every Metal4 stripe, clear of the leaves' Metal3 so that
+    its via stacks can land. A stripe of each net crosses the header, which
+    has no other way to its supplies."""
     (header_left, _), (header_right, _) = refs["header"].bounding_box()
+    spans = [(x0, x1) for x0, x1, _, _ in leaf_metal3(refs)]
     start = max(header_left, decoder_left)
-    if min(header_right, wl_right) - start < 8.0:
+    vdd_x = clear_of(start + 2.0, spans, STRIPE_CLEAR)
+    vss_x = clear_of(vdd_x + 4.0, spans, STRIPE_CLEAR)
+    if vss_x > header_right - STRIPE:
         raise TopError("the header and the band overlap too little for two stripes")
-    return [("vdd", snap(start + 2.0)), ("vss", snap(start + 6.0)), ("vdd", snap((wl_left + wl_right) / 2)),
+    return [("vdd", vdd_x), ("vss", vss_x), ("vdd", clear_of((wl_left + wl_right) / 2, spans, STRIPE_CLEAR)),
             ("vss", 8.5), ("vdd", 17.2), ("vss", 25.9)]
 
 
@@ -239,13 +265,18 @@ def draw_routes(top, refs, stripes, band_left, band_right):
         clear.append((x0, x1, PG_TRACK - 0.3, PG_TRACK + 0.3))
     wire(top, METAL2, min(pg_x), PG_TRACK, max(pg_x), PG_TRACK, PG_WIDTH)
 
-    # en and vddv from the header's right edge to the output buffer's left
+    # en and vddv from the header's right edge to the output buffer's left.
+    # The header's vddv reaches that edge on a stub of its own, joined to
+    # its rail below, so each bridge starts at the stub level with its pin.
+    stubs = [polygon.bounding_box() for polygon in header.get_polygons(layer=METAL2[0], datatype=METAL2[1])]
+    stubs = [(y0, y1) for (_, y0), (x1, y1) in stubs if abs(x1 - header_right) < 1e-6 and y1 - y0 < 0.3]
     for net in ("en", "vddv"):
-        (_, hy0), (_, hy1) = edge_part(net_shape(header, METAL2, METAL2_LABEL, net), "right",
-                                       header.bounding_box())
         (_, by0), (_, by1) = edge_part(net_shape(buffer, METAL2, METAL2_LABEL, net), "left",
                                        buffer.bounding_box())
-        bridge(top, header_right, (hy0, hy1), buffer_left, (by0, by1))
+        level = [(y0, y1) for y0, y1 in stubs if y0 < by1 and by0 < y1]
+        if len(level) != 1:
+            raise TopError(f"the header has {len(level)} stubs at the output buffer's {net} pin")
+        bridge(top, header_right, level[0], buffer_left, (by0, by1))
 
     # vddv drops from the header's bottom rail to the band's rail, clear of
     # the stripes' and pg's via stacks
@@ -309,7 +340,8 @@ def draw_stripes(top, refs, stripes, clear, decoder_left):
 
 
 def blocked(x, y, clear):
-    return any(x0 - 0.3 < x < x1 + 0.3 and y0 - 0.3 < y < y1 + 0.3 for x0, x1, y0, y1 in clear)
+    reach_x, reach_y = STACK_CLEAR
+    return any(x0 - reach_x < x < x1 + reach_x and y0 - reach_y < y < y1 + reach_y for x0, x1, y0, y1 in clear)
 
 
 def draw_pins(top, refs, stripes):

@@ -13,11 +13,14 @@ high gate of each select it crosses. A low line is a Metal1 line up its
 column. Each select's output reaches Metal2 on its own row and runs right
 over the columns to its right.
 
-The logic sits left of the selects in two columns, L (a1 a0) and H (a3 a2),
-each with its two input cells at the top, its four predecoders below and a
-Metal1 bus of the complemented and buffered inputs on its left. L's outputs
-run down over its own bus to four Metal2 tracks below the selects, and H's
-drop onto the high poly lines right of H.
+The logic sits left of the selects in two columns on one 0.51 um slot grid,
+each with a Metal1 bus of complemented and buffered inputs on its left.
+Column L holds the a1 a0 predecoders with the a2, a0 and a1 input cells
+above them, and column H the pg-gated a3 a2 predecoders with the a3 input
+cell. A cell's output leaves on Metal2 through vias on both strips' contacts.
+L's outputs rise over H's bus to four Metal2 tracks below the selects, and
+H's drop onto the high poly lines in a landing column right of H, which
+also takes pg from its Metal3 strip down to the gated poly.
 """
 
 import sys
@@ -29,15 +32,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
 from shapes import (  # noqa: E402
-    write_leaf,
-    ACTIV, CONT, CONT_SIZE, GATPOLY, METAL1, METAL1_LABEL, METAL2, METAL2_LABEL, NWELL, PSD, VIA1,
-    box, label, square)
+    write_leaf, via_stack,
+    ACTIV, CONT, CONT_SIZE, GATPOLY, METAL1, METAL2, METAL2_LABEL, METAL3, METAL3_LABEL, NWELL, PSD,
+    VIA1, box, label, square)
 
 # -----------------------------------------------------------------------------
 # Rails and rows, um
 # -----------------------------------------------------------------------------
 ROW_PITCH   = 0.63
 CELL_HEIGHT = 4 * ROW_PITCH
+TOP         = 11.045
 VSS_RAIL    = (-2.265, -1.965)
 VDDV_RAIL   = (9.985, 10.385)
 VDD_RAIL    = (10.595, 10.995)
@@ -46,8 +50,9 @@ VDDV_VIA_Y  = 10.185
 VDD_VIA_Y   = 10.75
 TAP_SPAN    = (10.50, 10.80)    # n-well taps under the vdd rail
 TAP_HALF    = 0.22
+SIDE_TAP_BOTTOM = 10.38         # 0.30 wide, tall enough for Act.d
 WELL_TOP    = 11.04
-TRACKS      = (-0.41, -0.82, -1.23, -1.64)   # low predecode tracks, by column
+TRACKS      = (-1.64, -1.23, -0.82, -0.41)   # low predecode tracks, by column
 
 HALF = CONT_SIZE / 2
 PAD = 0.15                      # poly pad half size
@@ -66,33 +71,45 @@ S_P_WIDTH = 0.15
 S_P_LENGTH = 0.40
 S_SLOTS   = (0.0, 0.84, 1.68)
 S_GATE_LOW, S_GATE_HIGH = 0.42, 1.26
-S_RIGHT   = -2.51               # low line of the rightmost column
+S_RIGHT   = -2.505              # low line of the rightmost column
 
 # Logic column, relative to its vss line
-L_N     = 0.40
-L_GAP   = L_N + 0.51
-L_P     = L_N + 1.07
-L_VDDV  = L_P + 0.36
-BUS_PITCH = 0.38
-LENGTH  = 0.13
+L_N       = 0.34
+L_GAP     = L_N + 0.51
+L_P       = L_N + 1.07          # n-well edge 0.31 from both strips
+L_VDDV    = L_P + 0.365
+LENGTH    = 0.13
+SHIFT     = 0.025               # via pad flush with its line on one side
 
-# Predecoder and input cell slots, from the first slot
-PRE_SLOTS = (0.0, 0.51, 1.05, 1.56)
-PRE_GATES = (0.255, 0.765, 1.305)
-PRE_PITCH = 2.175
-IN_SLOTS  = (0.0, 0.51, 1.02)
-IN_GATES  = (0.255, 0.765)
-COLUMN_BOTTOM = -1.75           # first slot of predecoder 0
-INPUT_FIRST = COLUMN_BOTTOM + 8.70
-INPUT_SECOND = INPUT_FIRST + 1.82
+# Buses, from line 0 to the vss line, and each line's via shift. A line's
+# via moves away from a neighbour that runs past it, so the lines can sit
+# at Metal1 pitch.
+H_BUS_PITCHES = (0.34, 0.34, 0.34, 0.34)
+H_BUS_SHIFTS  = (-SHIFT, -SHIFT, -SHIFT, -SHIFT)
+L_BUS_PITCHES = (0.34, 0.34, 0.365, 0.365)
+L_BUS_SHIFTS  = (0.0, SHIFT, SHIFT, 0.0)
+PIN_TO_BUS    = 0.365
 
-# Hops of the input cells onto the bus, from INPUT_FIRST, and the pins. Metal2
-# lines that run side by side for more than 1 um need 0.24 um (M2.e), so the
-# H pins pass 0.44 um or more from the hops they cross.
-HOP_A_N   = (0.05, 2.68)
-HOP_A_BUF = (1.18, 1.62)
+# Slots, from a cell's first slot. The pg PMOS is narrower than the
+# contacts on both its sides, so its gate sits 0.285 um from each for Gat.d.
+SLOT            = 0.51
+INPUT_SLOTS     = (0.0, 0.51, 1.02)
+PREDECODE_SLOTS = (0.0, 0.51, 1.02, 1.53)
+GATED_SLOTS     = (0.0, 0.51, 1.02, 1.59, 2.10)
+COLUMN_BOTTOM   = -1.835        # PMOS 0.31 inside the n-well at the band edge
+
+# Spacings between the columns
+COLUMN_GAP    = 0.395           # vddv line to the next column's bus
+LAND_GAP      = 0.395           # H vddv line to the landings
+LAND_TO_LOW   = 0.34
+RISER_PITCH   = 0.41
+M3_HALF       = 0.20
+
+# Hops and pins. Metal2 stays 0.21 um from the vddv rail, so the top input
+# cell of L takes a1_buf to its bus on a Metal1 bar over the strips' end.
+HOP_A_N   = 0.20                # a_n via above the a_n slot, its pad on the slot's line
 PIN_HALF  = 0.14                # 0.28 tall, for the Metal2 area rule
-PINS      = {"a0": 6.90, "a2": 7.56, "a1": 8.06, "a3": 9.10}
+PINS      = {"a2": 6.58, "a3": 7.90, "a0": 8.60, "a1": 9.60}
 
 
 # -----------------------------------------------------------------------------
@@ -123,6 +140,15 @@ def via(cell, x, y, along="y", metal2="x"):
         box(cell, METAL2, x - long_half, y - 0.10, x + long_half, y + 0.10)
 
 
+def landing(cell, x, y):
+    """Poly contact under a Via1, with Metal1 enough for its area rule. The
+    via sits SHIFT left, so its pad is flush with the contact's on the right."""
+    box(cell, GATPOLY, x - PAD, y - PAD, x + PAD, y + PAD)
+    square(cell, CONT, x, y, CONT_SIZE)
+    via(cell, x - SHIFT, y, metal2="y")
+    box(cell, METAL1, x - SHIFT - 0.105, y - 0.225, x + HALF, y + 0.225)
+
+
 def m1_vertical(cell, x, y0, y1):
     box(cell, METAL1, x - LINE, y0, x + LINE, y1)
 
@@ -141,151 +167,174 @@ def m2_vertical(cell, x, y0, y1):
 
 def strip(cell, x, y0, slots, widths, contacts):
     """Vertical active strip: one device between each pair of slots, a
-    contact landing at each contacted slot."""
+    contact landing at each contacted slot. Each half of a landing is as wide
+    as the device on its side, so a gate clears a wider neighbour, and each
+    device runs 0.04 um past its slots for the 0.23 um of Act.c."""
     for index, width in enumerate(widths):
-        box(cell, ACTIV, x - width / 2, y0 + slots[index], x + width / 2, y0 + slots[index + 1])
-    for index, (slot, net) in enumerate(zip(slots, contacts)):
+        box(cell, ACTIV, x - width / 2, y0 + slots[index] - 0.04, x + width / 2, y0 + slots[index + 1] + 0.04)
+    for index, (slot_y, net) in enumerate(zip(slots, contacts)):
         if net is None:
             continue
-        neighbours = [widths[i] for i in (index - 1, index) if 0 <= i < len(widths)]
-        width = max(neighbours + [0.30])
-        y = y0 + slot
-        box(cell, ACTIV, x - width / 2, y - 0.15, x + width / 2, y + 0.15)
+        y = y0 + slot_y
+        below = widths[index - 1] if index > 0 else widths[index]
+        above = widths[index] if index < len(widths) else widths[index - 1]
+        for width, y_end in ((below, y - 0.15), (above, y + 0.15)):
+            width = max(width, 0.30)
+            box(cell, ACTIV, x - width / 2, y_end, x + width / 2, y)
         contact(cell, x, y)
+
+
+def well_tap(cell, x, half=TAP_HALF, bottom=TAP_SPAN[0]):
+    box(cell, ACTIV, x - half, bottom, x + half, TAP_SPAN[1])
+    square(cell, CONT, x, (TAP_SPAN[0] + TAP_SPAN[1]) / 2, CONT_SIZE)
+    box(cell, METAL1, x - 0.11, TAP_SPAN[0], x + 0.11, VDD_VIA_Y + 0.18)
+    square(cell, VIA1, x, VDD_VIA_Y, 0.19)
 
 
 # -----------------------------------------------------------------------------
 # Logic column
 # -----------------------------------------------------------------------------
 class LogicColumn:
-    """A column of two input cells over four predecoders, with its bus."""
+    """Input cells and predecoders stacked from the bottom, with the bus."""
 
-    def __init__(self, vss_x):
+    def __init__(self, vss_x, pitches, shifts):
         self.vss = vss_x
         self.n = vss_x + L_N
         self.gap = vss_x + L_GAP
         self.p = vss_x + L_P
         self.vddv = vss_x + L_VDDV
-        self.bus = [vss_x - 0.40 - BUS_PITCH * (3 - index) for index in range(4)]
+        self.bus = [vss_x - sum(pitches[index:]) for index in range(4)]
+        self.shifts = shifts
         self.p_end = self.p + 0.25 + 0.18
         self.n_end = self.n - 0.20 - 0.18
+        self.next = COLUMN_BOTTOM
+        self.vss_top = self.vddv_top = COLUMN_BOTTOM
+
+    def place(self, offsets):
+        slots = [self.next + offset for offset in offsets]
+        self.next = slots[-1] + SLOT
+        return slots
 
     def gate(self, cell, y, x0, x1=None):
         box(cell, GATPOLY, x0, y - LENGTH / 2, self.p_end if x1 is None else x1, y + LENGTH / 2)
 
-    def predecoder(self, cell, y0, bus_a, bus_b):
+    def bus_gate(self, cell, y, line):
+        self.gate(cell, y, self.bus[line] - PAD)
+        poly_contact(cell, self.bus[line], y)
+
+    def gap_gate(self, cell, y, bottom):
+        """Gate from the gap contact, with the gap line down to `bottom`."""
+        self.gate(cell, y, self.n_end)
+        poly_contact(cell, self.gap, y)
+        m1_vertical(cell, self.gap, bottom - LINE, y + HALF + 0.05)
+
+    def supplies(self, cell, vss_slots, vddv_slots):
+        for y in vss_slots:
+            m1_horizontal(cell, y, self.vss, self.n)
+        for y in vddv_slots:
+            m1_horizontal(cell, y, self.p, self.vddv)
+        self.vss_top = max([self.vss_top] + list(vss_slots))
+        self.vddv_top = max([self.vddv_top] + list(vddv_slots))
+
+    def output(self, cell, y):
+        """Vias on both contacts of a slot, joined on Metal2. Their Metal1
+        pads grow towards the gap for the Metal1 area rule, and the NMOS one
+        keeps clear of the vss line."""
+        via(cell, self.n + SHIFT, y)
+        box(cell, METAL1, self.n - HALF, y - 0.145, self.n + 0.235, y + 0.145)
+        via(cell, self.p, y)
+        box(cell, METAL1, self.p - 0.215, y - 0.145, self.p + 0.105, y + 0.145)
+        m2_horizontal(cell, y, self.n + SHIFT - 0.145, self.p + 0.145)
+
+    def hop(self, cell, y, x0, line):
+        """Metal2 from a cell's via at x0 to a bus line, with the bus via."""
+        x = self.bus[line] + self.shifts[line]
+        m2_horizontal(cell, y, min(x0, x) - 0.145, max(x0, x) + 0.145)
+        via(cell, x, y)
+
+    def predecoder(self, cell, bus_a, bus_b):
         """NAND2 of the bus lines bus_a (next to y_n) and bus_b, then the
-        inverter. Returns the output via position."""
-        s0, s1, s2, s3 = (y0 + slot for slot in PRE_SLOTS)
-        ga, gb, gi = (y0 + gate for gate in PRE_GATES)
-        strip(cell, self.n, y0, PRE_SLOTS, (0.30, 0.30, 0.40), ("y_n", None, "vss", "y"))
-        strip(cell, self.p, y0, PRE_SLOTS, (0.40, 0.40, 0.50), ("vddv", "y_n", "vddv", "y"))
+        inverter. Returns the output slot."""
+        s0, s1, s2, s3 = self.place(PREDECODE_SLOTS)
+        strip(cell, self.n, s0, PREDECODE_SLOTS, (0.30, 0.30, 0.40), ("y_n", None, "vss", "y"))
+        strip(cell, self.p, s0, PREDECODE_SLOTS, (0.40, 0.40, 0.50), ("vddv", "y_n", "vddv", "y"))
+        self.bus_gate(cell, s0 + SLOT / 2, bus_a)
+        self.bus_gate(cell, s1 + SLOT / 2, bus_b)
 
-        # Inputs from the bus
-        for y, line in ((ga, bus_a), (gb, bus_b)):
-            self.gate(cell, y, self.bus[line] - PAD)
-            poly_contact(cell, self.bus[line], y)
-
-        # y_n to the inverter gate in the gap
-        self.gate(cell, gi, self.n_end)
-        poly_contact(cell, self.gap, gi)
+        # y_n to the inverter gate
         m1_horizontal(cell, s0, self.n, self.gap)
         m1_horizontal(cell, s1, self.gap, self.p)
-        m1_vertical(cell, self.gap, s0 - LINE, gi + HALF + 0.05)
+        self.gap_gate(cell, s2 + SLOT / 2, s0)
 
-        # Supplies
-        m1_horizontal(cell, s2, self.vss, self.n)
-        for y in (s0, s2):
-            m1_horizontal(cell, y, self.p, self.vddv)
+        self.supplies(cell, (s2,), (s0, s2))
+        self.output(cell, s3)
+        return s3
 
-        # Output bar above the last slot, with its via
-        box(cell, METAL1, self.n - LINE, s3 + 0.055, self.p + LINE, s3 + 0.305)
-        out = (self.gap, s3 + 0.20)
-        via(cell, *out, along="x")
-        return out
+    def gated_predecoder(self, cell, bus_a, bus_b, pg_x):
+        """NAND3 of bus_a (next to y_n), bus_b and pg, then the inverter. The
+        pg gate runs right to a contact at pg_x. Returns the output slot and
+        the pg gate."""
+        s0, s1, s2, s3, s4 = self.place(GATED_SLOTS)
+        strip(cell, self.n, s0, GATED_SLOTS, (0.40, 0.40, 0.40, 0.40), ("y_n", None, None, "vss", "y"))
+        strip(cell, self.p, s0, GATED_SLOTS, (0.40, 0.40, 0.15, 0.50), ("y_n", "vddv", "y_n", "vddv", "y"))
+        self.bus_gate(cell, s0 + SLOT / 2, bus_a)
+        self.bus_gate(cell, s1 + SLOT / 2, bus_b)
+        pg = (s2 + s3) / 2
+        self.gate(cell, pg, self.n_end, pg_x + PAD)
 
-    def input_cell(self, cell, y0, pin_x, flipped):
-        """Inverter pair. Returns the via positions of a_n and a_buf and the
-        gate-a contact."""
-        order = ("a_buf", "vss", "a_n") if flipped else ("a_n", "vss", "a_buf")
-        strip(cell, self.n, y0, IN_SLOTS, (0.30, 0.30), order)
-        strip(cell, self.p, y0, IN_SLOTS, (0.50, 0.50), order)
-        s0, s1, s2 = (y0 + slot for slot in IN_SLOTS)
-        first, second = (y0 + gate for gate in IN_GATES)
-        gate_a, gate_a_n = (second, first) if flipped else (first, second)
+        # y_n across, and from both PMOS contacts to the inverter gate
+        m1_horizontal(cell, s0, self.n, self.p)
+        m1_horizontal(cell, s2, self.gap, self.p)
+        self.gap_gate(cell, s3 + SLOT / 2, s0)
+
+        self.supplies(cell, (s3,), (s1, s3))
+        self.output(cell, s4)
+        return s4, pg
+
+    def input_cell(self, cell, pin_x):
+        """Inverter pair, a_n at the bottom slot and a_buf at the top one.
+        Returns the a_n and a_buf slots and gate a."""
+        s0, s1, s2 = self.place(INPUT_SLOTS)
+        strip(cell, self.n, s0, INPUT_SLOTS, (0.30, 0.30), ("a_n", "vss", "a_buf"))
+        strip(cell, self.p, s0, INPUT_SLOTS, (0.50, 0.50), ("a_n", "vddv", "a_buf"))
 
         # Gate a from its pin contact, gate a_n from the gap
+        gate_a = s0 + SLOT / 2
         self.gate(cell, gate_a, pin_x - PAD)
         poly_contact(cell, pin_x, gate_a)
-        self.gate(cell, gate_a_n, self.n_end)
-        poly_contact(cell, self.gap, gate_a_n)
+        m1_horizontal(cell, s0, self.n, self.p)
+        self.gap_gate(cell, s1 + SLOT / 2, s0)
 
-        # Supplies
-        m1_horizontal(cell, s1, self.vss, self.n)
-        m1_horizontal(cell, s1, self.p, self.vddv)
+        self.supplies(cell, (s1,), (s1,))
+        return s0, s2, gate_a
 
-        # a_n across the strips and up or down the gap to its gate
-        a_n_slot = s2 if flipped else s0
-        m1_horizontal(cell, a_n_slot, self.n, self.p)
-        if flipped:
-            m1_vertical(cell, self.gap, gate_a_n - HALF - 0.05, a_n_slot + LINE)
-        else:
-            m1_vertical(cell, self.gap, a_n_slot - LINE, gate_a_n + HALF + 0.05)
+    def finish(self, cell, bus_tops, tap_x=None):
+        """Bus lines, supply lines, well, implant and n-well tap. With tap_x
+        the tap sits right of the PMOS strip, for a column whose strips reach
+        under the vdd rail."""
+        bottom = COLUMN_BOTTOM + SLOT / 2 - HALF - 0.05
+        for x, top in zip(self.bus, bus_tops):
+            m1_vertical(cell, x, bottom, top)
 
-        # a_buf bar on the far side of the strips' end
-        a_buf_slot = s0 if flipped else s2
-        if flipped:
-            box(cell, METAL1, self.n - LINE, a_buf_slot - 0.305, self.p + LINE, a_buf_slot - 0.055)
-        else:
-            box(cell, METAL1, self.n - LINE, a_buf_slot + 0.055, self.p + LINE, a_buf_slot + 0.305)
-        a_buf = (self.gap, INPUT_FIRST + HOP_A_BUF[1 if flipped else 0])
-        via(cell, *a_buf, along="x")
-        return a_buf, gate_a
-
-    def draw(self, cell, pin_x, bus_of_inputs, hop_lines):
-        """Draws the column. bus_of_inputs gives each predecoder's two bus
-        lines; hop_lines the bus lines of a_n and a_buf of each input cell.
-        Returns the predecoder outputs and the gate-a contacts."""
-        outputs = [self.predecoder(cell, COLUMN_BOTTOM + PRE_PITCH * index, *lines)
-                   for index, lines in enumerate(bus_of_inputs)]
-        gates = []
-        for index, (y0, flipped) in enumerate(((INPUT_FIRST, False), (INPUT_SECOND, True))):
-            a_buf, gate_a = self.input_cell(cell, y0, pin_x[index], flipped)
-            gates.append(gate_a)
-            a_n = (self.gap, INPUT_FIRST + HOP_A_N[index])
-            via(cell, *a_n, along="x")
-            for (x, y), line in ((a_n, hop_lines[index][0]), (a_buf, hop_lines[index][1])):
-                bus_x = self.bus[line]
-                m2_horizontal(cell, y, bus_x - 0.145, x + 0.145)
-                via(cell, bus_x, y)
-
-        # Bus lines from the lowest gate to the highest hop
-        top = {}
-        for index, lines in enumerate(hop_lines):
-            top[lines[0]] = INPUT_FIRST + HOP_A_N[index]
-            top[lines[1]] = INPUT_FIRST + HOP_A_BUF[index]
-        bottom = COLUMN_BOTTOM + PRE_GATES[0] - HALF - 0.05
-        for line, x in enumerate(self.bus):
-            m1_vertical(cell, x, bottom, top[line] + 0.145)
-
-        # Supply lines, well and implant
-        m1_vertical(cell, self.vss, VSS_VIA_Y - 0.145, INPUT_SECOND + IN_SLOTS[1] + LINE)
-        via(cell, self.vss, VSS_VIA_Y, metal2=None)
+        # Supply lines. A vddv slot close under the rail via is filled up to
+        # its pad, which would otherwise leave a notch.
+        m1_vertical(cell, self.vss, VSS_VIA_Y - 0.145, self.vss_top + LINE)
+        via(cell, self.vss - 2 * SHIFT, VSS_VIA_Y, metal2=None)
         m1_vertical(cell, self.vddv, COLUMN_BOTTOM - LINE, VDDV_VIA_Y)
         via(cell, self.vddv, VDDV_VIA_Y, metal2=None)
+        if VDDV_VIA_Y - 0.145 - (self.vddv_top + LINE) < 0.18:
+            box(cell, METAL1, self.vddv - 0.105, self.vddv_top, self.vddv + 0.105, VDDV_VIA_Y)
+
+        # Well, implant and tap
         active_bottom = COLUMN_BOTTOM - 0.15
-        active_top = INPUT_SECOND + IN_SLOTS[2] + 0.15
+        active_top = self.next - SLOT + 0.15
         box(cell, NWELL, self.n + 0.51, active_bottom - 0.31, self.p + 0.56, WELL_TOP)
         box(cell, PSD, self.p - 0.55, active_bottom - 0.18, self.p + 0.55, active_top + 0.18)
-        well_tap(cell, self.p)
-        return outputs, gates
-
-
-def well_tap(cell, x):
-    box(cell, ACTIV, x - TAP_HALF, TAP_SPAN[0], x + TAP_HALF, TAP_SPAN[1])
-    square(cell, CONT, x, (TAP_SPAN[0] + TAP_SPAN[1]) / 2, CONT_SIZE)
-    box(cell, METAL1, x - 0.11, TAP_SPAN[0], x + 0.11, VDD_VIA_Y + 0.18)
-    square(cell, VIA1, x, VDD_VIA_Y, 0.19)
+        if tap_x is None:
+            well_tap(cell, self.p)
+        else:
+            well_tap(cell, tap_x, 0.15, SIDE_TAP_BOTTOM)
+            box(cell, NWELL, self.p, SIDE_TAP_BOTTOM - 0.24, tap_x + 0.15 + 0.24, WELL_TOP)
 
 
 # -----------------------------------------------------------------------------
@@ -297,8 +346,8 @@ def select_column(cell, column, low_x):
     vss_x, out_n, gap, p, vddv = (low_x + offset for offset in (S_VSS, S_OUT_N, S_GAP, S_P, S_VDDV))
     for row_group in range(4):
         y0 = CELL_HEIGHT * row_group
-        s0, s1, s2 = (y0 + slot for slot in S_SLOTS)
-        low, high = y0 + S_GATE_LOW, y0 + S_GATE_HIGH
+        s0, s1, s2 = (y0 + slot_y for slot_y in S_SLOTS)
+        low = y0 + S_GATE_LOW
 
         # Strips
         box(cell, ACTIV, n_left, s0 - 0.15, n_left + S_N_WIDTH, s2 + 0.15)
@@ -358,42 +407,91 @@ def draw():
     columns = [select_column(cell, column, x) for column, x in enumerate(low_lines)]
     p_columns = [p for _, p in columns]
 
-    # H column and its drops onto the high lines
-    drop_even = low_lines[0] - 0.40
-    drop_odd = drop_even - 0.45
-    h_column = LogicColumn(drop_odd - 0.45 - L_VDDV)
-    h_pins = [h_column.bus[0] - 0.40 - 0.38 * (1 - index) for index in range(2)]
-    # high k = (a2 sel, a3 sel); bus lines: 3 a2_n, 1 a2_buf, 2 a3_n, 0 a3_buf
-    h_outputs, h_gates = h_column.draw(cell, h_pins, ((3, 2), (1, 2), (3, 0), (1, 0)),
-                                       ((3, 1), (2, 0)))
-    for row_group, (x, y) in enumerate(h_outputs):
-        drop = drop_even if row_group % 2 == 0 else drop_odd
-        high = CELL_HEIGHT * row_group + S_GATE_HIGH
-        m2_horizontal(cell, y, x - 0.145, drop + 0.10)
-        m2_vertical(cell, drop, min(y, high) - 0.10, max(y, high) + 0.145)
-        box(cell, GATPOLY, drop - PAD, high - PAD, drop + PAD, high + PAD)
-        square(cell, CONT, drop, high, CONT_SIZE)
-        via(cell, drop, high, metal2="y")
-        box(cell, METAL1, drop - 0.105, high - 0.225, drop + 0.105, high + 0.225)
-        high_line(cell, high, drop, p_columns)
+    # H column, gated predecoders
+    land = low_lines[0] - LAND_TO_LOW
+    h_column = LogicColumn(land - LAND_GAP - L_VDDV, H_BUS_PITCHES, H_BUS_SHIFTS)
+    # high k = (a2 sel, a3 sel); bus lines: 0 a2_n, 1 a2_buf, 2 a3_n, 3 a3_buf
+    h_gated = [h_column.gated_predecoder(cell, line_a, line_b, land)
+               for line_a, line_b in ((0, 2), (1, 2), (0, 3), (1, 3))]
 
-    # L column, its outputs down over its bus and along the tracks
-    l_column = LogicColumn(h_pins[0] - 0.40 - L_VDDV)
-    l_pin = l_column.bus[0] - 0.40
-    # low c = (a0 sel, a1 sel); bus lines: 3 a0_n, 1 a0_buf, 2 a1_n, 0 a1_buf
-    l_outputs, l_gates = l_column.draw(cell, (l_pin, l_pin), ((3, 2), (1, 2), (3, 0), (1, 0)),
-                                       ((3, 1), (2, 0)))
-    for column, (x, y) in enumerate(l_outputs):
-        riser = l_column.gap - 0.50 - 0.41 * column
-        m2_horizontal(cell, y, riser - 0.10, x + 0.145)
-        m2_vertical(cell, riser, TRACKS[column] - 0.10, y + 0.10)
+    # Drops onto the high lines
+    for row_group, (out, _) in enumerate(h_gated):
+        high = CELL_HEIGHT * row_group + S_GATE_HIGH
+        m2_vertical(cell, h_column.p, out - 0.10, high + 0.10)
+        m2_horizontal(cell, high, h_column.p - 0.10, land)
+        landing(cell, land, high)
+        high_line(cell, high, land, p_columns)
+
+    # pg from the Metal3 strip. The lowest gate sits among the tracks, so its
+    # Metal1 climbs above them to the vias.
+    low_via = 0.16
+    for row_group, (_, pg) in enumerate(h_gated):
+        if row_group == 0:
+            poly_contact(cell, land, pg)
+            box(cell, METAL1, land - SHIFT - 0.105, pg - 0.13, land + HALF, low_via + 0.145)
+            via(cell, land - SHIFT, low_via, metal2=None)
+            via_stack(cell, land - SHIFT, low_via, 2, 3, long="y")
+        else:
+            landing(cell, land, pg)
+            via_stack(cell, land - SHIFT, pg, 2, 3, long="y")
+    box(cell, METAL3, land - M3_HALF, low_via - 0.25, land + M3_HALF, TOP)
+    label(cell, METAL3_LABEL, "pg", land, TOP - 0.30)
+
+    # a3 input cell, onto H's bus
+    a3_n, a3_buf, a3_gate = h_column.input_cell(cell, h_column.bus[0])
+    h_column.output(cell, a3_buf)
+    a3_hop = a3_n + HOP_A_N
+    via(cell, h_column.gap, a3_hop)
+    h_column.hop(cell, a3_hop, h_column.gap, 2)
+    h_column.hop(cell, a3_buf, h_column.n + SHIFT, 3)
+
+    # L column, predecoders with their outputs over H's bus to the tracks
+    l_column = LogicColumn(h_column.bus[0] - COLUMN_GAP - L_VDDV, L_BUS_PITCHES, L_BUS_SHIFTS)
+    l_pin = l_column.bus[0] - PIN_TO_BUS
+    left = l_pin - 0.40
+    # low c = (a0 sel, a1 sel); bus lines: 0 a1_buf, 1 a1_n, 2 a0_buf, 3 a0_n
+    for column, (line_a, line_b) in enumerate(((3, 1), (2, 1), (3, 0), (2, 0))):
+        out = l_column.predecoder(cell, line_a, line_b)
+        riser = l_column.p + 0.05 + RISER_PITCH * column
+        m2_horizontal(cell, out, l_column.p, riser + 0.10)
+        m2_vertical(cell, riser, TRACKS[column] - 0.10, out + 0.10)
         m2_horizontal(cell, TRACKS[column], riser - 0.10, low_lines[column] + 0.10)
 
+    # a2 input cell, onto H's bus
+    gates = {"a3": a3_gate}
+    a2_n, a2_buf, gates["a2"] = l_column.input_cell(cell, l_pin)
+    l_column.output(cell, a2_buf)
+    a2_hop = a2_n + HOP_A_N
+    via(cell, l_column.gap, a2_hop)
+    h_column.hop(cell, a2_hop, l_column.gap, 0)
+    h_column.hop(cell, a2_buf, l_column.n + SHIFT, 1)
+
+    # a0 input cell, its a_n hop high to clear the a3 pin
+    a0_n, a0_buf, gates["a0"] = l_column.input_cell(cell, l_pin)
+    l_column.output(cell, a0_buf)
+    a0_hop = a0_n + 0.585
+    via(cell, l_column.gap, a0_hop)
+    l_column.hop(cell, a0_hop, l_column.gap, 3)
+    l_column.hop(cell, a0_buf, l_column.n + SHIFT, 2)
+
+    # a1 input cell, its a_n hop low under the vddv rail and a1_buf on a
+    # Metal1 bar to its bus line
+    a1_n, a1_buf, gates["a1"] = l_column.input_cell(cell, l_pin)
+    a1_hop = a1_n + 0.065
+    via(cell, l_column.gap, a1_hop)
+    l_column.hop(cell, a1_hop, l_column.gap, 1)
+    bar_top = a1_buf + 0.305
+    box(cell, METAL1, l_column.bus[0] - LINE, a1_buf + 0.055, l_column.p + LINE, bar_top)
+
+    # Buses, supplies and wells
+    h_column.finish(cell, (a2_hop + 0.145, a2_buf + 0.145, a3_hop + 0.145, a3_buf + 0.145))
+    l_column.finish(cell, (bar_top, a1_hop + 0.145, a0_buf + 0.145, a0_hop + 0.145),
+                    tap_x=l_column.p + 0.73)
+
     # Pins, each with a Metal1 jog to its gate
-    left = l_pin - 0.40
-    for name, x, gate in zip(("a0", "a1", "a2", "a3"), (l_pin, l_pin) + tuple(h_pins),
-                             tuple(l_gates) + tuple(h_gates)):
-        y = PINS[name]
+    for name in ("a0", "a1", "a2", "a3"):
+        x = h_column.bus[0] if name == "a3" else l_pin
+        y, gate = PINS[name], gates[name]
         pin(cell, name, left, x, y)
         m1_vertical(cell, x, min(y, gate) - 0.145, max(y, gate) + 0.145)
 

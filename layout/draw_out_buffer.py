@@ -285,7 +285,6 @@ def draw_detector(cell, plan):
     frame.box(cell, METAL1, -CONTACT_HALF - END, PG_CONTACT - half, PG_RISER + half, PG_CONTACT + half)
     frame.box(cell, METAL1, PG_RISER - half, PG_CONTACT - half, PG_RISER + half, A_ROWS[2] + half)
     frame.box(cell, METAL1, PG_RISER - half, A_ROWS[2] - half, B_X + half + END, A_ROWS[2] + half)
-    label(cell, METAL1_LABEL, "pg", frame.x(PG_RISER), BOTTOM + 2.0)
 
     # pg down to the bottom edge on Metal3, for the row gates and holding PMOS
     x, y = PG_VIA

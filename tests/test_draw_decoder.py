@@ -3,10 +3,13 @@
 # -----------------------------------------------------------------------------
 import pytest
 
-from drawn import ALLOWED, METAL2, label_boxes, load_script, schematic_ports
+from drawn import ALLOWED, METAL2, METAL3, label_boxes, load_script, schematic_ports
 
 BAND = (-2.295, 11.045)
+WIDTH = 18.25
 RAILS = {"vss": (-2.265, -1.965), "vddv": (9.985, 10.385), "vdd": (10.595, 10.995)}
+NWELL, VIA2 = (31, 0), (29, 0)
+PG_FREE_ABOVE = 9.7
 
 
 @pytest.fixture(scope="module")
@@ -30,7 +33,13 @@ def test_cell_and_layers(cell):
 def test_bounding_box(cell):
     (x0, y0), (x1, y1) = cell.bounding_box()
     assert x1 == pytest.approx(0.0, abs=1e-6)
+    assert x1 - x0 == pytest.approx(WIDTH, abs=1e-6)
     assert y0 >= BAND[0] - 1e-6 and y1 <= BAND[1] + 1e-6
+
+
+def test_well_below_band_top(cell):
+    for polygon in cell.get_polygons(layer=NWELL[0], datatype=NWELL[1]):
+        assert polygon.bounding_box()[1][1] <= 11.04 + 1e-6
 
 
 def test_labels_are_the_ports(pins):
@@ -79,3 +88,36 @@ def test_clear_of_right_edge(cell):
         on_track = abs(centre / 0.63 - round(centre / 0.63)) < 1e-6 and y1 - y0 < 0.21
         on_rail = any(abs(y0 - r0) < 1e-6 and abs(y1 - r1) < 1e-6 for r0, r1 in RAILS.values())
         assert on_track or on_rail
+
+
+def test_clear_of_left_edge(cell):
+    """Only the address pins and the rails come within 0.25 um of the left edge."""
+    (left, _), _ = cell.bounding_box()
+    stubs = [box for name, (_, box) in label_boxes(cell).items() if name.startswith("a")]
+    for polygon in cell.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if x0 >= left + 0.25 - 1e-6:
+            continue
+        assert (polygon.layer, polygon.datatype) == METAL2
+        on_pin = any(abs(y0 - b0) < 1e-6 and abs(y1 - b1) < 1e-6 for (_, b0), (_, b1) in stubs)
+        on_rail = any(abs(y0 - r0) < 1e-6 and abs(y1 - r1) < 1e-6 for r0, r1 in RAILS.values())
+        assert on_pin or on_rail
+
+
+def test_pg_stub(cell, pins):
+    layer, ((x0, y0), (x1, y1)) = pins["pg"]
+    assert layer == METAL3
+    assert x1 - x0 >= 0.40 - 1e-6
+    assert y1 == pytest.approx(BAND[1], abs=1e-6)
+    assert y1 - y0 >= 0.6 - 1e-6
+    vias = [polygon.bounding_box() for polygon in cell.get_polygons(layer=VIA2[0], datatype=VIA2[1])]
+    assert any(x0 <= a <= b <= x1 and y0 <= c <= d <= y1 for (a, c), (b, d) in vias)
+
+
+def test_metal3_above_the_rows_is_the_stub(cell, pins):
+    """Above y 9.7 the only Metal3 is the pg stub."""
+    _, ((x0, _), (x1, _)) = pins["pg"]
+    for polygon in cell.get_polygons(layer=METAL3[0], datatype=METAL3[1]):
+        (a, _), (b, top) = polygon.bounding_box()
+        if top > PG_FREE_ABOVE + 1e-6:
+            assert x0 - 1e-6 <= a and b <= x1 + 1e-6

@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 import pytest
 
-from drawn import ALLOWED, METAL1, METAL2, label_boxes, load_script, schematic_ports
+from drawn import ALLOWED, METAL1, METAL2, METAL3, label_boxes, load_script, schematic_ports
 
 BOTTOM = 12.045
 BIT_LINES = [0.975, 3.075, 5.305, 7.405, 9.635, 11.735, 13.965, 16.065,
@@ -81,4 +81,11 @@ def test_rails(cell, pins):
         assert layer == METAL2
         assert x0 == pytest.approx(left) and x1 == pytest.approx(right)
         assert y1 - y0 >= 0.29
-    assert pins["pg"][0] == METAL1
+
+
+def test_power_good_stub_reaches_the_bottom(cell, pins):
+    layer, ((x0, y0), (x1, _)) = pins["pg"]
+    assert layer == METAL3
+    assert y0 == pytest.approx(BOTTOM)
+    assert x1 - x0 >= 0.40 - 1e-9
+    assert [polygon.layer for polygon in cell.polygons].count(METAL3[0]) == 1
