@@ -3,7 +3,7 @@
 * -----------------------------------------------------------------------------
 * Written by `python3 -m bidrom.schedule` from bidrom/schedule.py and
 * rom/code.hex. Do not edit.
-.param stop_time={vdd < 0.75 ? 4.2000e-07 : 1.2000e-07}
+.param stop_time={vdd < 0.75 ? 2.2000e-07 : 8.0000e-08}
 
 vsource_en source_en 0 pwl(
 + 0 0

@@ -107,8 +107,8 @@ def access_steps():
 # rises with the address changing on the same edge into the word with the
 # most 0 bits. The window is longer at 0.7 V, where the wake is slowest.
 WAKE_EDGE = 20e-9
-WAKE_WINDOW = 0.1 * US
-WAKE_WINDOW_LOW = 0.4 * US
+WAKE_WINDOW = 0.06 * US
+WAKE_WINDOW_LOW = 0.2 * US
 WAKE_LOW_SUPPLY = 0.75
 
 

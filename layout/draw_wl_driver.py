@@ -9,9 +9,12 @@ Metal2 track a row, 0.2 um above the row, and sources join a vertical Metal1
 strap shared by the two columns of a pair.
 
 The hold PMOS sit in one column at the right edge, past the ends of the row
-lines, turned so that their gates are one vertical poly line (pg). Each has
-its source on a vddv strap and its drain under the word line's exit. The
-second stage puts its PMOS last, so the holds share its n-well.
+lines, turned so that their gates are two vertical poly lines (pg). Each is
+two fingers with the shared source in the middle on a vddv strap, because a
+drain on the outside lets the word line leave on Metal1 without crossing the
+strap. The inner drain takes a via from the row's track and the outer one
+sits under the word line's exit. The second stage puts its PMOS last, so the
+holds share its n-well.
 
 The release PMOS sit in a column of the same kind at the left edge, in a
 well of their own, with the source on a vddv strap and the drain joined on
@@ -54,10 +57,11 @@ DEVICES = {
     "xn_first":   ("n", 0.30, 0.13),
     "xp_first":   ("p", 0.50, 0.13),
     "xn_second":  ("n", 0.75, 0.13),
-    "xp_second":  ("p", 0.40, 0.22),
+    "xp_second":  ("p", 0.30, 0.22),
     "xp_release": ("p", 0.30, 0.13),
-    "xp_hold":    ("p", 0.40, 0.13),
+    "xp_hold":    ("p", 0.80, 0.13),
 }
+HOLD_FINGERS = 2
 
 # -----------------------------------------------------------------------------
 # Drawing choices, um
@@ -120,15 +124,15 @@ class Geometry:
         second_p_right = self.second_p_b + self.width("xp_second")
         self.second_end = snap(second_p_right + 0.18)
 
-        # Hold column, gate vertical
+        # Hold column, two fingers, gates vertical, drains outside
         reach = DEVICES["xp_hold"][2] / 2 + CONTACT_REACH
         self.hold_left = snap(max(second_p_right + ACTIV_SPACE, self.second_end + POLY_TO_ACTIV))
-        self.hold_gate = snap(self.hold_left + 0.07 + CONT_SIZE / 2 + reach)
-        self.hold_source = snap(self.hold_gate - reach)
-        self.hold_drain = snap(self.hold_gate + reach)
-        self.hold_right = snap(self.hold_drain + CONT_SIZE / 2 + 0.07)
+        self.hold_inner = snap(self.hold_left + 0.07 + CONT_SIZE / 2)
+        self.hold_gates = (snap(self.hold_inner + reach), snap(self.hold_inner + 3 * reach))
+        self.hold_source = snap(self.hold_inner + 2 * reach)
+        self.exit_x = snap(self.hold_inner + 4 * reach)
+        self.hold_right = snap(self.exit_x + CONT_SIZE / 2 + 0.07)
         self.second_well = (second_well_left, snap(self.hold_right + WELL_MARGIN))
-        self.exit_x = self.hold_drain
 
         # The well ends at the right edge. The array's nearest well is 2.5 um on.
         self.width_total = self.second_well[1]
@@ -236,7 +240,9 @@ def draw_lines(cell, g):
         box(cell, GATPOLY, g.select_x, y - 0.065, thick_start + 0.1, y + 0.065)
         box(cell, GATPOLY, thick_start, y - half, g.second_end, y + half)
 
-        # wl: track drops onto the hold drain and leaves on Metal1
+        # wl: track drops onto both hold drains and leaves on Metal1
+        square(cell, VIA1, g.hold_inner, y + DRAIN_VIA, VIA1_SIZE)
+        box(cell, METAL1, g.hold_inner - 0.145, y - 0.13, g.hold_inner + 0.145, y + DRAIN_VIA + 0.105)
         square(cell, VIA1, g.exit_x, y + DRAIN_VIA, VIA1_SIZE)
         box(cell, METAL1, g.exit_x - 0.145, y - 0.13, g.exit_x + 0.145, y + DRAIN_VIA + 0.105)
         box(cell, METAL1, g.exit_x - 0.145, y - 0.13, g.width_total, y + 0.13)
@@ -264,26 +270,28 @@ def draw_release(cell, g):
 
 def draw_hold(cell, g):
     """Returns the vddv strap and its bottom end."""
-    half = DEVICES["xp_hold"][1] / 2
+    half = DEVICES["xp_hold"][1] / HOLD_FINGERS / 2
     for row in range(ROWS):
         y = row_y(row) + HOLD_RISE
         box(cell, ACTIV, g.hold_left, y - half, g.hold_right, y + half)
-        square(cell, CONT, g.hold_source, y, CONT_SIZE)
-        square(cell, CONT, g.hold_drain, y, CONT_SIZE)
+        for x in (g.hold_inner, g.hold_source, g.exit_x):
+            square(cell, CONT, x, y, CONT_SIZE)
     strap = (snap(g.hold_source - CONT_SIZE / 2), snap(g.hold_source + CONT_SIZE / 2))
     return strap, HOLD_RISE - CONT_SIZE / 2 - 0.05
 
 
 def draw_pg(cell, g):
-    """One poly line down each column's gates, joined along the top, to a
+    """One poly line down each gate column, joined along the top, to a
     contact and a via stack clear of the last row's tracks, then the Metal3
     stub."""
     length = DEVICES["xp_hold"][2]
     line = (snap(PG_LINE - length / 2), snap(PG_LINE + length / 2))
-    for gate, bottom in ((g.release_gate, -DEVICES["xp_release"][1] / 2 - 0.18),
-                         (g.hold_gate, HOLD_RISE - DEVICES["xp_hold"][1] / 2 - 0.18)):
+    hold_bottom = HOLD_RISE - DEVICES["xp_hold"][1] / HOLD_FINGERS / 2 - 0.18
+    gates = [(g.release_gate, -DEVICES["xp_release"][1] / 2 - 0.18)]
+    gates += [(gate, hold_bottom) for gate in g.hold_gates]
+    for gate, bottom in gates:
         box(cell, GATPOLY, gate - length / 2, bottom, gate + length / 2, line[1])
-    box(cell, GATPOLY, g.release_gate - length / 2, line[0], g.hold_gate + length / 2, line[1])
+    box(cell, GATPOLY, g.release_gate - length / 2, line[0], g.hold_gates[-1] + length / 2, line[1])
     poly_contact(cell, g.pg_x, PG_CONTACT)
 
     # Contact down to the via stack

@@ -16,20 +16,25 @@
 * pull-up took the slow deselect instead. xn_second is halved, because the
 * select edge had six times its budget to spare. On the whole macro's
 * extraction the overlap fell to 0.16 ns at ss on the step from word 1 to
-* word 14 with the last pull-up at 0.16u, so it is 0.22u long.
+* word 14 with the last pull-up at 0.16u, so it is 0.22u long. The second
+* drawing's gated predecoders select more slowly, and the overlap fell to
+* 0.07 ns at ss on the step from word 0 to word 15 with that pull-up 0.40u
+* wide, so it is 0.30u wide, the narrowest that takes a contact.
 .subckt wl_driver_row sel_n wl pg vdd vddv vss
 xn_first   select  sel_n   vss   vss  sg13_lv_nmos  w=0.30u  l=0.13u  ; no dogbone, skew_ns 0.356 at ff, benches/wl_driver_block.sp
 xp_first   select  sel_n   vddv  vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ; fall_ns 1.50 at ss, benches/wl_driver_block.sp
 xn_second  wl      select  vss   vss  sg13_lv_nmos  w=0.75u  l=0.13u  ; fall_ns 1.50 at ss, benches/wl_driver_block.sp
-xp_second  wl      select  vddv  vdd  sg13_lv_pmos  w=0.40u  l=0.22u  ; long, slow rise, overlap_ns 0.276 at ss, benches/decoder.sp
+xp_second  wl      select  vddv  vdd  sg13_lv_pmos  w=0.30u  l=0.22u  ; slow rise, overlap_ns 0.651 at ff, extracted, benches/decoder.sp
 
 * Hold
 * While pg is low both PMOS below are on and every line follows vddv. The
 * decoder's select pull-ups are long and lag vddv on a wake, so without the
 * release device the first stage turned on, pulled the line down against the
-* hold, and the 0 outputs pulsed to the full vdd at tt.
+* hold, and the 0 outputs pulsed to the full vdd at tt. At fs, 0 C the hold
+* sets the margin: the largest 0 output fell from 0.167 of vdd at 0.4u to
+* 0.003 at 0.6u and 0.002 at 0.8u on the extracted macro.
 xp_release sel_n   pg      vddv  vdd  sg13_lv_pmos  w=0.30u  l=0.13u  ; zero_level_ratio 1.02 without it at tt, schematic, benches/wake.sp
-xp_hold    wl      pg      vddv  vdd  sg13_lv_pmos  w=0.40u  l=0.13u  ; zero_level_ratio 1.02 without it at tt, schematic, benches/wake.sp
+xp_hold    wl      pg      vddv  vdd  sg13_lv_pmos  w=0.80u  l=0.13u  ; zero_level_ratio 0.0010 at fs, extracted, benches/wake.sp
 .ends wl_driver_row
 
 * ---- Word-line drivers -------------------------------------------------------
