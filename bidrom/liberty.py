@@ -55,6 +55,8 @@ SLEW_LOWER = 0.2
 SLEW_UPPER = 0.8
 EDGE_START_NS = 0.2
 WINDOW_NS = {"tt": 40.0, "ss": 100.0, "ff": 30.0}
+# The header's gate falls slowly, so a wake takes longer than any address step
+WAKE_WINDOW_NS = {"tt": 80.0, "ss": 200.0, "ff": 60.0}
 WINDOW_RETRIES = 2
 SETTLED_SHARE = 0.8
 LEVEL_MARGIN = 0.1
@@ -600,19 +602,25 @@ def simulated_netlist_matches(copy, source):
 # -----------------------------------------------------------------------------
 # Characterisation
 # -----------------------------------------------------------------------------
-def grid_trials(transitions, window, slews=None, loads=None):
+def grid_trials(transitions, window, slews=None, loads=None, wake_window=None):
     slews = SLEWS_NS if slews is None else slews
     loads = LOADS_FF if loads is None else loads
-    return [Trial(transition, slew * NS, load * FF, window)
+    wake_window = window if wake_window is None else wake_window
+
+    def window_of(transition):
+        return wake_window if transition.pin == "en" and transition.rising else window
+
+    return [Trial(transition, slew * NS, load * FF, window_of(transition))
             for transition in transitions for slew in slews for load in loads]
 
 
 def characterise(runner, corner, words, record, slews=SLEWS_NS, loads=LOADS_FF):
     window = WINDOW_NS[corner] * NS
+    wake_window = WAKE_WINDOW_NS[corner] * NS
     edges = arc_edges(words)
 
     # Side-state search
-    search = runner.run(grid_trials(search_transitions(), window, slews[:1], loads[:1]))
+    search = runner.run(grid_trials(search_transitions(), window, slews[:1], loads[:1], wake_window))
     delays = {(trial.transition, pin): delay for trial, result in search.items() for pin, delay in result.delays.items()}
     chosen = pick_states(edges, delays)
     record["search"] = [{"transition": trial.transition.name, "delays_ns": {pin: round(delay / NS, 4) for pin, delay in result.delays.items()},
@@ -621,7 +629,7 @@ def characterise(runner, corner, words, record, slews=SLEWS_NS, loads=LOADS_FF):
 
     # Tables at the chosen states
     needed = sorted(set(chosen.values()))
-    rest = [trial for trial in grid_trials(needed, window, slews, loads) if not (trial.slew == slews[0] * NS and trial.load == loads[0] * FF)]
+    rest = [trial for trial in grid_trials(needed, window, slews, loads, wake_window) if not (trial.slew == slews[0] * NS and trial.load == loads[0] * FF)]
     grid = runner.run(rest) | {trial: result for trial, result in search.items() if trial.transition in needed}
     at = {(trial.transition, round(trial.slew / NS, 6), round(trial.load / FF, 6)): result for trial, result in grid.items()}
 

@@ -136,7 +136,23 @@ def pwl(steps, value_of):
     return points
 
 
-def stimulus(name, steps, stop, stop_time=None):
+# Time points through each wake of the read
+# ngspice takes a time point at every corner of a PWL source. With the
+# read's 20 ns largest step alone, a step that crossed the start of the vddv
+# ramp stopped the read at tt and ss with "timestep too small", so en carries
+# a corner every 2 ns for the first 100 ns after each rise.
+WAKE_POINT = 2e-9
+WAKE_POINTS = 50
+
+
+def wake_points(points, steps):
+    """The en corners with a corner every WAKE_POINT after each rise."""
+    rises = [start for (start, _, awake), (_, _, before) in zip(steps[1:], steps) if awake and not before]
+    extra = [f"{start + EDGE + WAKE_POINT * index:.4e} {{vdd}}" for start in rises for index in range(1, WAKE_POINTS + 1)]
+    return sorted(points + extra, key=lambda point: float(point.split()[0]))
+
+
+def stimulus(name, steps, stop, stop_time=None, en_points=None):
     stop_time = stop_time or f"{stop + RUN_TAIL:.4e}"
     lines = [RULE, f"* {name}_stimulus.sp  Generated {name} bench address and enable sources", RULE,
              "* Written by `python3 -m bidrom.schedule` from bidrom/schedule.py and",
@@ -147,6 +163,8 @@ def stimulus(name, steps, stop, stop_time=None):
         sources.append((f"a{bit}", lambda step, bit=bit: "{vdd}" if (step[1] >> bit) & 1 else "0"))
     for pin, value_of in sources:
         points = pwl(steps, value_of)
+        if pin == "en" and en_points:
+            points = en_points(points, steps)
         lines.append(f"vsource_{pin} source_{pin} 0 pwl(")
         lines += [f"+ {point}" for point in points]
         lines.append("+ )")
@@ -160,7 +178,7 @@ def write_stimuli(folder=BENCHES, words=None):
     wake = wake_steps(words)
     wake_stop = (f"{{vdd < {WAKE_LOW_SUPPLY} ? {WAKE_EDGE + WAKE_WINDOW_LOW:.4e} : "
                  f"{WAKE_EDGE + WAKE_WINDOW:.4e}}}")
-    (Path(folder) / "read_stimulus.sp").write_text(stimulus("read", read, read_stop))
+    (Path(folder) / "read_stimulus.sp").write_text(stimulus("read", read, read_stop, en_points=wake_points))
     (Path(folder) / "access_stimulus.sp").write_text(stimulus("access", access, access_stop))
     (Path(folder) / "wake_stimulus.sp").write_text(stimulus("wake", wake, None, wake_stop))
 

@@ -457,12 +457,74 @@ three corners at these options, and their check passed every slew item
 33. Output pulse on a wake from a settled sleep
 ===============================================
 
-The Liberty runs of every wake from the settled sleep at tt show the
-outputs whose bit is 0 rising together with the outputs that are 1, at
-about 8.6 ns after en, and falling back at 9.7 to 10.0 ns. pg releases
-the clamp before the bit lines of the 0 columns have fallen, and which of
-the waking nodes sets that order was not traced. The read bench's
-enable-to-valid figure takes the last wrong-side instant of every output,
-so it includes the pulse (10.1 ns at tt), but no row forbids it. A pg that
-waits for a replica of the slowest 0 column, as planned for the 64-word
-mode's replica, would remove it, and that change is not made here.
+In the first drawing the outputs whose bit is 0 rose with the outputs that
+are 1 on a wake from the settled sleep and fell back about a nanosecond
+later. The short wake bench (``benches/wake.sp``, which wakes into word 4,
+the word with the most 0 bits, with the address changed on the en edge)
+gave a largest 0 output of 1.00 of vdd at tt, 0.98 at ff, 0.89 at sf, 0.99
+at fs and 0.006 at ss on the first drawing's extraction (``signoff sim
+signoff/bidrom.toml wake`` at the five corners on commit 02a9d0d). While
+vddv ramped, the word lines lagged it, every pull-up conducted and every bit
+line rose with vddv. pg, which sees vddv alone, released the clamp before
+the 0 columns had fallen again.
+
+The planned fix holds every word line at vddv while pg is low, with a PMOS
+from vddv on each line and the a3 a2 predecoders gated by pg. On the
+schematic that alone left the pulse at 1.01 of vdd at tt. Every PMOS of the
+vddv blocks has its n-well on vdd, so below about 0.5 V of vddv these
+devices are below threshold, and the header brought vddv from 0.1 to 0.63 V
+in 3 ns. A hold of 2.4 um pulled the lines no faster, because the
+drivers' first stage fought it: the deselected row selects rise through
+their long 0.15u/0.40u pull-ups, lag vddv, and so turn the first stage on
+and the last NMOS with it.
+
+Three changes together remove the pulse.
+
+* Each row select is pulled up to vddv by a 0.30u PMOS on pg, drawn as a
+  column at the left edge of the word-line drivers. Without it the pulse
+  stayed at 1.02 of vdd at tt on the schematic.
+* The header's gate pull-down is three 0.15u/2.0u NMOS in series in place
+  of 0.13u, so vddv ramps more slowly. At 1.0 um the pulse still reached
+  0.14 of vdd at tt, at 2.0 um 0.013 and at 3.0 um 0.002 (schematic).
+* The hold PMOS is 0.8u, two fingers of 0.4u. On the extracted macro the
+  fs corner at 0 C set this size: the largest 0 output was 0.167 of vdd at
+  0.4u, 0.003 at 0.6u and 0.001 at 0.8u. A slower ramp (3.0 um pull-down)
+  did not help there (0.18), because the lines lag the ramp by the same
+  fraction.
+
+With the three in place the extracted macro gives 0.00038 of vdd at tt,
+0.00014 at ss, ff and sf and 0.0010 at fs, with one edge of pg at every
+corner (``signoff sim signoff/bidrom.toml wake`` at the five corners). The
+slower ramp lengthens enable to valid on this bench from 11.5 to 31.4 ns at
+tt and from 36.8 to 67.7 ns at ss, against the limit of 500 ns. With the
+holds left out (``tests/faults/wake_hold_missing.patch``) the schematic
+gives 1.02 of vdd at tt, 0.98 at fs and 1.00 at ff.
+
+34. Word-line overlap after the gated predecoders
+=================================================
+
+The gated a3 a2 predecoders are NAND3 gates, and their outputs rise later
+than the NAND2 predecoders' did. On the decoder bench at ss the new word
+line then fell only 0.07 ns before the old one rose, on the step from word 0
+to word 15, where both groups change and both of word 0's pull-ups help the
+old line up. The project's row wants 0.1 ns. The drivers' last pull-up sets
+the old line's rise, so it went from 0.40u to 0.30u wide at 0.22u, the
+narrowest that takes a contact. The overlap is then 0.98 ns at ss and 0.65 ns
+at ff, its worst corner, and the stray-select ratio keeps 0.84 at ff against
+its 0.8 (``signoff sim signoff/bidrom.toml decoder`` at the five corners).
+A longer gate of 0.30u would have needed the row's contacts moved, which
+the drawn row does not allow without a redraw.
+
+35. Top cell of the second drawing
+==================================
+
+The first route of the new top cell shorted pg to vdd and en to vddv, which
+the top cell's LVS found. The decoder's pg stub runs on Metal3 from its
+lowest gated predecoder to the top edge, and the vdd stripe placed over the
+decoder put its via stacks on that stub. The stripes now keep 1.1 um from
+every Metal3 shape of the leaves, and the via stacks keep Metal3 space from
+every route. The header reaches its right edge with vddv on a stub of its
+own, joined to its rail below by Metal1, and the bridge to the output
+buffer had started from the rail and crossed the en bridge. Each bridge now
+starts from the header's stub at the height of its pin on the output
+buffer.

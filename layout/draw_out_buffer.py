@@ -227,6 +227,7 @@ GATE_VDDV1 = (0.72, 0.85)
 GATE_VDDV2 = (1.03, 1.16)
 GATE_EN    = (1.57, 1.70)
 GATE_GOOD   = (2.14, 2.27)
+PG_P_TOP   = 2.49             # the pg PMOS gate runs on to 0.35 um long
 A_ROWS     = (0.50, 1.92, 2.71)   # good_n, vss, pg
 PG_RISER   = 0.365
 GOOD_RISER = 1.12
@@ -254,7 +255,8 @@ def draw_detector(cell, plan):
     # Wide vddv PMOS and column B above it
     frame.box(cell, ACTIV, WIDE_SPAN[0], 0.69, WIDE_SPAN[1], 1.50)
     frame.box(cell, ACTIV, B_NARROW[0], 1.50, B_NARROW[1], 2.86)
-    frame.box(cell, ACTIV, B_WIDE[0], 1.77, B_WIDE[1], 2.86)
+    for y0, y1 in ((1.77, 2.07), (2.56, 2.86)):
+        frame.box(cell, ACTIV, B_WIDE[0], y0, B_WIDE[1], y1)
     columns = [B_X + 0.34 * index for index in range(7)]
     for x in columns:
         for y in WIDE_ROWS:
@@ -278,6 +280,7 @@ def draw_detector(cell, plan):
     frame.box(cell, GATPOLY, a_end, GATE_EN[0], EN_CONTACT[0], GATE_EN[1])
     frame.poly_contact(cell, *EN_CONTACT)
     frame.box(cell, GATPOLY, A_WIDE[0] - 0.18, GATE_GOOD[0], B_WIDE[1] + 0.18, GATE_GOOD[1])
+    frame.box(cell, GATPOLY, GOOD_RISER - 0.15, GATE_GOOD[0], B_NARROW[1] + 0.18, PG_P_TOP)
     frame.poly_contact(cell, GOOD_RISER, GOOD_CONTACT)
 
     # pg: the slices' gate line ends in a contact on the boundary

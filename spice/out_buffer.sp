@@ -21,10 +21,12 @@ xgood_nvddv2 good_stack1  vddv    good_stack2  vss  sg13_lv_nmos  w=0.15u  l=0.1
 xgood_nen    good_stack2  en      vss          vss  sg13_lv_nmos  w=0.15u  l=0.13u   ; standby_na 10.5 at ff, out_buffer bench
 
 * Power-good inverter
-* pg also drives the a3 a2 predecoders and the sixteen holding PMOS on the far
-* side of the macro, about three times the slices' gate load, so both devices
-* are 0.3 um at minimum length.
-xpg_p        pg           good_n  vdd          vdd  sg13_lv_pmos  w=0.3u   l=0.13u   ; pg rise into the row gates, wake bench
+* pg also drives the a3 a2 predecoders and the holding and release PMOS on the
+* far side of the macro. Its PMOS is narrow and long so that pg rises about
+* 2 ns after the trip at tt. On a wake the word lines still lag vddv when it
+* passes the trip, and with a 0.3u/0.13u PMOS one of 80 mismatch samples let
+* a 0 output reach 0.66 of vdd at tt.
+xpg_p        pg           good_n  vdd          vdd  sg13_lv_pmos  w=0.15u  l=0.35u   ; zero_level_ratio 0.00055 at tt, worst of 40, extracted, wake bench
 xpg_n        pg           good_n  vss          vss  sg13_lv_nmos  w=0.3u   l=0.13u   ; pg fall deselects every row, clamp_delay_ns at ss, out_buffer bench
 
 * Output slices

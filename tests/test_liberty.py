@@ -185,3 +185,13 @@ def test_gmin_warnings_pass_and_transient_start_fails():
     assert liberty.log_errors(stepping) == []
     assert "settled state" in liberty.log_errors(stepping + "Transient op finished successfully\n")[0]
     assert liberty.log_errors("doAnalyses: TRAN:  Timestep too small\n")
+
+
+def test_a_wake_gets_its_own_window():
+    wake = liberty.Transition("en", 3, True)
+    sleep = liberty.Transition("en", 3, False)
+    step = liberty.Transition("a1", 3, False)
+    trials = liberty.grid_trials([wake, sleep, step], 40e-9, [0.05], [2.5], wake_window=80e-9)
+    windows = {trial.transition: trial.window for trial in trials}
+    assert windows == {wake: 80e-9, sleep: 40e-9, step: 40e-9}
+    assert {trial.window for trial in liberty.grid_trials([wake], 40e-9, [0.05], [2.5])} == {40e-9}

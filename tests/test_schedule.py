@@ -104,3 +104,15 @@ def test_wake_starts_asleep_at_the_complement_and_changes_address_on_the_en_edge
     for pin in ["en"] + [f"a{bit}" for bit in range(4) if (word >> bit) & 1]:
         block = text[text.index(f"vsource_{pin} "):].split("+ )")[0]
         assert rising in block, pin
+
+
+def test_wake_points_follow_each_rise_of_en_only():
+    steps = [(0.0, 0, 0), (1e-7, 0, 1), (5e-7, 3, 0), (9e-7, 3, 1)]
+    points = schedule.wake_points(schedule.pwl(steps, lambda step: "{vdd}" if step[2] else "0"), steps)
+    times = [float(point.split()[0]) for point in points]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    extra = len(points) - len(schedule.pwl(steps, lambda step: "{vdd}" if step[2] else "0"))
+    assert extra == 2 * schedule.WAKE_POINTS
+    first = 1e-7 + schedule.EDGE + schedule.WAKE_POINT
+    assert f"{first:.4e} {{vdd}}" in points
+    assert not any(5.1e-7 < time < 8.9e-7 for time in times)
