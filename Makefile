@@ -76,19 +76,21 @@ extract: layout extract-array
 	$(VPY) layout/junctions.py --any-cell --extracted build/extracted/bidrom_drawn.spice --gds build/layout/bidrom.gds
 
 # Views of the macro for a chip team. The Liberty files are committed, and
-# the target fails when they were characterised from another layout or
-# netlist than the one just built.
-LIBERTY_CORNERS := tt ss ff
-LIBERTY_FILES := $(foreach corner,$(LIBERTY_CORNERS),views/bidrom_$(corner).lib)
+# the target fails when any of them was characterised from another layout or
+# netlist than the one just built. Each file under views/ is checked; a
+# drawing that has none yet ships none (signoff/pending says so).
+LIBERTY_FILES := $(sort $(wildcard views/bidrom_*.lib))
+LIBERTY_CORNERS := $(patsubst views/bidrom_%.lib,%,$(LIBERTY_FILES))
+VERILOG_VIEW := $(wildcard views/bidrom.v)
 
 views: extract $(VENV)/done
-	$(VPY) -m bidrom.views check $(LIBERTY_CORNERS)
+	$(if $(LIBERTY_CORNERS),$(VPY) -m bidrom.views check $(LIBERTY_CORNERS),@echo "views: no Liberty file is committed for this drawing")
 	rm -rf build/views
 	mkdir -p build/views
 	$(VPY) -m bidrom.views prefix build/layout/bidrom.gds build/views/bidrom.gds
 	cp build/layout/bidrom.lef build/views/
 	cp build/extracted/bidrom_drawn.spice build/views/bidrom.spice
-	cp $(LIBERTY_FILES) views/bidrom.v rtl/bidrom.sv rtl/bidrom_code.sv build/views/
+	cp $(LIBERTY_FILES) $(VERILOG_VIEW) rtl/bidrom.sv rtl/bidrom_code.sv build/views/
 	$(VPY) -m bidrom.views manifest build/views
 	@cat build/views/manifest.txt
 

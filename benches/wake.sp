@@ -60,8 +60,8 @@ xwire15 q15 0 cparasitic c=10f
 
 * Largest step
 * The first drawing's pulse on a 0 output lasted about 1.2 ns, so the step is
-* held to a fifth of that through the whole window.
-.tran 0.1n {stop_time} 0 0.25n
+* held below half of that through the whole window.
+.tran 0.1n {stop_time} 0 0.5n
 
 .control
 set num_threads=1

@@ -20,13 +20,14 @@ BUILD = ROOT / "build" / "crossings"
 TABLE = ROOT / "doc" / "crossings.rst"
 JOBS = 4
 
-BENCHES = ("header", "decoder", "column", "out_buffer", "standby")
+BENCHES = ("header", "decoder", "column", "out_buffer", "standby", "wake")
 SHOWN = {
     "header":     ("droop_mv", "wake_ns", "off_current_na", "inrush_ma"),
     "decoder":    ("select_ns", "deselect_ns", "overlap_ns", "stray_ratio"),
     "column":     ("fall_ns", "rise_ns", "droop_ratio", "trip_ratio"),
     "out_buffer": ("pg_trip_ratio", "clamp_delay_ns", "outputs_clamped"),
     "standby":    ("current_na", "current_early_na", "vddv_end_mv"),
+    "wake":       ("enable_valid_ns", "zero_level_ratio", "pg_edges"),
 }
 CROSSINGS = {
     "ss_hot":      "ss, 0.7 V, 85 C",

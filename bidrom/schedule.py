@@ -106,7 +106,7 @@ def access_steps():
 # The run starts from the settled sleep at the complement address, and en
 # rises with the address changing on the same edge into the word with the
 # most 0 bits. The window is longer at 0.7 V, where the wake is slowest.
-WAKE_EDGE = 20e-9
+WAKE_EDGE = 5e-9
 WAKE_WINDOW = 0.06 * US
 WAKE_WINDOW_LOW = 0.2 * US
 WAKE_LOW_SUPPLY = 0.75

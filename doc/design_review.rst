@@ -14,8 +14,9 @@ the requirement and the plan and who worked each case through by hand. A
 second reading of the plan added case C1, and the review of the first cut
 added R10 to R20 (R18 belongs to the model). The review of the plan for the
 hard macro, its views and the 64-word mode added R21 to R25, the review of
-the signed-off 16-word macro added R26 to R31, and the review of the drawn
-macro added R32 to R38. The table below gives each failing
+the signed-off 16-word macro added R26 to R31, the review of the drawn
+macro added R32 to R38, and the review of the plan for its second drawing
+added R39 to R43. The table below gives each failing
 case, its severity, the fix taken and the test or run that covers it. The
 state column says whether that test or run exists in the project now.
 
@@ -447,3 +448,59 @@ state column says whether that test or run exists in the project now.
      - The whole CI run pinned to 2 cores.
      - covered: pinned to 2 cores on a clean clone (commit b5f9364), CI
        ended green in 51.3 minutes and 93 core-minutes
+   * - R39
+     - On a wake from a settled sleep the outputs whose bit is 0 pulsed
+       high before they settled (0.75 of vdd on q8 at tt in the read
+       bench's first wake), because the word lines lagged the vddv ramp,
+       every pull-up conducted and the clamp let go before the 0 columns
+       had fallen again.
+     - serious
+     - While pg is low the a3 a2 predecoders deselect every row, a PMOS
+       on pg pulls every row select up, and a 0.8u PMOS on pg holds every
+       word line at vddv. The header's gate falls more slowly, and pg
+       rises about 2 ns after its trip (design note 33).
+     - Rows ``wake_zero_level`` (five corners), ``wake_zero_level_mismatch``
+       (40 samples at tt and ff) and ``wake_zero_level_read`` (every wake
+       of the read bench), all at most 0.1 of vdd, ``wake_pg_edges``, and
+       the planted fault ``tests/faults/wake_hold_missing.patch``, which
+       must fail ``wake_zero_level``.
+     - covered: WAKE_FIGURES
+   * - R40
+     - Eighty address edges had no Liberty arc, because each pin and
+       output pair had one sense while the outputs are not unate in the
+       address bits.
+     - serious
+     - Where the code's function allows both senses, the characteriser
+       writes a positive-unate and a negative-unate group for the pair,
+       each with its own slowest side state in its ``when``.
+     - ``tests/test_liberty.py`` on the writer and the side-state pick,
+       and the recorded ``make liberty-check`` with no missing arc.
+     - open: the writer and its tests are in place, but the Liberty view
+       is not yet characterised on the second drawing, so no check has
+       run (``signoff/pending``)
+   * - R41
+     - A replica of the slowest 0 column that pg would wait for reads as
+       done before it has run after a settled sleep, because its bit line
+       starts low.
+     - serious
+     - The replica was dropped for the held word lines of R39.
+     - The short wake bench counts the edges of pg (``wake_pg_edges``,
+       one at every corner).
+     - covered: one edge of pg at all five corners and in all 80 samples
+   * - R42
+     - A replica with empty stack nodes finishes before a data column with
+       charged ones when the address changes on the en edge.
+     - serious
+     - As R41.
+     - The short wake bench changes the address on the en edge.
+     - covered by the short wake bench, which steps from the complement
+       address into word 4 on the en edge (``wake_zero_level``)
+   * - R43
+     - The area aim was below the sum of the drawn leaves.
+     - minor
+     - The second drawing is held to at most 1100 um2 by the project's
+       row ``macro_area`` in ``signoff/macro.toml``, with the standard-cell
+       build's 943 um2 as a stretch row.
+     - ``macro_area`` on the top cell's LVS.
+     - open: AREA_FIGURES
+
