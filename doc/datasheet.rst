@@ -22,7 +22,8 @@ precharge or keeper.
 The decoder, the word-line drivers and the array sit behind an sg13_lv PMOS
 header on vddv. The header gate driver, the power-good detector and the
 output buffer sit on the unswitched vdd. Every PMOS on vddv has its n-well on
-vdd. The ROM code is ``rom/code.hex``. Bit c of word w is 1 when the cell at
+vdd. While the power-good signal pg is low, every row select and every word
+line is held at vddv, so no bit line is charged while vddv ramps. The ROM code is ``rom/code.hex``. Bit c of word w is 1 when the cell at
 row w of column c is present. Column 15 is present in every row, column 14 is
 shorted in row 1 only, and the other bits are random from the seed named in
 the file.
@@ -73,11 +74,16 @@ the stack before the bit line can fall.
 
 With en low the header gate driver holds the header gate at vdd and vddv
 decays to the level at which the header leakage equals that of the blocks
-behind it. When en rises the header charges vddv, the power-good signal pg
-rises once vddv passes its trip point (0.547 to 0.717 of vdd over 40
-mismatch samples at sf and fs), and the outputs follow the addressed word.
+behind it. pg is low, so the a3 a2 predecoders deselect every row, a PMOS on
+pg pulls every row select up to vddv and a 0.8 um PMOS on pg holds every word
+line at vddv. When en rises the header charges vddv through a gate that
+falls slowly, the word lines follow vddv up and every stack conducts, so the
+bit lines stay low. pg rises once vddv passes its trip point (0.561 to 0.713
+of vdd over 40 mismatch samples at sf and fs) and about 2 ns later at tt,
+after the word lines have caught up. The selected line then falls and the
+outputs whose bit is 1 rise. Every output goes once from 0 to its value.
 
-The read bench starts from that settled sleep, so its first wake is the
+The read bench starts from the settled sleep, so its first wake is the
 slowest. The table below gives the vddv level that each wake of the read
 started from and the time from en to every output valid, from the read
 runs of ``signoff run signoff/bidrom.toml`` on this tree (whole macro
@@ -87,14 +93,34 @@ not yet decayed.
 ===========================  ==================  ==================  ===============
 Corner                       First wake, vddv    Later wakes, vddv   Enable to valid
 ===========================  ==================  ==================  ===============
-tt, 0.8 V, 25 C              0.133 V (0.17 vdd)  0.54 to 0.63 V      10.1 ns
-ss, 0.7 V, 0 C               0.244 V (0.35 vdd)  0.51 to 0.56 V      35.1 ns
-ff, 0.9 V, 85 C              0.143 V (0.16 vdd)  0.49 to 0.59 V      4.90 ns
-sf, 0.7 V, 85 C              0.332 V (0.47 vdd)  0.46 to 0.52 V      14.7 ns
-fs, 0.7 V, 0 C               0.071 V (0.10 vdd)  0.48 to 0.55 V      14.6 ns
-ss, 0.7 V, 85 C              0.441 V (0.63 vdd)  0.49 to 0.55 V      21.9 ns
-tt, 0.5 V, 25 C (stretch)    0.094 V (0.19 vdd)  0.36 to 0.40 V      123 ns
+tt, 0.8 V, 25 C              0.087 V (0.11 vdd)  0.53 to 0.67 V      33.7 ns
+ss, 0.7 V, 0 C               0.310 V (0.44 vdd)  0.48 to 0.56 V      75.4 ns
+ff, 0.9 V, 85 C              0.088 V (0.10 vdd)  0.53 to 0.64 V      23.2 ns
+sf, 0.7 V, 85 C              0.186 V (0.27 vdd)  0.44 to 0.53 V      51.2 ns
+fs, 0.7 V, 0 C               0.066 V (0.09 vdd)  0.47 to 0.58 V      43.2 ns
+ss, 0.7 V, 85 C              0.468 V (0.67 vdd)  0.46 to 0.57 V      54.2 ns
+tt, 0.5 V, 25 C (stretch)    0.056 V (0.11 vdd)  0.33 to 0.40 V      168 ns
 ===========================  ==================  ==================  ===============
+
+The largest level of an output whose bit is 0, from en rising to enable to
+valid, is given in the table below against the project's limit of 0.1 of
+vdd. The short wake bench (``benches/wake.sp``) wakes from the settled
+sleep into word 4, the word with the most 0 bits, with the address changed
+from its complement on the en edge. The figures come from the same run.
+The first drawing gave 1.00 of vdd at tt and 0.98 at ff on the short bench
+(design note 33).
+
+=================================  ====================  ==========  ======================
+Bench                              Corners               Worst       Where
+=================================  ====================  ==========  ======================
+Short wake bench                   tt ss ff sf fs        0.00073     fs
+Short wake bench, 40 samples each  tt and ff             0.00055     tt, sample 28
+Every wake of the read bench       tt ss ff sf fs        0.00034     sf
+=================================  ====================  ==========  ======================
+
+pg crosses vdd/2 once on the short bench at every corner. The slower ramp
+and the later pg made enable to valid about twice as long as in the first
+drawing (35.1 ns at ss), still far inside the limit of 500 ns.
 
 3.3 Output clamp
 ----------------
@@ -122,40 +148,44 @@ Parameter                          Conditions            Min        Typ        M
 Bits read correctly                tt ss ff sf fs        256        256        256        256
 Bits read correctly                ss, 0.7 V, 85 C       256                              256
 Outputs clamped in sleep           tt ss ff sf fs        16         16         16         16
-Access time, worst of 46 edges     ss, 0.7 V, 0 C                              20.6 ns    60 ns max
-Access time, word 0 to word 1      tt ss ff sf fs        3.90 ns    7.19 ns    20.2 ns
+Access time, worst of 46 edges     ss, 0.7 V, 0 C                              23.2 ns    60 ns max
+Access time, word 0 to word 1      tt ss ff sf fs        4.33 ns    8.03 ns    22.9 ns
 Glitches on steady outputs         ss, 0.7 V, 0 C                              0
-Enable to all outputs valid        tt ss ff sf fs        4.90 ns    10.1 ns    35.1 ns    500 ns max
-Read energy per access             tt ss ff sf fs        0.133 pJ   0.189 pJ   0.541 pJ   2 pJ max
-Clamp delay after en falls         tt ss ff sf fs        0.78 ns    1.60 ns    6.52 ns
-Standby current, en low            ff, 0.9 V, 85 C                             26.2 nA    100 nA max
-Column margin, worst of 40         ss and ff, 0.7 V,     131 (ff)              4865 (ss)  30 min
+Enable to all outputs valid        tt ss ff sf fs        23.2 ns    33.7 ns    75.4 ns    500 ns max
+Largest 0 output on a wake         tt ss ff sf fs                              0.00073    project row
+Read energy per access             tt ss ff sf fs        0.152 pJ   0.204 pJ   0.566 pJ   2 pJ max
+Clamp delay after en falls         tt ss ff sf fs        1.13 ns    2.45 ns    10.1 ns
+Standby current, en low            ff, 0.9 V, 85 C                             27.7 nA    100 nA max
+Column margin, worst of 40         ss and ff, 0.7 V,     131 (ff)              5545 (ss)  30 min
                                    85 C
-pg trip over vdd, worst of 40      sf and fs             0.547                 0.717      project row
-Bit line droop over vdd, 40        sf and fs             0.914                            project row
-Word-line overlap                  tt ss ff sf fs        0.270 ns                         project row
-Model access error                 tt ss ff sf fs        5.6%       7.4%       11.4%      25% max
+pg trip over vdd, worst of 40      sf and fs             0.561                 0.713      project row
+Bit line droop over vdd, 40        sf and fs             0.947                            project row
+Word-line overlap                  tt ss ff sf fs        0.651 ns                         project row
+Model access error                 tt ss ff sf fs        5.5%       8.0%       13.4%      25% max
 =================================  ====================  =========  =========  =========  ============
 
 The limits apply at the corner that the specification names: access time and
 enable to valid at ss, energy at tt, standby current at ff. The access time
 of the word 0 to word 1 step comes from the transistor run inside the model
 bench. The project's own rows (pg trip, droop, overlap and the others in
-``signoff/bidrom.toml``) hold 0.5 to 0.75, at least 0.71 and at least 0.1 ns.
+``signoff/bidrom.toml``) hold 0.5 to 0.75, at least 0.71, at least 0.1 ns
+and at most 0.1 of vdd.
 
 The energy above is that of the stored code. A code in which every output
 toggles on every step (words alternating 5A5A and A5A5,
-``sweeps/code_toggling.hex``) draws 0.288 pJ in its worst access at tt,
-0.8 V, 25 C, against 0.189 pJ for the stored code, from ``make
-worst-energy``, which rebuilds, draws and extracts a
-copy of the tree from that code and reads it.
+``sweeps/code_toggling.hex``) drew 0.288 pJ in its worst access at tt,
+0.8 V, 25 C on the first drawing, against 0.189 pJ for the stored code
+there, from ``make worst-energy``, which rebuilds, draws and extracts a
+copy of the tree from that code and reads it. It was not run again on the
+second drawing.
 
 At 0.5 V, typical, 25 C (stretch) the pattern reads correctly (256 bits),
-the enable-to-valid time is 123 ns and the clamp takes 20.9 ns. That is past
+the enable-to-valid time is 168 ns and the clamp takes 36.1 ns. That is past
 the 20 ns after en falls from which the clamp figure judges an output, so
 the read bench counts no output as clamped there.
 
-The lowest supply at which every figure of the read bench holds (256 bits,
+The supply sweep below was run on the first drawing and not again on the
+second. The lowest supply at which every figure of the read bench holds (256 bits,
 16 outputs clamped, enable to valid within 500 ns and at most 2 pJ), each
 supply above it holding too, is given in the table below, from ``make
 supply-sweep`` on the whole macro's extraction with the read starting from
@@ -179,10 +209,14 @@ ss, 85 C               0.65 V (earlier bench)
 
 The read at ss is shown in ``doc/plots/read_ss.png`` and the slowest access
 in ``doc/plots/access_ss.png``, both from ``make datasheet-plots`` on the
-whole macro's extraction.
+first drawing's extraction, and not drawn again on the second.
 
 5. Model
 ========
+
+The model's figures and plots in this section come from the first drawing
+and were not run again on the second. Section 4 gives the model's access
+error on the second drawing, from the CI run.
 
 5.1 Read errors
 ---------------
@@ -325,18 +359,21 @@ justify them stand beside the devices.
 ============  ==============  =====================================================
 Block         File            Structure and main sizes
 ============  ==============  =====================================================
-header        header.sp       40 um by 0.3 um of PMOS switch (16 drawn fingers),
-                              gate pulled down by three minimum NMOS in series to
-                              keep the inrush below 1 mA
+header        header.sp       40 um by 0.3 um of PMOS switch (20 drawn fingers),
+                              gate pulled down by three 0.15 um by 2.0 um NMOS in
+                              series, so that vddv ramps slowly on a wake
 decoder       decoder.sp      input inverters, two 2-to-4 predecoders with
-                              break-before-make lines, 16 NAND2 with fast select
-                              and slow deselect edges
+                              break-before-make lines, the a3 a2 pair gated by pg,
+                              16 NAND2 with fast select and slow deselect edges
 wl_driver     wl_driver.sp    16 chains of two inverters, second stage 0.75 um NMOS
-                              and a 0.4 um by 0.22 um PMOS for the slow deselect
+                              and a 0.3 um by 0.22 um PMOS for the slow deselect,
+                              a 0.3 um PMOS on pg that pulls each row select up
+                              and a 0.8 um PMOS on pg that holds each word line
 array         array.sp        stack NMOS 0.7 um by 0.25 um, pull-up PMOS 0.6 um by
                               0.13 um, written by ``bidrom/arraygen.py``
 out_buffer    out_buffer.sp   power-good NAND2 skewed by a 2.5 um vddv PMOS against
-                              two stacked NMOS, minimum-size output slices
+                              two stacked NMOS, a slow 0.15 um by 0.35 um pg
+                              pull-up, minimum-size output slices
 ============  ==============  =====================================================
 
 The sizing tables in ``doc/tables`` are made by ``make tables`` and plotted
@@ -349,16 +386,22 @@ were not run again on the current tree.
 8.1 Hard macro
 --------------
 
-The macro is one top cell, ``bidrom``, 75.425 um by 17.610 um (1328.2 um2),
-drawn by ``layout/draw_bidrom.py`` from the five leaf cells below. The leaves
-sit 1 um apart in the array's frame. The decoder and the word-line drivers
-are left of the array at its 0.63 um row pitch, the output buffer is above
-it at its column pitch, and the header is turned a quarter and placed to its
-right. Word lines, row selects, bit lines and the band's supply rails cross
-the gaps as straight boxes on their own layers. Metal3 carries vddv from the
-array's rail to the header and to the power-good detector, and Metal2
-carries en from its pin under the header to the output buffer. The picture
-is ``doc/plots/macro_layout.png``.
+The macro is one top cell, ``bidrom``, 67.080 um by 17.610 um (1181.3 um2),
+drawn by ``layout/draw_bidrom.py`` from the five leaf cells below. The
+decoder and the word-line drivers are left of the array at its 0.63 um row
+pitch, the output buffer is above it at its column pitch, and the header is
+a strip above the decoder and the drivers, left of the output buffer. The
+leaves sit 1 um apart in the array's frame, the decoder 0.5 um from the
+drivers. Word lines, row selects, bit lines and the band's supply rails
+cross the gaps as straight boxes on their own layers. Four Metal3 drops
+carry vddv from the header's bottom rail to the band's vddv rail, Metal2
+bridges carry en and vddv from the header to the output buffer, and a
+Metal2 track in the gap above the band carries pg from the output buffer to
+the decoder and the drivers. The picture is ``doc/plots/macro_layout.png``.
+
+The outline is above the 1100 um2 that the second drawing aims at, and above
+the standard-cell build's 943 um2 (``macro_area`` and its stretch row in
+``signoff/macro.toml``). The first drawing was 1328.2 um2.
 
 The leaf cells are listed in the table below, each with its drawing script
 and its own configuration, which judges DRC, LVS and one row on the block's
@@ -367,18 +410,20 @@ own bench.
 ============  ==========================  ==================  =========  =======================================
 Leaf          Script                      Size (um)           Area um2   Row of its configuration
 ============  ==========================  ==================  =========  =======================================
-header        layout/draw_header.py       12.280 x 6.990      85.8       header_droop, vddv within 50 mV
-decoder       layout/draw_decoder.py      20.060 x 13.335     267.5      decoder_select, at most 10 ns
-wl_driver     layout/draw_wl_driver.py    8.715 x 13.340      116.3      wordline_fall, wordline_skew
+header        layout/draw_header.py       18.000 x 3.270      58.9       header_droop, vddv within 50 mV
+decoder       layout/draw_decoder.py      18.250 x 13.340     243.5      decoder_select, at most 10 ns
+wl_driver     layout/draw_wl_driver.py    10.870 x 13.340     145.0      wordline_fall, wordline_skew
 array         layout/draw_array.py        36.460 x 13.340     486.4      stack_margin (locked)
 out_buffer    layout/draw_out_buffer.py   40.620 x 3.270      132.8      pg_trip, buffer_clamp
 ============  ==========================  ==================  =========  =======================================
 
-The header switch is one p-active strip of 16 fingers of 2.5 um by 0.3 um,
-with a wide Metal2 vddv rail laid over the fingers. The decoder's row
-selects are interleaved over four columns, 2.52 um tall each. The drivers
-put every gate of a row on one horizontal poly line at the row pitch, with
-even and odd rows in alternate columns. The output slices mirror in pairs
+The header switch is one p-active strip of 20 fingers of 2.0 um by 0.3 um
+beside its gate driver, whose three long NMOS stand as vertical strips. The
+decoder's row selects are interleaved over four columns, 2.52 um tall each,
+and pg reaches its gated predecoders on Metal3. The drivers put every gate
+of a row on one horizontal poly line at the row pitch, with even and odd
+rows in alternate columns, and hold their release and hold PMOS in a column
+at each edge, gated by vertical poly lines on pg. The output slices mirror in pairs
 as the array's columns do, and the pg gate is one poly line through all 16
 slices, contacted at the detector. Its resistance is not extracted, because
 every configuration extracts capacitance only.
@@ -390,19 +435,18 @@ The LEF abstract is written from the top cell by ``layout/write_lef.py``.
 Every signal pin sits on a routing track of the kit's ORFS platform, on the
 layer that runs along its edge's normal: the address pins are Metal3 at
 the left edge on the 0.48 um horizontal tracks, and en and the outputs are
-0.26 um Metal2 squares on the bottom and top edges on the 0.42 um vertical
-tracks. vdd and vss are vertical Metal4 stripes over the whole height,
+0.26 um Metal2 squares on the top edge on the 0.42 um vertical tracks. vdd and vss are vertical Metal4 stripes over the whole height,
 joined by via stacks to every horizontal supply rail of their net, as on
 the kit's own SRAM macros. The pins are listed in the table below.
 
 =========  =======  ===========  ==============================================
 Pin        Layer    Edge         Position (um, from the lower left corner)
 =========  =======  ===========  ==============================================
-a0 .. a3   Metal3   left         y 9.12, 10.56, 9.60, 11.52 (a0 a1 a2 a3)
-q0 .. q15  Metal2   top          x 32.34 to 64.68, each on a 0.42 um track
-en         Metal2   bottom       x 73.92
-vdd        Metal4   stripes      3 stripes, 1.2 or 0.8 um wide
-vss        Metal4   stripes      4 stripes, 1.2 or 0.8 um wide
+a0 .. a3   Metal3   left         y 11.00, 11.98, 8.72, 10.10 (a0 a1 a2 a3)
+q0 .. q15  Metal2   top          x 31.92 to 64.68, each on a 0.42 um track
+en         Metal2   top          x 21.84
+vdd        Metal4   stripes      3 stripes, 1.2 um wide
+vss        Metal4   stripes      3 stripes, 1.2 um wide
 =========  =======  ===========  ==============================================
 
 Metal1, Metal2 and Metal3 are blocked over the whole macro, cut back by one
@@ -422,7 +466,8 @@ none, which is smaller than the drawn drain (0.2145 um2 on q0).
 Pin        LEF figure            um2        Devices
 =========  ====================  =========  ========================================
 a0 .. a3   ANTENNAGATEAREA       0.1040     input inverter, 0.30/0.13 and 0.50/0.13
-en         ANTENNAGATEAREA       0.1625     header gate driver and power-good NAND2
+en         ANTENNAGATEAREA       1.0040     header gate driver (three 0.15/2.0 NMOS)
+                                            and power-good NAND2
 q0 .. q15  ANTENNADIFFAREA       0.1530     output inverter
 =========  ====================  =========  ========================================
 
@@ -440,8 +485,7 @@ devices then take isolated-device junctions. ``make extract`` therefore
 checks every leaf's netlist per node against the drawn device diffusion
 (``layout/junctions.py``) and writes a copy of the top cell's netlist in
 which every device carries the source and drain areas of its own leaf's
-checked netlist. That copy matches the drawing's 117.38 um2 of n-diffusion
-and 126.94 um2 of p-diffusion, and it is the one that signoff simulates.
+checked netlist, and it is the one that signoff simulates.
 
 9. Views
 ========
@@ -461,7 +505,8 @@ LEF abstract   ``make layout`` (write_lef.py)        lef check in ``signoff/macr
                                                      and ``make integration``
 Liberty        ``make liberty`` (bidrom/liberty.py   ``make liberty-check`` (views/liberty.toml),
                through ``signoff sim``), committed   outside CI, and the checksum gate of
-               under ``views/``                      ``make views`` in CI
+               under ``views/``; none yet for the    ``make views`` in CI
+               second drawing
 SystemVerilog  ``rtl/bidrom.sv`` and the generated   Icarus benches in CI, and the Liberty
                ``rtl/bidrom_code.sv``                configuration's logic check
 SPICE          ``make extract``, the top cell's      every bench
@@ -483,77 +528,25 @@ GDS file with the time it was written.
 
 The characteriser finds each arc's slowest side state by its own runs,
 starting every transient from the settled operating point of the old
-address with en high, and writes that state into the arc's ``when``. The
-wake arcs of en start from the settled sleep, and the clamp arcs from en
-high. The index grid runs from 0.05 to
-2.5 ns of input slew (20 to 80%) and from 2.5 to 50 fF of load. Each output's
-function is the sum of the code's minterms ANDed with en.
+address with en high, and writes that state into the arc's ``when``. Where
+an output is not unate in an address bit, because q can rise when the bit
+rises in one word pair and when it falls in another, the pair gets a
+positive-unate and a negative-unate group, each with its own slowest side
+state, so that every input edge that can move an output has an arc. The
+wake arcs of en start from the settled sleep and run in a longer window
+(80 ns at tt, 200 ns at ss, 60 ns at ff), because the header's gate now
+falls slowly, and the clamp arcs start from en high. The index grid runs
+from 0.05 to 2.5 ns of input slew (20 to 80%) and from 2.5 to 50 fF of
+load. Each output's function is the sum of the code's minterms ANDed with
+en.
 
-The three files were characterised by one ``make liberty`` run (the tt and
-ff files on commit d73e2be, the ss file on 78622d5, which differ only in
-documentation and the generated files; 117.8 minutes of wall time and 852
-core-minutes on 8 cores, each corner on 3 jobs). The table below gives
-their figures beside the transistor figures of the access and read benches
-at the same corner. The first grid point is the sg13g2_buf_1-like 50 ps
-input slew into one sg13g2_inv_1 input (2.5 fF); the last is a 2.5 ns slew
-into 50 fF. The Liberty figures come from the flat extraction of the drawn
-top cell, as do the bench figures: ``signoff sim signoff/bidrom.toml
-access --corner tt`` and ``--corner ff`` run by hand on commit 72b6d73
-(281 s and 180 s of one core), and the access bench at ss and the read
-bench at every corner from the CI run of b5f9364 on the same netlist.
-
-=========================================  ==============  ==============  ==============
-Figure                                     tt, 0.8 V,      ss, 0.7 V,      ff, 0.9 V,
-                                           25 C            0 C             85 C
-=========================================  ==============  ==============  ==============
-Liberty file                               bidrom_tt.lib   bidrom_ss.lib   bidrom_ff.lib
-Transients, wall, core-minutes             1368, 104 min,  1392, 118 min,  1440, 99 min,
-                                           277             312             261
-a to q, slowest state, first point         7.02 ns         19.58 ns        3.83 ns
-a to q, slowest state, last point          9.17 ns         24.55 ns        4.95 ns
-a to q, access bench (worst output)        7.27 ns         20.62 ns        3.96 ns
-a to q, fastest table, first point         2.37 ns         7.84 ns         1.14 ns
-Earliest output change, access bench       3.11 ns         9.88 ns         1.55 ns
-en rise to q (wake), first point           8.49 ns         33.32 ns        4.17 ns
-en rise to q (wake), last point            12.63 ns        40.94 ns        7.00 ns
-Enable to valid, read bench                10.09 ns        35.07 ns        4.90 ns
-en fall to q (clamp), first point          0.98 ns         4.00 ns         0.48 ns
-en fall to q (clamp), last point           3.08 ns         9.00 ns         1.51 ns
-Clamp delay, read bench                    1.60 ns         6.53 ns         0.78 ns
-Capacitance of en                          13.8 fF         13.7 fF         13.9 fF
-Capacitance of a0, a1, a2, a3              2.07, 2.14,     2.00, 2.08,     2.13, 2.20,
-                                           3.15, 3.05 fF   3.09, 2.98 fF   3.21, 3.11 fF
-Leakage, en low (mean of 16 states)        0.226 nW        0.007 nW        23.5 nW
-Leakage, en high (16 states)               2.37 to 3.88    0.095 to 0.189  203 to 290 nW
-                                           nW              nW
-Energy of an address step (first point)    73 to 188 fJ    50 to 129 fJ    99 to 267 fJ
-=========================================  ==============  ==============  ==============
-
-The read and access benches drive the pins through an sg13g2_buf_1 and load
-each output with an sg13g2_inv_1 and 10 fF of wire, so their figures sit
-between the two Liberty points. Enable to valid in the read bench is the
-last wrong-side instant of every output after en rises, and so includes the
-pulse of the outputs whose bit is 0 (section 11); the Liberty wake arc times
-only the outputs that change, so it is 1.2 to 1.8 ns shorter. The largest
-swing of an output that the code holds steady, over every step of the
-side-state search, is 1.06 of vdd at tt and 1.04 at ff (that wake pulse)
-and 0.003 at ss.
-
-``make liberty-check`` (``signoff run views/liberty.toml``, all three
-corners side by side) ended SIGNOFF PASS on commit b5f9364: liberty 25 of
-25 items, logic 96 of 96 and arcs 1896 of 1896, in 72.4 minutes of wall
-time and 303 core-minutes on 6 cores (cores 2 to 7, beside a CI run pinned
-to cores 0 and 1 for its first 51 minutes). It was not run on 8 cores. The
-reference check does not apply, because each corner lies below the kit's
-Liberty supplies (``unlike_kit``). The check notes 80 arc edges that the
-library leaves out (section 11), and compares capacitance, leakage and
-energy only within its factor of 1.35. No part was left out of the check.
-
-A Liberty arc holds the slowest side state only, so hold checks need the
-fastest output change after an address edge. From the access bench, the
-earliest crossing of vdd/2 by any output after an address pin crosses
-vdd/2 is 1.55 ns at ff, 0.9 V, 85 C, 3.11 ns at tt and 9.88 ns at ss
-(``signoff sim signoff/bidrom.toml access``, whole macro extracted).
+No Liberty file is committed for the second drawing. The three files of the
+first drawing (``make liberty`` at tt, ss and ff, 852 core-minutes, checked
+by ``make liberty-check`` with SIGNOFF PASS on commit b5f9364) no longer
+match its layout and were taken out of ``views/``, and ``make liberty`` and
+``make liberty-check`` have not run on this layout (``signoff/pending``).
+``make views`` therefore ships the GDS, LEF, SPICE and SystemVerilog views
+only.
 
 10. Integration in the stock flow
 =================================
@@ -567,10 +560,12 @@ routed and checked. The standard cells' Liberty is at 1.08 V and above and
 the macro's at 0.7 to 0.9 V, so the run shows that the views place, connect
 and time in the flow, and it is not a timing sign-off at one supply.
 
-The last run read the project's own three Liberty files and the delivered
-LEF and GDS of ``build/views`` (``make integration`` on commit b5f9364,
-141 s of wall time and 119 s of core time; ``build/integration/
-summary.txt``). Its results are in the table below.
+The last run was made on the first drawing's views, with the project's own
+three Liberty files and the delivered LEF and GDS of ``build/views``
+(``make integration`` on commit b5f9364, 141 s of wall time and 119 s of
+core time). It needs the slow and fast Liberty files, so it has not run on
+the second drawing, whose en pin moved from the bottom edge to the top. Its
+results are in the table below.
 
 ====================================  ==========================================
 Check                                 Result
@@ -602,38 +597,27 @@ The router reaches each address pin at the macro's edge, abutting it.
 
 The following were not run or are not met:
 
-* The macro is 1328 um2, 41% larger than the 943 um2 of the standard-cell
-  build, so the aim of a smaller macro is not met.
+* The macro is 1181.3 um2, above the 1100 um2 that the second drawing aims
+  at and 25% larger than the 943 um2 of the standard-cell build. The
+  decoder would have to come down to about 13.5 um, near the output
+  buffer's 1.3 um2 a device, with its select and logic columns redrawn.
+* The Liberty view is not characterised on the second drawing, so its
+  check and the stock-flow integration run have not been made on it
+  (sections 9 and 10).
 * The crossing runs of ``doc/crossings.rst`` (``make crossings``, outside
-  CI) are single runs with no mismatch samples. With bcs passives at ss,
-  0.7 V, 0 C the word-line overlap is 0.170 ns, close to the 0.1 ns of
-  wordline_overlap, and no row holds that crossing, because a row cannot
-  set the passive corner.
+  CI) are single runs with no mismatch samples, and no row can set the
+  passive corner.
 * Wire resistance is not extracted anywhere (every cell has parasitics
-  "c"), so the 35 um pg gate line of the output buffer and the straps are
-  simulated without resistance.
+  "c"), so the pg line and the straps are simulated without resistance.
 * The model bench simulates each block's own extraction joined by the
   top-level schematic, not the top cell's flat extraction, so the few top
-  wires between the blocks are missing from its node charges.
-* The model's stage table of section 5 and the sizing tables date from the
-  run with only the array drawn, and were not run again on the drawn macro.
-  Section 4 gives the model's error on the drawn macro, and the plots of
-  sections 4 and 5 are redrawn on it.
+  wires between the blocks are missing from its node charges. On the second
+  drawing its charge_fall_new bench at ss, 0.6 V, 85 C fell back to a
+  transient operating point, so the stretch bit-failure figure is not
+  measured there.
+* The model's stage table of section 5, its plots and the sizing tables
+  date from earlier drawings and were not run again on the second.
 * The 64-word mode is not built.
-* Each Liberty arc holds one side state per output edge, the slowest, with
-  its input edge, so that arc's sense is positive or negative unate. The
-  functions are not unate in the address bits, so the edges of the other
-  input direction have no arc: the check notes 80 of them (for example a2
-  falling to q0 rising). A static timing tool does not time
-  those edges; their delays are bounded by the same output edge's table,
-  which is the slowest over both input directions.
-* On a wake from a settled sleep the outputs whose bit is 0 pulse high
-  before every output is valid: at tt they rise with the outputs that are 1
-  at about 8.6 ns after en and fall again at 9.7 to 10.0 ns, because pg
-  releases the clamp before the bit lines of the 0 columns have fallen. The
-  Liberty runs of every wake show it at tt and ff (a full swing) and not at
-  ss (0.003 of vdd). The enable-to-valid figure includes that pulse. Outputs must not be sampled
-  before enable to valid, and no row or design change covers the pulse yet.
 * The flow's own ``make lvs`` was not run, because it fails as installed.
   The standard-cell layout is judged by its routing and DRC counts only.
 * The column 0 edge has no dummy neighbour column.

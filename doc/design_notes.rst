@@ -528,3 +528,21 @@ own, joined to its rail below by Metal1, and the bridge to the output
 buffer had started from the rail and crossed the en bridge. Each bridge now
 starts from the header's stub at the height of its pin on the output
 buffer.
+
+36. Outline of the second drawing, first attempt
+================================================
+
+The second drawing's outline is held to at most 1100 um2 by the project's
+row ``macro_area``. This first attempt gives 1181.3 um2 (67.08 by 17.61 um,
+``make layout``), against 1328.2 um2 for the first drawing. The header
+became an 18.0 by 3.27 um strip above the decoder and the drivers (58.9 um2
+against 85.8), the decoder was narrowed from 20.06 to 18.25 um where it was
+cheap (243.5 um2 against 267.5, with eight more devices for the gated
+predecoders), and the decoder sits 0.5 um from the drivers in place of
+1 um. The drivers grew from 8.72 to 10.87 um (145.0 um2 against 116.3) for
+the release column and the 0.8 um holds of note 33. The height is set by
+the array and the output buffer, so at 17.61 um the outline needs the
+decoder at about 13.5 um wide, which its select columns (10.2 um for 16
+NAND2) and its two logic columns as drawn do not allow. The next attempt
+must redraw the decoder near the output buffer's 1.3 um2 a device, with
+the select cells packed closer than the 2.52 um pitch of four rows.

@@ -464,7 +464,11 @@ state column says whether that test or run exists in the project now.
        of the read bench), all at most 0.1 of vdd, ``wake_pg_edges``, and
        the planted fault ``tests/faults/wake_hold_missing.patch``, which
        must fail ``wake_zero_level``.
-     - covered: WAKE_FIGURES
+     - covered: the largest 0 output is at most 0.00073 of vdd at the five
+       corners (fs), 0.00055 over the 40 samples at tt and ff and 0.00034
+       over every wake of the read bench, pg crosses vdd/2 once at every
+       corner, and the planted fault failed ``wake_zero_level``
+       (``signoff run signoff/bidrom.toml`` on this tree)
    * - R40
      - Eighty address edges had no Liberty arc, because each pin and
        output pair had one sense while the outputs are not unate in the
@@ -502,5 +506,6 @@ state column says whether that test or run exists in the project now.
        row ``macro_area`` in ``signoff/macro.toml``, with the standard-cell
        build's 943 um2 as a stretch row.
      - ``macro_area`` on the top cell's LVS.
-     - open: AREA_FIGURES
+     - open: the outline is 1181.3 um2 after the first attempt (design
+       note 36) and stays on ``signoff/pending``
 

@@ -12,6 +12,7 @@ SPICE on the kit's sg13_lv devices.
              en, vddv ──► power good ──► pg
 
   on vddv:   a[3:0] ──► decoder ──► sel_n[15:0] ──► word-line drivers ──► wl[15:0] ──► array ──► bl[15:0]
+             pg ──► decoder (a3 a2 predecoders) and drivers (select release, word-line hold)
 
   on vdd:    bl[15:0], pg ──► output buffer (q = bl AND pg) ──► q[15:0]
 ```
@@ -22,34 +23,36 @@ far are in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
-The macro is one hard block, 75.4 um by 17.6 um (1328 um2), with its LEF
+The macro is one hard block, 67.1 um by 17.6 um (1181 um2), with its LEF
 abstract. Its signal pins sit on the stock flow's routing tracks (a[3:0] on
-Metal3 at the left edge, en and q[15:0] on Metal2 at the bottom and top
-edges), and the abstract blocks Metal1 to Metal3 over the whole macro.
+Metal3 at the left edge, en and q[15:0] on Metal2 at the top edge), and the
+abstract blocks Metal1 to Metal3 over the whole macro. While pg is low every
+word line is held at vddv, so on a wake every output goes once from 0 to
+its value.
 Every block is drawn, each by its own short script, and every
 figure of the macro below comes from the flat extraction of the whole top
 cell, with the junction areas of each device taken from its own checked leaf
 netlist (`make extract`). The figures come from the CI run (`.ci/run` on a
 clean clone with an empty HOME), whose `make signoff` runs every
-configuration in `signoff/`, each ending SIGNOFF PASS. The limits are the
-specification's.
+configuration in `signoff/`, each ending SIGNOFF PASS or OPEN on the rows of
+`signoff/pending` only. The limits are the specification's.
 
 | Row                         | Corner                    | Figure         | Limit        | Source                         |
 |-----------------------------|---------------------------|----------------|--------------|--------------------------------|
 | Pattern read, 256 bits      | tt, ss, ff, sf, fs        | 256            | 256          | transistors, whole macro extracted |
 | Outputs clamped in sleep    | tt, ss, ff, sf, fs        | 16             | 16           | transistors, whole macro extracted |
-| Access time, worst          | ss, 0.7 V, 0 C            | 20.6 ns        | at most 60   | transistors, whole macro extracted |
-| Enable to all outputs valid | ss, 0.7 V, 0 C            | 35.1 ns        | at most 500  | transistors, whole macro extracted, wake from the settled sleep |
-| Read energy per access      | tt, 0.8 V, 25 C           | 0.189 pJ       | at most 2    | transistors, whole macro extracted |
-| Read energy, toggling code  | tt, 0.8 V, 25 C           | 0.288 pJ       | at most 2    | transistors, `make worst-energy`, outside CI |
-| Standby current, header off | ff, 0.9 V, 85 C           | 26.2 nA        | at most 100  | transistors, whole macro extracted |
+| Access time, worst          | ss, 0.7 V, 0 C            | 23.2 ns        | at most 60   | transistors, whole macro extracted |
+| Enable to all outputs valid | ss, 0.7 V, 0 C            | 75.4 ns        | at most 500  | transistors, whole macro extracted, wake from the settled sleep |
+| Read energy per access      | tt, 0.8 V, 25 C           | 0.204 pJ       | at most 2    | transistors, whole macro extracted |
+| Read energy, toggling code  | tt, 0.8 V, 25 C           | 0.288 pJ       | at most 2    | transistors, `make worst-energy` on the first drawing, outside CI |
+| Standby current, header off | ff, 0.9 V, 85 C           | 27.7 nA        | at most 100  | transistors, whole macro extracted |
 | Column margin, worst of 40  | ss and ff, 0.7 V, 85 C    | 131 (ff)       | at least 30  | transistors, array extracted   |
-| Model access error          | tt, ss, ff, sf, fs        | 11.4% (sf)     | at most 25%  | model against transistors, every block extracted |
+| Model access error          | tt, ss, ff, sf, fs        | 13.4% (sf)     | at most 25%  | model against transistors, every block extracted |
 | Logic bench failures        | Icarus                    | 0              | 0            | SystemVerilog view             |
 | Setup and hold slack        | slow and fast Liberty     | 7.84 / 0.17 ns | at least 0   | standard-cell build            |
 | Routing and DRC violations  | routed view               | 0              | 0            | standard-cell build            |
 | Pattern read at 0.5 V       | tt, 25 C (stretch)        | 256            | 256          | transistors, whole macro extracted |
-| Bit failure probability     | ss, 0.6 V, 85 C (stretch) | 4.3e-275 (35.4 sigma) | at most 1e-6 | model                   |
+| Bit failure probability     | ss, 0.6 V, 85 C (stretch) | not measured   | at most 1e-6 | model (its operating point failed, `signoff/pending`) |
 | Read of 256 bits, top cell  | tt, ss, ff (macro.toml)   | 256            | 256          | transistors, whole macro extracted |
 
 The project's own rows guard what the specification's rows would see late.
@@ -59,10 +62,14 @@ each block's own bench on its own extraction.
 | Row               | What it holds                                         | Corner               | Figure          | Limit          |
 |-------------------|-------------------------------------------------------|----------------------|-----------------|----------------|
 | read_ss_hot       | pattern read from the settled sleep                   | ss, 0.7 V, 85 C      | 256             | 256            |
-| wordline_overlap  | new word line falls before the old one rises          | all five             | 0.270 ns (ss)   | at least 0.1   |
-| wordline_stray    | lowest level of an uninvolved word line, over vdd     | all five             | 0.841 (ff)      | at least 0.8   |
-| bitline_droop     | steady-high bit line on its worst step, over vdd, 40 samples | sf and fs     | 0.914           | at least 0.71  |
-| pg_trip_mismatch  | vddv at which pg rises, over vdd, 40 samples          | sf and fs            | 0.547 to 0.717  | 0.5 to 0.75    |
+| wordline_overlap  | new word line falls before the old one rises          | all five             | 0.651 ns (ff)   | at least 0.1   |
+| wordline_stray    | lowest level of an uninvolved word line, over vdd     | all five             | 0.839 (ff)      | at least 0.8   |
+| bitline_droop     | steady-high bit line on its worst step, over vdd, 40 samples | sf and fs     | 0.947           | at least 0.71  |
+| pg_trip_mismatch  | vddv at which pg rises, over vdd, 40 samples          | sf and fs            | 0.561 to 0.713  | 0.5 to 0.75    |
+| wake_zero_level   | largest 0 output from en to valid on the short wake bench, over vdd | all five | 0.00073 (fs) | at most 0.1 |
+| wake_zero_level_mismatch | the same, worst of 40 samples                  | tt and ff            | 0.00055 (tt)    | at most 0.1    |
+| wake_zero_level_read | the same over every wake of the read bench         | all five             | 0.00034 (sf)    | at most 0.1    |
+| wake_pg_edges     | crossings of vdd/2 by pg on the short wake bench      | all five             | 1               | exactly 1      |
 | output_clamp      | outputs of the buffer held low with en low            | ss                   | 16              | 16             |
 | header_droop      | vddv below vdd in the worst access (header bench)     | tt, ss, ff           | 11.1 mV (ff)    | at most 50     |
 | decoder_select    | address to the new sel_n (decoder bench)              | tt, ss, ff           | 5.15 ns (ss)    | at most 10     |
@@ -73,16 +80,17 @@ each block's own bench on its own extraction.
 
 The same code built in sg13g2 standard cells by the kit's stock OpenROAD flow
 is compared with the macro below. The standard cells are characterised at
-1.08 V and above only, so the two are not at one supply. The macro is 41%
-larger than the standard-cell build, so the aim of a smaller macro is not
-met. The decoder (267.5 um2, its inputs and predecoders in two columns
-beside the row selects) and the header's column at the right are the parts
-that a second drawing would fold into the free corner above the drivers.
+1.08 V and above only, so the two are not at one supply. The second drawing
+put the header in a strip above the decoder and narrowed the decoder, from
+1328 to 1181 um2, but the macro is still 25% larger than the standard-cell
+build and above the 1100 um2 that the second drawing aims at
+(`signoff/pending`). The decoder, 18.25 um wide for 136 devices, is the part
+that must shrink further.
 
 | Figure               | Macro                                      | Standard-cell build                  |
 |----------------------|--------------------------------------------|--------------------------------------|
-| Area                 | 1328 um2 drawn (array alone 486 um2)       | 943 um2 of cells (103 cells)         |
-| Worst a-to-q         | 20.6 ns at ss, 0.7 V, 0 C                 | 2.16 ns at slow Liberty, 1.08 V, 125 C |
+| Area                 | 1181 um2 drawn (array alone 486 um2)       | 943 um2 of cells (103 cells)         |
+| Worst a-to-q         | 23.2 ns at ss, 0.7 V, 0 C                 | 2.16 ns at slow Liberty, 1.08 V, 125 C |
 | Supply               | 0.7 to 0.9 V, power-gated                  | 1.08 to 1.32 V in its Liberty        |
 
 Each leaf passes the kit's KLayout DRC and signoff's layout versus schematic
@@ -127,12 +135,12 @@ three quarters of them while the other configurations run one after
 another on the rest, and below four cores every configuration runs alone
 on all of them.
 
-`make views` writes the macro's GDS, LEF, extracted netlist, Liberty and
-SystemVerilog view into `build/views` with a manifest, and fails when the
-committed Liberty was characterised from another layout or netlist than the
-one just built. Its GDS names every sub-cell `bidrom_*`, so that a chip's
-own cells cannot clash with them. The Liberty files at tt, ss and ff and
-their check are in datasheet section 9. `make model` runs the model
+`make views` writes the macro's GDS, LEF, extracted netlist, committed
+Liberty files and SystemVerilog view into `build/views` with a manifest, and
+fails when a committed Liberty file was characterised from another layout or
+netlist than the one just built. Its GDS names every sub-cell `bidrom_*`, so
+that a chip's own cells cannot clash with them. The second drawing has no
+Liberty file yet (datasheet section 9 and `signoff/pending`). `make model` runs the model
 bench at one corner (`CORNER=ss`) and prints its stage table. `make logic` runs the Icarus benches of the
 SystemVerilog view, `make flow` builds the view with the stock OpenROAD flow,
 and `make flow-slow-path` builds a copy with a long inverter chain on q[0],
