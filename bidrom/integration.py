@@ -35,7 +35,7 @@ CORNER_LIBERTY = {"slow": "bidrom_ss.lib", "fast": "bidrom_ff.lib"}
 LIBERTY_FILES = ("bidrom_tt.lib", "bidrom_ss.lib", "bidrom_ff.lib")
 
 # Pin layers of the abstract: address on Metal3 at the left edge, the rest
-# on Metal2 at the bottom and top edges.
+# on Metal2 at the top edge.
 PIN_LAYERS = {"en": "Metal2",
               **{f"a{bit}": "Metal3" for bit in range(4)},
               **{f"q{bit}": "Metal2" for bit in range(16)}}
