@@ -81,14 +81,17 @@ def parse(text, bench, crossing, deck_log=""):
     """Figures and row verdicts of one signoff sim run.
 
     text is what signoff sim printed, whose row lines read 'row NAME,
-    VERDICT: ...', and deck_log what the deck printed, whose figure lines
-    read 'name = value'. A run with a non-zero exit, a missing figure of
-    SHOWN or a figure that is not a number is an error.
+    VERDICT: ...', and deck_log what the deck and its post script printed,
+    whose figure lines read 'name = value'. A run that exited other than
+    with 1 on a missed row, a missing figure of SHOWN or a figure that is not
+    a number is an error.
     """
     exit_line = re.search(r"^exit (-?\d+)$", text, re.M)
     if not exit_line:
         raise CrossingError("no exit status in the log")
-    if int(exit_line.group(1)) != 0:
+    # signoff sim exits 1 when a row is missed, and then still prints it
+    missed = re.search(r"^row \w+, missed", text, re.M)
+    if int(exit_line.group(1)) != 0 and not (int(exit_line.group(1)) == 1 and missed):
         raise CrossingError(f"signoff sim exited {exit_line.group(1)}")
     printed = dict(FIGURE.findall(deck_log))
     figures = {}
@@ -106,8 +109,9 @@ def parse(text, bench, crossing, deck_log=""):
 
 
 def deck_log(bench, crossing, folder=BUILD):
-    path = Path(folder) / f"{bench}_{crossing}" / "spec" / bench / crossing / "run.log"
-    return path.read_text() if path.is_file() else ""
+    """What the deck printed, and its post script after it where it has one."""
+    run = Path(folder) / f"{bench}_{crossing}" / "spec" / bench / crossing
+    return "".join(path.read_text() for path in (run / "run.log", run / "post.log") if path.is_file())
 
 
 def outcome(bench, crossing, folder=BUILD):

@@ -75,7 +75,7 @@ the stack before the bit line can fall.
 With en low the header gate driver holds the header gate at vdd and vddv
 decays to the level at which the header leakage equals that of the blocks
 behind it. pg is low, so the a3 a2 predecoders deselect every row, a PMOS on
-pg pulls every row select up to vddv and a 0.8 um PMOS on pg holds every word
+pg pulls every row select up to vddv and a 1.2 um PMOS on pg holds every word
 line at vddv. When en rises the header charges vddv through a gate that
 falls slowly, the word lines follow vddv up and every stack conducts, so the
 bit lines stay low. pg rises once vddv passes its trip point (0.561 to 0.713
@@ -368,7 +368,7 @@ decoder       decoder.sp      input inverters, two 2-to-4 predecoders with
 wl_driver     wl_driver.sp    16 chains of two inverters, second stage 0.75 um NMOS
                               and a 0.3 um by 0.22 um PMOS for the slow deselect,
                               a 0.3 um PMOS on pg that pulls each row select up
-                              and a 0.8 um PMOS on pg that holds each word line
+                              and a 1.2 um PMOS on pg that holds each word line
 array         array.sp        stack NMOS 0.7 um by 0.25 um, pull-up PMOS 0.6 um by
                               0.13 um, written by ``bidrom/arraygen.py``
 out_buffer    out_buffer.sp   power-good NAND2 skewed by a 2.5 um vddv PMOS against
@@ -386,7 +386,7 @@ were not run again on the current tree.
 8.1 Hard macro
 --------------
 
-The macro is one top cell, ``bidrom``, 67.080 um by 17.610 um (1181.3 um2),
+The macro is one top cell, ``bidrom``, 67.590 um by 17.610 um (1190.3 um2),
 drawn by ``layout/draw_bidrom.py`` from the five leaf cells below. The
 decoder and the word-line drivers are left of the array at its 0.63 um row
 pitch, the output buffer is above it at its column pitch, and the header is
@@ -412,7 +412,7 @@ Leaf          Script                      Size (um)           Area um2   Row of 
 ============  ==========================  ==================  =========  =======================================
 header        layout/draw_header.py       18.000 x 3.270      58.9       header_droop, vddv within 50 mV
 decoder       layout/draw_decoder.py      18.250 x 13.340     243.5      decoder_select, at most 10 ns
-wl_driver     layout/draw_wl_driver.py    10.870 x 13.340     145.0      wordline_fall, wordline_skew
+wl_driver     layout/draw_wl_driver.py    11.380 x 13.340     151.8      wordline_fall, wordline_skew
 array         layout/draw_array.py        36.460 x 13.340     486.4      stack_margin (locked)
 out_buffer    layout/draw_out_buffer.py   40.620 x 3.270      132.8      pg_trip, buffer_clamp
 ============  ==========================  ==================  =========  =======================================
@@ -443,8 +443,8 @@ the kit's own SRAM macros. The pins are listed in the table below.
 Pin        Layer    Edge         Position (um, from the lower left corner)
 =========  =======  ===========  ==============================================
 a0 .. a3   Metal3   left         y 11.00, 11.98, 8.72, 10.10 (a0 a1 a2 a3)
-q0 .. q15  Metal2   top          x 31.92 to 64.68, each on a 0.42 um track
-en         Metal2   top          x 21.84
+q0 .. q15  Metal2   top          x 32.76 to 65.10, each on a 0.42 um track
+en         Metal2   top          x 22.26
 vdd        Metal4   stripes      3 stripes, 1.2 um wide
 vss        Metal4   stripes      3 stripes, 1.2 um wide
 =========  =======  ===========  ==============================================
@@ -597,8 +597,8 @@ The router reaches each address pin at the macro's edge, abutting it.
 
 The following were not run or are not met:
 
-* The macro is 1181.3 um2, above the 1100 um2 that the second drawing aims
-  at and 25% larger than the 943 um2 of the standard-cell build. The
+* The macro is 1190.3 um2, above the 1100 um2 that the second drawing aims
+  at and 26% larger than the 943 um2 of the standard-cell build. The
   decoder would have to come down to about 13.5 um, near the output
   buffer's 1.3 um2 a device, with its select and logic columns redrawn.
 * The Liberty view is not characterised on the second drawing, so its

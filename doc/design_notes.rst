@@ -478,7 +478,7 @@ drivers' first stage fought it: the deselected row selects rise through
 their long 0.15u/0.40u pull-ups, lag vddv, and so turn the first stage on
 and the last NMOS with it.
 
-Three changes together remove the pulse.
+Four changes together remove the pulse.
 
 * Each row select is pulled up to vddv by a 0.30u PMOS on pg, drawn as a
   column at the left edge of the word-line drivers. Without it the pulse
@@ -486,17 +486,24 @@ Three changes together remove the pulse.
 * The header's gate pull-down is three 0.15u/2.0u NMOS in series in place
   of 0.13u, so vddv ramps more slowly. At 1.0 um the pulse still reached
   0.14 of vdd at tt, at 2.0 um 0.013 and at 3.0 um 0.002 (schematic).
-* The hold PMOS is 0.8u, two fingers of 0.4u. On the extracted macro the
-  fs corner at 0 C set this size: the largest 0 output was 0.167 of vdd at
-  0.4u, 0.003 at 0.6u and 0.001 at 0.8u. A slower ramp (3.0 um pull-down)
-  did not help there (0.18), because the lines lag the ramp by the same
-  fraction.
+* The hold PMOS is 1.2u, three fingers of 0.4u. On the extracted macro the
+  fs corner at 0 C first set this size: the largest 0 output was 0.167 of
+  vdd at 0.4u, 0.003 at 0.6u and 0.001 at 0.8u. The corner crossings then
+  gave 0.55 at fs, 0.7 V, 85 C with 0.8u, and 0.012 with 1.2u. A slower
+  ramp did not help at either corner (0.18 and 0.67 with a 3.0 um
+  pull-down), because there the lines lag vddv by a level rather than by a
+  time.
+* The pg inverter's PMOS is 0.15u/0.35u in place of 0.3u/0.13u, so pg
+  rises about 2 ns after its trip at tt and the word lines catch up first.
+  With the faster PMOS one of 80 mismatch samples at tt let a 0 output
+  reach 0.66 of vdd.
 
-With the three in place the extracted macro gives 0.00038 of vdd at tt,
-0.00014 at ss, ff and sf and 0.0010 at fs, with one edge of pg at every
-corner (``signoff sim signoff/bidrom.toml wake`` at the five corners). The
-slower ramp lengthens enable to valid on this bench from 11.5 to 31.4 ns at
-tt and from 36.8 to 67.7 ns at ss, against the limit of 500 ns. With the
+With these in place the extracted macro gives at most 0.00031 of vdd at
+the five corners and 0.0014 over 40 mismatch samples at each of them (fs,
+sample 13), with one edge of pg every time (``signoff sim
+signoff/bidrom.toml wake`` at the five corners with 40 samples each, run by
+hand). The slower ramp lengthens enable to valid on this bench from 11.5 to
+34.0 ns at tt and from 36.8 to 76.9 ns at ss, against the limit of 500 ns. With the
 holds left out (``tests/faults/wake_hold_missing.patch``) the schematic
 gives 1.02 of vdd at tt, 0.98 at fs and 1.00 at ff.
 
@@ -533,14 +540,14 @@ buffer.
 ================================================
 
 The second drawing's outline is held to at most 1100 um2 by the project's
-row ``macro_area``. This first attempt gives 1181.3 um2 (67.08 by 17.61 um,
+row ``macro_area``. This first attempt gives 1190.3 um2 (67.59 by 17.61 um,
 ``make layout``), against 1328.2 um2 for the first drawing. The header
 became an 18.0 by 3.27 um strip above the decoder and the drivers (58.9 um2
 against 85.8), the decoder was narrowed from 20.06 to 18.25 um where it was
 cheap (243.5 um2 against 267.5, with eight more devices for the gated
 predecoders), and the decoder sits 0.5 um from the drivers in place of
-1 um. The drivers grew from 8.72 to 10.87 um (145.0 um2 against 116.3) for
-the release column and the 0.8 um holds of note 33. The height is set by
+1 um. The drivers grew from 8.72 to 11.38 um (151.8 um2 against 116.3) for
+the release column and the 1.2 um holds of note 33. The height is set by
 the array and the output buffer, so at 17.61 um the outline needs the
 decoder at about 13.5 um wide, which its select columns (10.2 um for 16
 NAND2) and its two logic columns as drawn do not allow. The next attempt

@@ -456,7 +456,7 @@ state column says whether that test or run exists in the project now.
        had fallen again.
      - serious
      - While pg is low the a3 a2 predecoders deselect every row, a PMOS
-       on pg pulls every row select up, and a 0.8u PMOS on pg holds every
+       on pg pulls every row select up, and a 1.2u PMOS on pg holds every
        word line at vddv. The header's gate falls more slowly, and pg
        rises about 2 ns after its trip (design note 33).
      - Rows ``wake_zero_level`` (five corners), ``wake_zero_level_mismatch``
@@ -506,6 +506,6 @@ state column says whether that test or run exists in the project now.
        row ``macro_area`` in ``signoff/macro.toml``, with the standard-cell
        build's 943 um2 as a stretch row.
      - ``macro_area`` on the top cell's LVS.
-     - open: the outline is 1181.3 um2 after the first attempt (design
+     - open: the outline is 1190.3 um2 after the first attempt (design
        note 36) and stays on ``signoff/pending``
 

@@ -9,12 +9,12 @@ Metal2 track a row, 0.2 um above the row, and sources join a vertical Metal1
 strap shared by the two columns of a pair.
 
 The hold PMOS sit in one column at the right edge, past the ends of the row
-lines, turned so that their gates are two vertical poly lines (pg). Each is
-two fingers with the shared source in the middle on a vddv strap, because a
-drain on the outside lets the word line leave on Metal1 without crossing the
-strap. The inner drain takes a via from the row's track and the outer one
-sits under the word line's exit. The second stage puts its PMOS last, so the
-holds share its n-well.
+lines, turned so that their gates are three vertical poly lines (pg). Each is
+three fingers in the order source, drain, source, drain, with both sources on
+vddv straps, because a drain on the outside lets the word line leave on
+Metal1 without crossing a strap. The inner drain takes a via from the row's
+track and the outer one sits under the word line's exit. The second stage
+puts its PMOS last, so the holds share its n-well.
 
 The release PMOS sit in a column of the same kind at the left edge, in a
 well of their own, with the source on a vddv strap and the drain joined on
@@ -59,9 +59,9 @@ DEVICES = {
     "xn_second":  ("n", 0.75, 0.13),
     "xp_second":  ("p", 0.30, 0.22),
     "xp_release": ("p", 0.30, 0.13),
-    "xp_hold":    ("p", 0.80, 0.13),
+    "xp_hold":    ("p", 1.20, 0.13),
 }
-HOLD_FINGERS = 2
+HOLD_FINGERS = 3
 
 # -----------------------------------------------------------------------------
 # Drawing choices, um
@@ -124,13 +124,14 @@ class Geometry:
         second_p_right = self.second_p_b + self.width("xp_second")
         self.second_end = snap(second_p_right + 0.18)
 
-        # Hold column, two fingers, gates vertical, drains outside
+        # Hold column, three fingers, gates vertical, exit drain outside
         reach = DEVICES["xp_hold"][2] / 2 + CONTACT_REACH
         self.hold_left = snap(max(second_p_right + ACTIV_SPACE, self.second_end + POLY_TO_ACTIV))
-        self.hold_inner = snap(self.hold_left + 0.07 + CONT_SIZE / 2)
-        self.hold_gates = (snap(self.hold_inner + reach), snap(self.hold_inner + 3 * reach))
-        self.hold_source = snap(self.hold_inner + 2 * reach)
-        self.exit_x = snap(self.hold_inner + 4 * reach)
+        first = snap(self.hold_left + 0.07 + CONT_SIZE / 2)
+        self.hold_sources = (first, snap(first + 4 * reach))
+        self.hold_gates = tuple(snap(first + (2 * index + 1) * reach) for index in range(HOLD_FINGERS))
+        self.hold_inner = snap(first + 2 * reach)
+        self.exit_x = snap(first + 6 * reach)
         self.hold_right = snap(self.exit_x + CONT_SIZE / 2 + 0.07)
         self.second_well = (second_well_left, snap(self.hold_right + WELL_MARGIN))
 
@@ -269,15 +270,15 @@ def draw_release(cell, g):
 
 
 def draw_hold(cell, g):
-    """Returns the vddv strap and its bottom end."""
+    """Returns the vddv straps, each with its bottom end."""
     half = DEVICES["xp_hold"][1] / HOLD_FINGERS / 2
     for row in range(ROWS):
         y = row_y(row) + HOLD_RISE
         box(cell, ACTIV, g.hold_left, y - half, g.hold_right, y + half)
-        for x in (g.hold_inner, g.hold_source, g.exit_x):
+        for x in g.hold_sources + (g.hold_inner, g.exit_x):
             square(cell, CONT, x, y, CONT_SIZE)
-    strap = (snap(g.hold_source - CONT_SIZE / 2), snap(g.hold_source + CONT_SIZE / 2))
-    return strap, HOLD_RISE - CONT_SIZE / 2 - 0.05
+    bottom = HOLD_RISE - CONT_SIZE / 2 - 0.05
+    return [((snap(x - CONT_SIZE / 2), snap(x + CONT_SIZE / 2)), bottom) for x in g.hold_sources]
 
 
 def draw_pg(cell, g):
@@ -382,7 +383,7 @@ def build():
         else:
             vddv_straps.append((strap, min(sources.values()) - CONT_SIZE / 2))
     vddv_straps.append(draw_release(local, g))
-    vddv_straps.append(draw_hold(local, g))
+    vddv_straps.extend(draw_hold(local, g))
     draw_lines(local, g)
     draw_pg(local, g)
     draw_tracks(local, g, select_tracks, wl_tracks)

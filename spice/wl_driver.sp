@@ -30,11 +30,12 @@ xp_second  wl      select  vddv  vdd  sg13_lv_pmos  w=0.30u  l=0.22u  ; slow ris
 * While pg is low both PMOS below are on and every line follows vddv. The
 * decoder's select pull-ups are long and lag vddv on a wake, so without the
 * release device the first stage turned on, pulled the line down against the
-* hold, and the 0 outputs pulsed to the full vdd at tt. At fs, 0 C the hold
-* sets the margin: the largest 0 output fell from 0.167 of vdd at 0.4u to
-* 0.003 at 0.6u and 0.002 at 0.8u on the extracted macro.
+* hold, and the 0 outputs pulsed to the full vdd at tt. The hold sets the
+* margin where the PMOS are weak: on the extracted macro the largest 0 output
+* was 0.167 of vdd at 0.4u and 0.001 at 0.8u at fs, 0 C, and 0.55 at 0.8u
+* and 0.012 at 1.2u at fs, 0.7 V, 85 C.
 xp_release sel_n   pg      vddv  vdd  sg13_lv_pmos  w=0.30u  l=0.13u  ; zero_level_ratio 1.02 without it at tt, schematic, benches/wake.sp
-xp_hold    wl      pg      vddv  vdd  sg13_lv_pmos  w=0.80u  l=0.13u  ; zero_level_ratio 0.0010 at fs, extracted, benches/wake.sp
+xp_hold    wl      pg      vddv  vdd  sg13_lv_pmos  w=1.20u  l=0.13u  ; zero_level_ratio 0.012 at fs, 0.7 V, 85 C, extracted, benches/wake.sp
 .ends wl_driver_row
 
 * ---- Word-line drivers -------------------------------------------------------

@@ -66,3 +66,20 @@ def test_failed_simulation_is_listed(tmp_path):
 def test_log_without_exit_status_fails():
     with pytest.raises(crossings.CrossingError, match="exit status"):
         crossings.parse("decoder ss_hot: select_ns=1\n", "decoder", "ss_hot", text("crossing_deck_good.log"))
+
+
+def test_figures_printed_by_a_post_script_are_read(tmp_path):
+    place(tmp_path, "crossing_wake.log", "crossing_deck_good.log", "wake", "fs_hot")
+    run = tmp_path / "wake_fs_hot" / "spec" / "wake" / "fs_hot"
+    shutil.copy(CASES / "crossing_post_wake.log", run / "post.log")
+    figures, _, verdict = crossings.outcome("wake", "fs_hot", tmp_path)
+    assert figures == {"enable_valid_ns": 43.25, "zero_level_ratio": 0.5, "pg_edges": 1.0}
+    assert verdict == "wake_zero_level missed on the schematic"
+
+
+def test_exit_one_without_a_missed_row_fails(tmp_path):
+    place(tmp_path, "crossing_good.log", "crossing_deck_good.log", "decoder", "ss_hot")
+    log = crossings.log_path("decoder", "ss_hot", tmp_path)
+    log.write_text(log.read_text().replace("exit 0", "exit 2"))
+    _, _, verdict = crossings.outcome("decoder", "ss_hot", tmp_path)
+    assert verdict == "failed: signoff sim exited 2"

@@ -28,7 +28,7 @@ def test_bounding_box(cell):
     (x0, y0), (x1, y1) = cell.bounding_box()
     assert cell.name == "wl_driver"
     assert (round(x1, 3), round(y0, 3), round(y1, 3)) == (-1.52, -2.295, 11.045)
-    assert x1 - x0 <= 11.2
+    assert x1 - x0 <= 11.6
 
 
 def test_labels_are_the_ports(cell):

@@ -233,7 +233,7 @@ def test_wake_of_an_ideal_macro():
 def test_wake_pulse_on_a_zero_output_is_its_level_over_vdd():
     words = rom.load()
     bit = zero_bits(words)[0]
-    waves, steps = ideal_wake(words, pulses=[(bit, 0.3, 20e-9 + 3e-9)])
+    waves, steps = ideal_wake(words, pulses=[(bit, 0.3, schedule.WAKE_EDGE + 3e-9)])
     figures, (_, found) = readout.wake_figures(waves, steps, words)
     assert figures["zero_level_ratio"] == pytest.approx(0.3 / VDD, rel=1e-3)
     assert found[1] == bit
@@ -245,7 +245,7 @@ def test_wake_takes_the_highest_zero_output(swap):
     words = rom.load()
     first, second = zero_bits(words)[:2]
     low, high = (first, second) if not swap else (second, first)
-    waves, steps = ideal_wake(words, pulses=[(low, 0.1, 23e-9), (high, 0.25, 22e-9)])
+    waves, steps = ideal_wake(words, pulses=[(low, 0.1, schedule.WAKE_EDGE + 3e-9), (high, 0.25, schedule.WAKE_EDGE + 2e-9)])
     figures, (_, found) = readout.wake_figures(waves, steps, words)
     assert figures["zero_level_ratio"] == pytest.approx(0.25 / VDD, rel=1e-3)
     assert found[1] == high
@@ -256,7 +256,8 @@ def test_wake_pulse_outside_the_window_or_on_a_one_output_is_not_counted():
     address = schedule.wake_word(words)
     one = next(bit for bit in range(16) if (words[address] >> bit) & 1)
     zero = zero_bits(words)[0]
-    waves, steps = ideal_wake(words, pulses=[(zero, 0.3, 10e-9), (zero, 0.3, 60e-9), (one, 0.3, 22e-9)])
+    edge = schedule.WAKE_EDGE
+    waves, steps = ideal_wake(words, pulses=[(zero, 0.3, edge - 3e-9), (zero, 0.3, edge + 40e-9), (one, 0.3, edge + 2e-9)])
     figures, _ = readout.wake_figures(waves, steps, words)
     assert figures["zero_level_ratio"] == 0.0
 
@@ -278,11 +279,12 @@ def test_wake_of_a_word_with_no_zero_bit_is_unmeasured():
 
 def test_wake_with_en_never_rising_or_rising_twice_fails():
     words = rom.load()
-    waves, steps = ideal_wake(words, extra=(40e-9, 41e-9, 60e-9, 61e-9))
+    edge = schedule.WAKE_EDGE
+    waves, steps = ideal_wake(words, extra=(edge + 20e-9, edge + 21e-9, edge + 40e-9, edge + 41e-9))
     flat = dict(waves, **{"v(en)": [0.0] * len(waves["time"])})
     with pytest.raises(measure.MeasureError):
         readout.wake_figures(flat, steps, words)
-    twice = dict(waves, **{"v(en)": [VDD if 21e-9 <= at <= 40e-9 or at >= 61e-9 else 0.0
+    twice = dict(waves, **{"v(en)": [VDD if edge + 1e-9 <= at <= edge + 20e-9 or at >= edge + 41e-9 else 0.0
                                       for at in waves["time"]]})
     with pytest.raises(measure.MeasureError):
         readout.wake_figures(twice, steps, words)

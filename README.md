@@ -23,7 +23,7 @@ far are in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
-The macro is one hard block, 67.1 um by 17.6 um (1181 um2), with its LEF
+The macro is one hard block, 67.6 um by 17.6 um (1190 um2), with its LEF
 abstract. Its signal pins sit on the stock flow's routing tracks (a[3:0] on
 Metal3 at the left edge, en and q[15:0] on Metal2 at the top edge), and the
 abstract blocks Metal1 to Metal3 over the whole macro. While pg is low every
@@ -82,14 +82,14 @@ The same code built in sg13g2 standard cells by the kit's stock OpenROAD flow
 is compared with the macro below. The standard cells are characterised at
 1.08 V and above only, so the two are not at one supply. The second drawing
 put the header in a strip above the decoder and narrowed the decoder, from
-1328 to 1181 um2, but the macro is still 25% larger than the standard-cell
+1328 to 1190 um2, but the macro is still 26% larger than the standard-cell
 build and above the 1100 um2 that the second drawing aims at
 (`signoff/pending`). The decoder, 18.25 um wide for 136 devices, is the part
 that must shrink further.
 
 | Figure               | Macro                                      | Standard-cell build                  |
 |----------------------|--------------------------------------------|--------------------------------------|
-| Area                 | 1181 um2 drawn (array alone 486 um2)       | 943 um2 of cells (103 cells)         |
+| Area                 | 1190 um2 drawn (array alone 486 um2)       | 943 um2 of cells (103 cells)         |
 | Worst a-to-q         | 23.2 ns at ss, 0.7 V, 0 C                 | 2.16 ns at slow Liberty, 1.08 V, 125 C |
 | Supply               | 0.7 to 0.9 V, power-gated                  | 1.08 to 1.32 V in its Liberty        |
 
