@@ -98,12 +98,13 @@ in its own configuration (`signoff/header.toml`, `decoder.toml`,
 `wl_driver.toml`, `out_buffer.toml`, `array.toml`), and the top cell does
 in `signoff/macro.toml`, which also holds its LEF to the layout and reads all
 256 bits at tt, ss and ff on its extraction. The picture is
-`doc/plots/macro_layout.png`. The block benches were run at the corner
+`doc/plots/macro_layout.png`. The block benches and the short wake bench were run at the corner
 crossings on the drawn blocks (`make crossings`), and `doc/crossings.rst`
-holds those runs, every one of them finished. The closest case is the
-word-line overlap at ss, 0.7 V, 0 C with bcs passives, 0.170 ns against
-the 0.1 ns of wordline_overlap. The passive corner cannot be set for one
-row, so it has no row of its own.
+holds those runs, every one of them finished with its rows met. The closest
+cases are the largest 0 output on a wake at fs, 0.7 V, 85 C, 0.012 of vdd
+against 0.1, and the word-line overlap at sf, 0.7 V, 0 C, 0.549 ns against
+0.1. The passive corner cannot be set for one row, so it has no row of its
+own.
 
 ## Tools
 
