@@ -93,13 +93,13 @@ not yet decayed.
 ===========================  ==================  ==================  ===============
 Corner                       First wake, vddv    Later wakes, vddv   Enable to valid
 ===========================  ==================  ==================  ===============
-tt, 0.8 V, 25 C              0.087 V (0.11 vdd)  0.53 to 0.67 V      33.7 ns
-ss, 0.7 V, 0 C               0.310 V (0.44 vdd)  0.48 to 0.56 V      75.4 ns
-ff, 0.9 V, 85 C              0.088 V (0.10 vdd)  0.53 to 0.64 V      23.2 ns
-sf, 0.7 V, 85 C              0.186 V (0.27 vdd)  0.44 to 0.53 V      51.2 ns
-fs, 0.7 V, 0 C               0.066 V (0.09 vdd)  0.47 to 0.58 V      43.2 ns
-ss, 0.7 V, 85 C              0.468 V (0.67 vdd)  0.46 to 0.57 V      54.2 ns
-tt, 0.5 V, 25 C (stretch)    0.056 V (0.11 vdd)  0.33 to 0.40 V      168 ns
+tt, 0.8 V, 25 C              0.086 V (0.11 vdd)  0.52 to 0.66 V      34.2 ns
+ss, 0.7 V, 0 C               0.305 V (0.44 vdd)  0.46 to 0.55 V      77.4 ns
+ff, 0.9 V, 85 C              0.086 V (0.10 vdd)  0.53 to 0.63 V      23.4 ns
+sf, 0.7 V, 85 C              0.187 V (0.27 vdd)  0.43 to 0.52 V      51.9 ns
+fs, 0.7 V, 0 C               0.064 V (0.09 vdd)  0.46 to 0.57 V      43.8 ns
+ss, 0.7 V, 85 C              0.470 V (0.67 vdd)  0.45 to 0.56 V      58.2 ns
+tt, 0.5 V, 25 C (stretch)    0.053 V (0.11 vdd)  0.33 to 0.39 V      172 ns
 ===========================  ==================  ==================  ===============
 
 The largest level of an output whose bit is 0, from en rising to enable to
@@ -113,8 +113,8 @@ The first drawing gave 1.00 of vdd at tt and 0.98 at ff on the short bench
 =================================  ====================  ==========  ======================
 Bench                              Corners               Worst       Where
 =================================  ====================  ==========  ======================
-Short wake bench                   tt ss ff sf fs        0.00073     fs
-Short wake bench, 40 samples each  tt and ff             0.00055     tt, sample 28
+Short wake bench                   tt ss ff sf fs        0.00031     fs
+Short wake bench, 40 samples each  tt and ff             0.00016     tt, sample 14
 Every wake of the read bench       tt ss ff sf fs        0.00034     sf
 =================================  ====================  ==========  ======================
 
@@ -151,17 +151,17 @@ Outputs clamped in sleep           tt ss ff sf fs        16         16         1
 Access time, worst of 46 edges     ss, 0.7 V, 0 C                              23.2 ns    60 ns max
 Access time, word 0 to word 1      tt ss ff sf fs        4.33 ns    8.03 ns    22.9 ns
 Glitches on steady outputs         ss, 0.7 V, 0 C                              0
-Enable to all outputs valid        tt ss ff sf fs        23.2 ns    33.7 ns    75.4 ns    500 ns max
-Largest 0 output on a wake         tt ss ff sf fs                              0.00073    project row
-Read energy per access             tt ss ff sf fs        0.152 pJ   0.204 pJ   0.566 pJ   2 pJ max
-Clamp delay after en falls         tt ss ff sf fs        1.13 ns    2.45 ns    10.1 ns
-Standby current, en low            ff, 0.9 V, 85 C                             27.7 nA    100 nA max
+Enable to all outputs valid        tt ss ff sf fs        23.4 ns    34.2 ns    77.4 ns    500 ns max
+Largest 0 output on a wake         tt ss ff sf fs                              0.00031    project row
+Read energy per access             tt ss ff sf fs        0.152 pJ   0.205 pJ   0.568 pJ   2 pJ max
+Clamp delay after en falls         tt ss ff sf fs        1.20 ns    2.61 ns    10.7 ns
+Standby current, en low            ff, 0.9 V, 85 C                             27.6 nA    100 nA max
 Column margin, worst of 40         ss and ff, 0.7 V,     131 (ff)              5545 (ss)  30 min
                                    85 C
 pg trip over vdd, worst of 40      sf and fs             0.561                 0.713      project row
-Bit line droop over vdd, 40        sf and fs             0.947                            project row
-Word-line overlap                  tt ss ff sf fs        0.651 ns                         project row
-Model access error                 tt ss ff sf fs        5.5%       8.0%       13.4%      25% max
+Bit line droop over vdd, 40        sf and fs             0.943                            project row
+Word-line overlap                  tt ss ff sf fs        0.657 ns                         project row
+Model access error                 tt ss ff sf fs        5.7%       8.0%       12.7%      25% max
 =================================  ====================  =========  =========  =========  ============
 
 The limits apply at the corner that the specification names: access time and
@@ -180,7 +180,7 @@ copy of the tree from that code and reads it. It was not run again on the
 second drawing.
 
 At 0.5 V, typical, 25 C (stretch) the pattern reads correctly (256 bits),
-the enable-to-valid time is 168 ns and the clamp takes 36.1 ns. That is past
+the enable-to-valid time is 172 ns and the clamp takes 38.7 ns. That is past
 the 20 ns after en falls from which the clamp figure judges an output, so
 the read bench counts no output as clamped there.
 
@@ -611,10 +611,7 @@ The following were not run or are not met:
   "c"), so the pg line and the straps are simulated without resistance.
 * The model bench simulates each block's own extraction joined by the
   top-level schematic, not the top cell's flat extraction, so the few top
-  wires between the blocks are missing from its node charges. On the second
-  drawing its charge_fall_new bench at ss, 0.6 V, 85 C fell back to a
-  transient operating point, so the stretch bit-failure figure is not
-  measured there.
+  wires between the blocks are missing from its node charges.
 * The model's stage table of section 5, its plots and the sizing tables
   date from earlier drawings and were not run again on the second.
 * The 64-word mode is not built.

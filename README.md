@@ -42,17 +42,17 @@ configuration in `signoff/`, each ending SIGNOFF PASS or OPEN on the rows of
 | Pattern read, 256 bits      | tt, ss, ff, sf, fs        | 256            | 256          | transistors, whole macro extracted |
 | Outputs clamped in sleep    | tt, ss, ff, sf, fs        | 16             | 16           | transistors, whole macro extracted |
 | Access time, worst          | ss, 0.7 V, 0 C            | 23.2 ns        | at most 60   | transistors, whole macro extracted |
-| Enable to all outputs valid | ss, 0.7 V, 0 C            | 75.4 ns        | at most 500  | transistors, whole macro extracted, wake from the settled sleep |
-| Read energy per access      | tt, 0.8 V, 25 C           | 0.204 pJ       | at most 2    | transistors, whole macro extracted |
+| Enable to all outputs valid | ss, 0.7 V, 0 C            | 77.4 ns        | at most 500  | transistors, whole macro extracted, wake from the settled sleep |
+| Read energy per access      | tt, 0.8 V, 25 C           | 0.205 pJ       | at most 2    | transistors, whole macro extracted |
 | Read energy, toggling code  | tt, 0.8 V, 25 C           | 0.288 pJ       | at most 2    | transistors, `make worst-energy` on the first drawing, outside CI |
-| Standby current, header off | ff, 0.9 V, 85 C           | 27.7 nA        | at most 100  | transistors, whole macro extracted |
+| Standby current, header off | ff, 0.9 V, 85 C           | 27.6 nA        | at most 100  | transistors, whole macro extracted |
 | Column margin, worst of 40  | ss and ff, 0.7 V, 85 C    | 131 (ff)       | at least 30  | transistors, array extracted   |
-| Model access error          | tt, ss, ff, sf, fs        | 13.4% (sf)     | at most 25%  | model against transistors, every block extracted |
+| Model access error          | tt, ss, ff, sf, fs        | 12.7% (sf)     | at most 25%  | model against transistors, every block extracted |
 | Logic bench failures        | Icarus                    | 0              | 0            | SystemVerilog view             |
 | Setup and hold slack        | slow and fast Liberty     | 7.84 / 0.17 ns | at least 0   | standard-cell build            |
 | Routing and DRC violations  | routed view               | 0              | 0            | standard-cell build            |
 | Pattern read at 0.5 V       | tt, 25 C (stretch)        | 256            | 256          | transistors, whole macro extracted |
-| Bit failure probability     | ss, 0.6 V, 85 C (stretch) | not measured   | at most 1e-6 | model (its operating point failed, `signoff/pending`) |
+| Bit failure probability     | ss, 0.6 V, 85 C (stretch) | 4.3e-275 (35.4 sigma) | at most 1e-6 | model                   |
 | Read of 256 bits, top cell  | tt, ss, ff (macro.toml)   | 256            | 256          | transistors, whole macro extracted |
 
 The project's own rows guard what the specification's rows would see late.
@@ -62,12 +62,12 @@ each block's own bench on its own extraction.
 | Row               | What it holds                                         | Corner               | Figure          | Limit          |
 |-------------------|-------------------------------------------------------|----------------------|-----------------|----------------|
 | read_ss_hot       | pattern read from the settled sleep                   | ss, 0.7 V, 85 C      | 256             | 256            |
-| wordline_overlap  | new word line falls before the old one rises          | all five             | 0.651 ns (ff)   | at least 0.1   |
+| wordline_overlap  | new word line falls before the old one rises          | all five             | 0.657 ns (ff)   | at least 0.1   |
 | wordline_stray    | lowest level of an uninvolved word line, over vdd     | all five             | 0.839 (ff)      | at least 0.8   |
-| bitline_droop     | steady-high bit line on its worst step, over vdd, 40 samples | sf and fs     | 0.947           | at least 0.71  |
+| bitline_droop     | steady-high bit line on its worst step, over vdd, 40 samples | sf and fs     | 0.943           | at least 0.71  |
 | pg_trip_mismatch  | vddv at which pg rises, over vdd, 40 samples          | sf and fs            | 0.561 to 0.713  | 0.5 to 0.75    |
-| wake_zero_level   | largest 0 output from en to valid on the short wake bench, over vdd | all five | 0.00073 (fs) | at most 0.1 |
-| wake_zero_level_mismatch | the same, worst of 40 samples                  | tt and ff            | 0.00055 (tt)    | at most 0.1    |
+| wake_zero_level   | largest 0 output from en to valid on the short wake bench, over vdd | all five | 0.00031 (fs) | at most 0.1 |
+| wake_zero_level_mismatch | the same, worst of 40 samples                  | tt and ff            | 0.00016 (tt)    | at most 0.1    |
 | wake_zero_level_read | the same over every wake of the read bench         | all five             | 0.00034 (sf)    | at most 0.1    |
 | wake_pg_edges     | crossings of vdd/2 by pg on the short wake bench      | all five             | 1               | exactly 1      |
 | output_clamp      | outputs of the buffer held low with en low            | ss                   | 16              | 16             |
