@@ -68,7 +68,10 @@ xarray
 vsource7 source7 0 pwl(0 0  400n 0  401n {vdd}  600n {vdd}  601n 0)
 vsource8 source8 0 pwl(0 0  200n 0  201n {vdd}  400n {vdd}  401n 0  600n 0  601n {vdd})
 
-.tran 0.1n {stop_time} 0 5n
+* Largest step
+* The header's gate now falls slowly, and with 5 ns the wake at ss stopped
+* with 'timestep too small' at 85 ns.
+.tran 0.1n {stop_time} 0 1n
 
 * -----------------------------------------------------------------------------
 * Edges
