@@ -424,7 +424,10 @@ state column says whether that test or run exists in the project now.
        configuration's core-minutes. In CI on clean clones
        ``signoff/bidrom.toml`` took 65.0 core-minutes on 8 cores (commit
        72b6d73) and 68.3 pinned to 2 cores (b5f9364), against its 75; the
-       whole runs took 87 and 93 core-minutes
+       whole runs took 87 and 93 core-minutes. With the wake bench, its 80
+       samples and its fault it took 89.0 core-minutes on 6 cores (commit
+       3d76d1d, 26 minutes and 116 core-minutes for the whole run), over
+       its 75, which stays on ``signoff/pending``
    * - R37
      - signoff's check of a Liberty view on the flat extraction takes
        core-hours, so it cannot run in CI.

@@ -71,11 +71,11 @@ each block's own bench on its own extraction.
 | wake_zero_level_read | the same over every wake of the read bench         | all five             | 0.00034 (sf)    | at most 0.1    |
 | wake_pg_edges     | crossings of vdd/2 by pg on the short wake bench      | all five             | 1               | exactly 1      |
 | output_clamp      | outputs of the buffer held low with en low            | ss                   | 16              | 16             |
-| header_droop      | vddv below vdd in the worst access (header bench)     | tt, ss, ff           | 11.1 mV (ff)    | at most 50     |
-| decoder_select    | address to the new sel_n (decoder bench)              | tt, ss, ff           | 5.15 ns (ss)    | at most 10     |
-| wordline_fall     | sel_n to its word line falling (driver bench)         | tt, ss, ff           | 1.52 ns (ss)    | at most 8      |
-| wordline_skew     | deselect less select in the drivers (driver bench)    | tt, ss, ff           | 0.479 ns (ff)   | at least 0     |
-| pg_trip           | vddv at which pg rises, over vdd (buffer bench)       | tt, ss, ff           | 0.599 to 0.699  | 0.5 to 0.75    |
+| header_droop      | vddv below vdd in the worst access (header bench)     | tt, ss, ff           | 9.32 mV (ff)    | at most 50     |
+| decoder_select    | address to the new sel_n (decoder bench)              | tt, ss, ff           | 6.00 ns (ss)    | at most 10     |
+| wordline_fall     | sel_n to its word line falling (driver bench)         | tt, ss, ff           | 1.55 ns (ss)    | at most 8      |
+| wordline_skew     | deselect less select in the drivers (driver bench)    | tt, ss, ff           | 0.657 ns (ff)   | at least 0     |
+| pg_trip           | vddv at which pg rises, over vdd (buffer bench)       | tt, ss, ff           | 0.599 to 0.701  | 0.5 to 0.75    |
 | buffer_clamp      | outputs held low with en low (buffer bench)           | tt, ss, ff           | 16              | 16             |
 
 The same code built in sg13g2 standard cells by the kit's stock OpenROAD flow
