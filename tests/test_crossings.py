@@ -55,12 +55,14 @@ def test_missing_figure_fails():
         crossings.parse(text("crossing_good.log"), "header", "ss_hot", text("crossing_deck_good.log"))
 
 
-def test_failed_simulation_is_listed(tmp_path):
+# Exit 1 with every row met, and an exit other than 1
+@pytest.mark.parametrize("status", [1, 2])
+def test_failed_simulation_is_listed(tmp_path, status):
     place(tmp_path, "crossing_good.log", "crossing_deck_good.log", "decoder", "ss_hot")
     log = crossings.log_path("decoder", "ss_hot", tmp_path)
-    log.write_text(log.read_text().replace("exit 0", "exit 1"))
+    log.write_text(log.read_text().replace("exit 0", f"exit {status}"))
     _, _, verdict = crossings.outcome("decoder", "ss_hot", tmp_path)
-    assert verdict == "failed: signoff sim exited 1"
+    assert verdict == f"failed: signoff sim exited {status}"
 
 
 def test_log_without_exit_status_fails():
@@ -75,11 +77,3 @@ def test_figures_printed_by_a_post_script_are_read(tmp_path):
     figures, _, verdict = crossings.outcome("wake", "fs_hot", tmp_path)
     assert figures == {"enable_valid_ns": 43.25, "zero_level_ratio": 0.5, "pg_edges": 1.0}
     assert verdict == "wake_zero_level missed on the schematic"
-
-
-def test_exit_one_without_a_missed_row_fails(tmp_path):
-    place(tmp_path, "crossing_good.log", "crossing_deck_good.log", "decoder", "ss_hot")
-    log = crossings.log_path("decoder", "ss_hot", tmp_path)
-    log.write_text(log.read_text().replace("exit 0", "exit 2"))
-    _, _, verdict = crossings.outcome("decoder", "ss_hot", tmp_path)
-    assert verdict == "failed: signoff sim exited 2"
