@@ -178,8 +178,9 @@ def build(words):
     box(top, METAL2, wl_right, VSS_RAIL[0], ARRAY_LEFT + 0.30, VSS_RAIL[1])
     square(top, VIA1, ARRAY_LEFT + 0.17, sum(VSS_RAIL) / 2, VIA_SIZE)
 
-    stripes = stripe_places(refs, decoder_left, wl_left, wl_right)
-    clear = draw_routes(top, refs, stripes, decoder_left, wl_right) + leaf_metal3(refs)
+    metal3 = leaf_metal3(refs)
+    stripes = stripe_places(refs, metal3, decoder_left, wl_left, wl_right)
+    clear = draw_routes(top, refs, stripes, decoder_left, wl_right) + metal3
     draw_stripes(top, refs, stripes, clear, decoder_left)
     draw_pins(top, refs, stripes)
 
@@ -214,12 +215,12 @@ def clear_of(x, spans, margin):
     raise TopError("no room for a stripe")
 
 
-def stripe_places(refs, decoder_left, wl_left, wl_right):
+def stripe_places(refs, metal3, decoder_left, wl_left, wl_right):
     """Net and x of every Metal4 stripe, clear of the leaves' Metal3 so that
     its via stacks can land. A stripe of each net crosses the header, which
     has no other way to its supplies."""
     (header_left, _), (header_right, _) = refs["header"].bounding_box()
-    spans = [(x0, x1) for x0, x1, _, _ in leaf_metal3(refs)]
+    spans = [(x0, x1) for x0, x1, _, _ in metal3]
     start = max(header_left, decoder_left)
     vdd_x = clear_of(start + 2.0, spans, STRIPE_CLEAR)
     vss_x = clear_of(vdd_x + 4.0, spans, STRIPE_CLEAR)
