@@ -23,14 +23,16 @@ The decoder, the word-line drivers and the array sit behind an sg13_lv PMOS
 header on vddv. The header gate driver, the power-good detector and the
 output buffer sit on the unswitched vdd. Every PMOS on vddv has its n-well on
 vdd. While the power-good signal pg is low, every row select and every word
-line is held at vddv, so no bit line is charged while vddv ramps. The ROM code is ``rom/code.hex``. Bit c of word w is 1 when the cell at
-row w of column c is present. Column 15 is present in every row, column 14 is
-shorted in row 1 only, and the other bits are random from the seed named in
-the file.
+line is held at vddv. The ROM code is ``rom/code.hex``. Bit c of word w is 1
+when the cell at row w of column c is present. Column 15 is present in every
+row, column 14 is shorted in row 1 only, and the other bits are random from
+the seed named in the file.
 
 The macro contains no feedback amplifier and no self-biased block, so no
 stability or start-up row applies. Its only start-up is the header's
-wake-up, which the enable-to-valid row covers.
+wake-up, which the enable-to-valid row covers. With en high while vdd
+ramps, 0 outputs can pulse high after vdd settles, before enable to valid.
+Holding en low until vdd is up avoids this.
 
 2. Pins
 =======
@@ -60,8 +62,10 @@ The subcircuit is ``bidrom en a0 a1 a2 a3 q0 ... q15 vdd vss`` in
 A read is static. After an address change the decoder and drivers lower the
 new word line before the old one rises, so the word lines are never all high
 at once and a steady-high column does not dip. Each output is q = bl AND pg,
-made by a NAND2 and an inverter on vdd. The address may change at any time
-and the outputs follow after the access time.
+made by a NAND2 and an inverter on vdd. The address may change at any time,
+and the outputs are defined only from the access time after it. A step that
+lowers a0 and a2 together with a1 high (15 to 10, 7 to 2) selects a third
+word for a moment, and steady-0 outputs pulse to vdd.
 
 The slowest access is the step from word 0 to word 1 after a long stay at
 word 0. Column 14 is present in row 0 and shorted in row 1, so the old word
@@ -77,11 +81,13 @@ decays to the level at which the header leakage equals that of the blocks
 behind it. pg is low, so the a3 a2 predecoders deselect every row, a PMOS on
 pg pulls every row select up to vddv and a 1.2 um PMOS on pg holds every word
 line at vddv. When en rises the header charges vddv through a gate that
-falls slowly, the word lines follow vddv up and every stack conducts, so the
-bit lines stay low. pg rises once vddv passes its trip point (0.561 to 0.713
-of vdd over 40 mismatch samples at sf and fs) and about 2 ns later at tt,
-after the word lines have caught up. The selected line then falls and the
-outputs whose bit is 1 rise. Every output goes once from 0 to its value.
+falls slowly, and the word lines follow vddv up. pg rises once vddv passes
+its trip point (0.561 to 0.713 of vdd over 40 mismatch samples at sf and fs)
+and about 2 ns later at tt, after the word lines have caught up. The
+selected line then falls and the outputs whose bit is 1 rise. At fs, 0.7 V,
+85 C the held lines lag vddv, so on a wake into word 1 column 14's pull-ups
+lift bl14, and q14 pulses high after pg rises before it settles at 0. The
+outputs are defined only from the enable-to-valid time on.
 
 The read bench starts from the settled sleep, so its first wake is the
 slowest. The table below gives the vddv level that each wake of the read
@@ -106,8 +112,10 @@ The largest level of an output whose bit is 0, from en rising to enable to
 valid, is given in the table below against the project's limit of 0.1 of
 vdd. The short wake bench (``benches/wake.sp``) wakes from the settled
 sleep into word 4, the word with the most 0 bits, with the address changed
-from its complement on the en edge. The figures come from the same run.
-The first drawing gave 1.00 of vdd at tt and 0.98 at ff on the short bench
+from its complement on the en edge, and the read bench wakes into words 0,
+9 and 15. The figures come from the same run and hold for those words. A
+wake into word 1 at fs, 0.7 V, 85 C exceeds the limit on q14. The first
+drawing gave 1.00 of vdd at tt and 0.98 at ff on the short bench
 (design note 33).
 
 =================================  ====================  ==========  ======================
@@ -150,9 +158,14 @@ Bits read correctly                ss, 0.7 V, 85 C       256                    
 Outputs clamped in sleep           tt ss ff sf fs        16         16         16         16
 Access time, worst of 46 edges     ss, 0.7 V, 0 C                              23.2 ns    60 ns max
 Access time, word 0 to word 1      tt ss ff sf fs        4.33 ns    8.03 ns    22.9 ns
-Glitches on steady outputs         ss, 0.7 V, 0 C                              0
+Glitches on steady outputs         ss, 0.7 V, 0 C,                             0
+                                   46 edges of the
+                                   access bench, 15 to
+                                   10 and 7 to 2 glitch
 Enable to all outputs valid        tt ss ff sf fs        23.4 ns    34.2 ns    77.4 ns    500 ns max
-Largest 0 output on a wake         tt ss ff sf fs                              0.00031    project row
+Largest 0 output on a wake         tt ss ff sf fs, into                        0.00031    project row
+                                   word 4, word 1 fails
+                                   at fs, 0.7 V, 85 C
 Read energy per access             tt ss ff sf fs        0.152 pJ   0.205 pJ   0.568 pJ   2 pJ max
 Clamp delay after en falls         tt ss ff sf fs        1.20 ns    2.61 ns    10.7 ns
 Standby current, en low            ff, 0.9 V, 85 C                             27.6 nA    100 nA max

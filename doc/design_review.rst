@@ -467,11 +467,13 @@ state column says whether that test or run exists in the project now.
        of the read bench), all at most 0.1 of vdd, ``wake_pg_edges``, and
        the planted fault ``tests/faults/wake_hold_missing.patch``, which
        must fail ``wake_zero_level``.
-     - covered: the largest 0 output is at most 0.00031 of vdd at the five
-       corners (fs), 0.00016 over the 40 samples at tt and ff and 0.00034
-       over every wake of the read bench, pg crosses vdd/2 once at every
-       corner, and the planted fault failed ``wake_zero_level``
-       (``signoff run signoff/bidrom.toml`` on this tree)
+     - partly covered: the largest 0 output is at most 0.00031 of vdd at
+       the five corners (fs), 0.00016 over the 40 samples at tt and ff and
+       0.00034 over every wake of the read bench, pg crosses vdd/2 once at
+       every corner, and the planted fault failed ``wake_zero_level``
+       (``signoff run signoff/bidrom.toml`` on this tree). These wakes go
+       into words 4, 0, 9 and 15. A wake into word 1 at fs, 0.7 V, 85 C
+       pulses q14 high after pg rises and fails the row
    * - R40
      - Eighty address edges had no Liberty arc, because each pin and
        output pair had one sense while the outputs are not unate in the

@@ -27,8 +27,9 @@ The macro is one hard block, 67.6 um by 17.6 um (1190 um2), with its LEF
 abstract. Its signal pins sit on the stock flow's routing tracks (a[3:0] on
 Metal3 at the left edge, en and q[15:0] on Metal2 at the top edge), and the
 abstract blocks Metal1 to Metal3 over the whole macro. While pg is low every
-word line is held at vddv, so on a wake every output goes once from 0 to
-its value.
+word line is held at vddv. Outputs are valid from the enable-to-valid time
+on, and before it a 0 output can pulse high, as q14 does on a wake into
+word 1 at fs, 0.7 V, 85 C.
 Every block is drawn, each by its own short script, and every
 figure of the macro below comes from the flat extraction of the whole top
 cell, with the junction areas of each device taken from its own checked leaf
@@ -66,7 +67,7 @@ each block's own bench on its own extraction.
 | wordline_stray    | lowest level of an uninvolved word line, over vdd     | all five             | 0.839 (ff)      | at least 0.8   |
 | bitline_droop     | steady-high bit line on its worst step, over vdd, 40 samples | sf and fs     | 0.943           | at least 0.71  |
 | pg_trip_mismatch  | vddv at which pg rises, over vdd, 40 samples          | sf and fs            | 0.561 to 0.713  | 0.5 to 0.75    |
-| wake_zero_level   | largest 0 output from en to valid on the short wake bench, over vdd | all five | 0.00031 (fs) | at most 0.1 |
+| wake_zero_level   | largest 0 output from en to valid on the short wake bench into word 4, over vdd | all five | 0.00031 (fs) | at most 0.1 |
 | wake_zero_level_mismatch | the same, worst of 40 samples                  | tt and ff            | 0.00016 (tt)    | at most 0.1    |
 | wake_zero_level_read | the same over every wake of the read bench         | all five             | 0.00034 (sf)    | at most 0.1    |
 | wake_pg_edges     | crossings of vdd/2 by pg on the short wake bench      | all five             | 1               | exactly 1      |
@@ -77,6 +78,11 @@ each block's own bench on its own extraction.
 | wordline_skew     | deselect less select in the drivers (driver bench)    | tt, ss, ff           | 0.657 ns (ff)   | at least 0     |
 | pg_trip           | vddv at which pg rises, over vdd (buffer bench)       | tt, ss, ff           | 0.599 to 0.701  | 0.5 to 0.75    |
 | buffer_clamp      | outputs held low with en low (buffer bench)           | tt, ss, ff           | 16              | 16             |
+
+The `wordline_stray` figure is taken over the decoder bench's steps. The
+address steps 15 to 10 and 7 to 2, which lower a0 and a2 together with a1
+high, select a third word for a moment and fail that row, and steady-0
+outputs pulse to vdd on them.
 
 The same code built in sg13g2 standard cells by the kit's stock OpenROAD flow
 is compared with the macro below. The standard cells are characterised at
@@ -102,9 +108,10 @@ in `signoff/macro.toml`, which also holds its LEF to the layout and reads all
 crossings on the drawn blocks (`make crossings`), and `doc/crossings.rst`
 holds those runs, every one of them finished with its rows met. The closest
 cases are the largest 0 output on a wake at fs, 0.7 V, 85 C, 0.012 of vdd
-against 0.1, and the word-line overlap at sf, 0.7 V, 0 C, 0.549 ns against
-0.1. The passive corner cannot be set for one row, so it has no row of its
-own.
+against 0.1 on the short wake bench into word 4, and the word-line overlap
+at sf, 0.7 V, 0 C, 0.549 ns against 0.1. A wake into word 1 at that
+crossing fails the row. The passive corner cannot be set for one row, so it
+has no row of its own.
 
 ## Tools
 
