@@ -553,3 +553,19 @@ decoder at about 13.5 um wide, which its select columns (10.2 um for 16
 NAND2) and its two logic columns as drawn do not allow. The next attempt
 must redraw the decoder near the output buffer's 1.3 um2 a device, with
 the select cells packed closer than the 2.52 um pitch of four rows.
+
+37. Supply rails closer than Mn.e
+=================================
+
+The band's vddv and vdd rails on Metal2 were each 0.40 um wide and 0.21 um
+apart, the plain space of Mn.b, along the whole array, decoder, drivers and
+top cell. Mn.e asks 0.24 um beside a Metal2 line wider than 0.39 um where the
+two run side by side for more than 1.0 um, so each of the four cells broke
+it once. The kit's KLayout deck ran the rule and reported nothing: it
+measures Metal2 against its own wide part with ``sep``, and on the array
+that form gave no edge pair where Metal2's ``space`` over the same
+projection gave the one at the rails (a KLayout script on the array's GDS).
+The rails are now 0.38 um wide, under the 0.39 um, and 0.25 um apart, over
+the 0.24 um. Their outer edges stayed where they were, and the vias set at a
+rail's centre (the array's vdd vias and the top cell's via stacks) moved
+0.01 um with it.

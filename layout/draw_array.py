@@ -39,7 +39,8 @@ from shapes import (  # noqa: E402
 STACK_PAD_WIDTH = 0.22
 PAIR_GAP        = 0.28   # n-active between pairs, leaves room for the poly end cap at the right edge
 JOG             = 0.10   # word-line poly narrows this far outside the p-active
-RAIL            = 0.40
+RAIL            = 0.38   # supply rails on Metal2, under the 0.39 um past which Mn.e asks 0.24 um
+RAIL_GAP        = 0.25   # between them, over Mn.e's 0.24 um, so that both centres lie on the grid
 TAP_HEIGHT      = 0.30
 STRAP_WIDTH     = 0.30   # vdd strap on Metal2 at the right edge
 
@@ -113,8 +114,11 @@ class Geometry:
         self.vddv_via_y = snap(self.top - 0.05)
         self.well_tap_y = snap(self.vddv_via_y + via_pad + METAL1_SPACE + METAL1_END + CONT_SIZE / 2)
         self.well_tap_bottom = snap(self.well_tap_y - CONT_SIZE / 2 - CONT_IN_ACTIV)
-        self.vddv_rail = (snap(self.vddv_via_y - RAIL / 2), snap(self.vddv_via_y + RAIL / 2))
-        self.vdd_rail = (snap(self.vddv_rail[1] + METAL2_SPACE), snap(self.vddv_rail[1] + METAL2_SPACE + RAIL))
+        # The vddv rail reaches 0.2 um below its via, and the vdd rail lies
+        # above it past the gap; the leaves' rails continue both
+        low = snap(self.vddv_via_y - 0.20)
+        self.vddv_rail = (low, snap(low + RAIL))
+        self.vdd_rail = (snap(low + RAIL + RAIL_GAP), snap(low + 2 * RAIL + RAIL_GAP))
         self.vdd_via_y = snap((self.vdd_rail[0] + self.vdd_rail[1]) / 2)
         self.well_top = snap(self.well_tap_y + CONT_SIZE / 2 + CONT_IN_ACTIV + NWELL_TIE)
         self.ceiling = snap(self.vdd_rail[1] + 0.05)

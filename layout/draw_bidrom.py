@@ -49,8 +49,10 @@ ARRAY_LEFT   = -0.52
 ARRAY_TOP    = 11.045
 BAND_BOTTOM  = -2.295
 VSS_RAIL     = (-2.265, -1.965)
-VDDV_RAIL    = (9.985, 10.385)
-VDD_RAIL     = (10.595, 10.995)
+# The vddv and vdd rails are 0.38 um wide, under the 0.39 um past which Mn.e
+# asks 0.24 um beside a Metal2 line, and 0.25 um apart
+VDDV_RAIL    = (9.985, 10.365)
+VDD_RAIL     = (10.615, 10.995)
 PG_TRACK     = 11.545   # Metal2 between the band and the output buffer
 PG_WIDTH     = 0.30
 VDDV_DROPS   = 4

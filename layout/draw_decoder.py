@@ -43,8 +43,10 @@ ROW_PITCH   = 0.63
 CELL_HEIGHT = 4 * ROW_PITCH
 TOP         = 11.045
 VSS_RAIL    = (-2.265, -1.965)
-VDDV_RAIL   = (9.985, 10.385)
-VDD_RAIL    = (10.595, 10.995)
+# The vddv and vdd rails are 0.38 um wide, under the 0.39 um past which Mn.e
+# asks 0.24 um beside a Metal2 line, and 0.25 um apart
+VDDV_RAIL   = (9.985, 10.365)
+VDD_RAIL    = (10.615, 10.995)
 VSS_VIA_Y   = -2.115
 VDDV_VIA_Y  = 10.185
 VDD_VIA_Y   = 10.75

@@ -44,8 +44,10 @@ RIGHT_EDGE  = -1.52
 BOTTOM      = -2.295
 TOP         = 11.045
 VSS_RAIL    = (-2.265, -1.965)
-VDDV_RAIL   = (9.985, 10.385)
-VDD_RAIL    = (10.595, 10.995)
+# The vddv and vdd rails are 0.38 um wide, under the 0.39 um past which Mn.e
+# asks 0.24 um beside a Metal2 line, and 0.25 um apart
+VDDV_RAIL   = (9.985, 10.365)
+VDD_RAIL    = (10.615, 10.995)
 WELL_TOP    = 11.04
 EDGE_CLEAR  = 0.25     # only pins and the n-well this close to the left and right edges
 

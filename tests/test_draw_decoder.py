@@ -7,7 +7,7 @@ from drawn import ALLOWED, METAL2, METAL3, label_boxes, load_script, schematic_p
 
 BAND = (-2.295, 11.045)
 WIDTH = 18.25
-RAILS = {"vss": (-2.265, -1.965), "vddv": (9.985, 10.385), "vdd": (10.595, 10.995)}
+RAILS = {"vss": (-2.265, -1.965), "vddv": (9.985, 10.365), "vdd": (10.615, 10.995)}
 NWELL, VIA2 = (31, 0), (29, 0)
 PG_FREE_ABOVE = 9.7
 

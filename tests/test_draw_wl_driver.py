@@ -7,7 +7,7 @@ from drawn import METAL1, METAL2, METAL3, load_script
 
 PORTS = ([f"sel_n{row}" for row in range(16)] + [f"wl{row}" for row in range(16)]
          + ["pg", "vdd", "vddv", "vss"])
-RAILS = {"vss": (-2.265, -1.965), "vddv": (9.985, 10.385), "vdd": (10.595, 10.995)}
+RAILS = {"vss": (-2.265, -1.965), "vddv": (9.985, 10.365), "vdd": (10.615, 10.995)}
 NWELL = (31, 0)
 
 
