@@ -102,10 +102,10 @@ Corner                       First wake, vddv    Later wakes, vddv   Enable to v
 tt, 0.8 V, 25 C              0.086 V (0.11 vdd)  0.52 to 0.66 V      34.2 ns
 ss, 0.7 V, 0 C               0.305 V (0.44 vdd)  0.46 to 0.55 V      77.4 ns
 ff, 0.9 V, 85 C              0.086 V (0.10 vdd)  0.53 to 0.63 V      23.4 ns
-sf, 0.7 V, 85 C              0.187 V (0.27 vdd)  0.43 to 0.52 V      51.9 ns
+sf, 0.7 V, 85 C              0.187 V (0.27 vdd)  0.43 to 0.52 V      51.8 ns
 fs, 0.7 V, 0 C               0.064 V (0.09 vdd)  0.46 to 0.57 V      43.8 ns
-ss, 0.7 V, 85 C              0.470 V (0.67 vdd)  0.45 to 0.56 V      58.2 ns
-tt, 0.5 V, 25 C (stretch)    0.053 V (0.11 vdd)  0.33 to 0.39 V      172 ns
+ss, 0.7 V, 85 C              0.470 V (0.67 vdd)  0.45 to 0.56 V      58.4 ns
+tt, 0.5 V, 25 C (stretch)    0.053 V (0.11 vdd)  0.32 to 0.39 V      172 ns
 ===========================  ==================  ==================  ===============
 
 The largest level of an output whose bit is 0, from en rising to enable to
@@ -121,7 +121,7 @@ drawing gave 1.00 of vdd at tt and 0.98 at ff on the short bench
 =================================  ====================  ==========  ======================
 Bench                              Corners               Worst       Where
 =================================  ====================  ==========  ======================
-Short wake bench                   tt ss ff sf fs        0.00031     fs
+Short wake bench                   tt ss ff sf fs        0.00030     fs
 Short wake bench, 40 samples each  tt and ff             0.00016     tt, sample 14
 Every wake of the read bench       tt ss ff sf fs        0.00034     sf
 =================================  ====================  ==========  ======================
@@ -163,7 +163,7 @@ Glitches on steady outputs         ss, 0.7 V, 0 C,                             0
                                    access bench, 15 to
                                    10 and 7 to 2 glitch
 Enable to all outputs valid        tt ss ff sf fs        23.4 ns    34.2 ns    77.4 ns    500 ns max
-Largest 0 output on a wake         tt ss ff sf fs, into                        0.00031    project row
+Largest 0 output on a wake         tt ss ff sf fs, into                        0.00030    project row
                                    word 4, word 1 fails
                                    at fs, 0.7 V, 85 C
 Read energy per access             tt ss ff sf fs        0.152 pJ   0.205 pJ   0.568 pJ   2 pJ max
@@ -173,8 +173,8 @@ Column margin, worst of 40         ss and ff, 0.7 V,     131 (ff)              5
                                    85 C
 pg trip over vdd, worst of 40      sf and fs             0.561                 0.713      project row
 Bit line droop over vdd, 40        sf and fs             0.943                            project row
-Word-line overlap                  tt ss ff sf fs        0.657 ns                         project row
-Model access error                 tt ss ff sf fs        5.7%       8.0%       12.7%      25% max
+Word-line overlap                  tt ss ff sf fs        0.658 ns                         project row
+Model access error                 tt ss ff sf fs        5.7%       8.2%       12.7%      25% max
 =================================  ====================  =========  =========  =========  ============
 
 The limits apply at the corner that the specification names: access time and
@@ -620,6 +620,11 @@ The following were not run or are not met:
 * The crossing runs of ``doc/crossings.rst`` (``make crossings``, outside
   CI) are single runs with no mismatch samples, and no row can set the
   passive corner.
+* The kit's KLayout deck reports no M1.e or Mn.e space between two lines
+  that are both wide, and CI makes no other check of those rules (design
+  note 37). On this drawing they were measured once outside CI, by a
+  KLayout space check over the rules' projection on every cell, which
+  found none.
 * Wire resistance is not extracted anywhere (every cell has parasitics
   "c"), so the pg line and the straps are simulated without resistance.
 * The model bench simulates each block's own extraction joined by the

@@ -467,7 +467,7 @@ state column says whether that test or run exists in the project now.
        of the read bench), all at most 0.1 of vdd, ``wake_pg_edges``, and
        the planted fault ``tests/faults/wake_hold_missing.patch``, which
        must fail ``wake_zero_level``.
-     - partly covered: the largest 0 output is at most 0.00031 of vdd at
+     - partly covered: the largest 0 output is at most 0.00030 of vdd at
        the five corners (fs), 0.00016 over the 40 samples at tt and ff and
        0.00034 over every wake of the read bench, pg crosses vdd/2 once at
        every corner, and the planted fault failed ``wake_zero_level``

@@ -63,11 +63,11 @@ each block's own bench on its own extraction.
 | Row               | What it holds                                         | Corner               | Figure          | Limit          |
 |-------------------|-------------------------------------------------------|----------------------|-----------------|----------------|
 | read_ss_hot       | pattern read from the settled sleep                   | ss, 0.7 V, 85 C      | 256             | 256            |
-| wordline_overlap  | new word line falls before the old one rises          | all five             | 0.657 ns (ff)   | at least 0.1   |
+| wordline_overlap  | new word line falls before the old one rises          | all five             | 0.658 ns (ff)   | at least 0.1   |
 | wordline_stray    | lowest level of an uninvolved word line, over vdd     | all five             | 0.839 (ff)      | at least 0.8   |
 | bitline_droop     | steady-high bit line on its worst step, over vdd, 40 samples | sf and fs     | 0.943           | at least 0.71  |
 | pg_trip_mismatch  | vddv at which pg rises, over vdd, 40 samples          | sf and fs            | 0.561 to 0.713  | 0.5 to 0.75    |
-| wake_zero_level   | largest 0 output from en to valid on the short wake bench into word 4, over vdd | all five | 0.00031 (fs) | at most 0.1 |
+| wake_zero_level   | largest 0 output from en to valid on the short wake bench into word 4, over vdd | all five | 0.00030 (fs) | at most 0.1 |
 | wake_zero_level_mismatch | the same, worst of 40 samples                  | tt and ff            | 0.00016 (tt)    | at most 0.1    |
 | wake_zero_level_read | the same over every wake of the read bench         | all five             | 0.00034 (sf)    | at most 0.1    |
 | wake_pg_edges     | crossings of vdd/2 by pg on the short wake bench      | all five             | 1               | exactly 1      |
