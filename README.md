@@ -109,8 +109,8 @@ crossings on the drawn blocks (`make crossings`), and `doc/crossings.rst`
 holds those runs, every one of them finished with its rows met. The closest
 cases are the largest 0 output on a wake at fs, 0.7 V, 85 C, 0.012 of vdd
 against 0.1 on the short wake bench into word 4, and the word-line overlap
-at sf, 0.7 V, 0 C, 0.549 ns against 0.1. A wake into word 1 at that
-crossing fails the row. The passive corner cannot be set for one row, so it
+at sf, 0.7 V, 0 C, 0.552 ns against 0.1. A wake into word 1 at fs, 0.7 V,
+85 C fails the row. The passive corner cannot be set for one row, so it
 has no row of its own.
 
 ## Tools
